@@ -1,0 +1,22 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CHAIN_BENCHES := trim noise power tone tia_loop follower_loop
+
+.PHONY: all chain test check
+
+all: chain
+
+chain:
+	@for bench in $(CHAIN_BENCHES); do \
+		signoff sim signoff/hoappg.toml $$bench --corner tt || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+check: test
+	@for config in $(CONFIGS); do \
+		signoff run $$config || exit 1; \
+	done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending

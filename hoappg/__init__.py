@@ -1,0 +1,1 @@
+"""Production trim and measurement code of the hoappg receive channel."""

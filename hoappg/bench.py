@@ -1,0 +1,104 @@
+"""Command benches that trim the chain first: trim, mismatch, noise, thd, tone."""
+
+import argparse
+import math
+import sys
+import tomllib
+
+from . import chain, simulate, spectrum
+
+LIMITS = simulate.ROOT / "signoff" / "hoappg.limits.toml"
+TONE_PEAK_A = 0.5e-6
+SETTLE_S = 300e-6
+WINDOW_PERIODS = 20
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def row_limits(names):
+    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
+    return {name: (rows[name].get("min", -math.inf), rows[name].get("max", math.inf)) for name in names}
+
+
+def filter_figures(bandpass):
+    return {"f0": bandpass.f0 / 1e3, "q": bandpass.q, "gain": bandpass.gain_db}
+
+
+def trimmed_chain():
+    header, netlist, folder = simulate.sign_off_files()
+    line = chain.Chain(header, netlist, folder)
+    code, measured = line.trim()
+    for searched in sorted(measured):
+        show(f"search_f0_khz_code{searched}", measured[searched] / 1e3)
+    show("code", code)
+    return line, code
+
+
+def bench_trim(line, code):
+    bandpass = line.bandpass(code)
+    figures = filter_figures(bandpass)
+    show("f0_khz", figures["f0"])
+    show("q", figures["q"])
+    show("gain_dbohm", figures["gain"])
+    show("gain_sign", math.copysign(1, bandpass.gain))
+    return figures
+
+
+def bench_mismatch(line, code):
+    figures = bench_trim(line, code)
+    limits = row_limits(["f0", "q", "gain"])
+    met = all(low <= figures[name] <= high for name, (low, high) in limits.items())
+    show("pass", 1 if met else 0)
+
+
+def bench_noise(line, code):
+    total, parts = line.noise_at(code)
+    for part, (conductance, ratio) in parts.items():
+        show(f"{part}_us", conductance * 1e6)
+        show(f"{part}_transfer", ratio)
+    show("in_noise_pa", total * 1e12)
+
+
+def bench_thd(line, code):
+    gain = abs(line.bandpass(code).gain)
+    amplitude = chain.OUT_PEAK_V / gain
+    stop = SETTLE_S + WINDOW_PERIODS / chain.TONE_HZ
+    wave, figures = line.transient(
+        "thd", code, f"dc {chain.PHOTO_DC} sin({chain.PHOTO_DC} {amplitude:.6g} {chain.TONE_HZ:g})",
+        stop, SETTLE_S, probes=[("tia_out", "v(xchip.tia_out)"), ("z", "v(xchip.xcore.z)")])
+    distortion, fundamental = spectrum.thd(wave, chain.TONE_HZ, WINDOW_PERIODS)
+    show("out_peak_v", fundamental)
+    show("thd_dbc", distortion)
+    for name in ("tia_out_max", "tia_out_min", "z_max", "z_min"):
+        show(name, figures[name])
+
+
+def bench_tone(line, code):
+    stop = SETTLE_S + 200e-6 + WINDOW_PERIODS / chain.TONE_HZ
+    start = stop - WINDOW_PERIODS / chain.TONE_HZ
+    wave, figures = line.transient(
+        "tone", code, f"dc 0 sin({chain.PHOTO_DC} {TONE_PEAK_A:g} {chain.TONE_HZ:g})",
+        stop, start, ramp=True)
+    amplitude = abs(spectrum.harmonic(wave, chain.TONE_HZ, WINDOW_PERIODS))
+    show("vcm_v", figures["vcm_v"])
+    show("out_tone_v", amplitude)
+    show("gain_dbohm", 20 * math.log10(amplitude / TONE_PEAK_A))
+
+
+BENCHES = {"trim": bench_trim, "mismatch": bench_mismatch, "noise": bench_noise,
+           "thd": bench_thd, "tone": bench_tone}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hoappg.bench")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    arguments = parser.parse_args(argv)
+    line, code = trimmed_chain()
+    BENCHES[arguments.bench](line, code)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

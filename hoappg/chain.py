@@ -1,0 +1,199 @@
+"""Decks of the whole chain, photocurrent in and OUT against VCM out."""
+
+import math
+import re
+from pathlib import Path
+
+from . import acdata, biquad, noise, simulate, spectrum, trim
+
+ROOT = simulate.ROOT
+PARENTS = ["spice/mcfoa.sp", "spice/bpcore.sp", "spice/refs.sp", "spice/hoappg.sp"]
+FIXTURE = ROOT / "benches" / "chain_fixture.sp"
+
+AC_POINTS_PER_DECADE = 100
+AC_START = 10e3
+AC_STOP = 1e6
+TONE_HZ = 100e3
+OUT_PEAK_V = 0.2     # 0.4 Vpp at OUT
+PHOTO_DC = 1e-6
+
+
+PROBE_V = 5e-3
+BODY_PARTS = ["rf", "g1", "g2", "g3"]
+
+
+def _rf_device():
+    """Rf's device line of the TIA, so that its probe copy is the same device."""
+    for line in (ROOT / "spice" / "tia.sp").read_text().splitlines():
+        fields = line.split(";")[0].split()
+        if fields and fields[0].upper() == "XRF":
+            return " ".join(fields[4:])
+    raise simulate.SimulationError("spice/tia.sp has no XRF line")
+
+
+INJECTION_LINES = """
+* BODY NOISE INJECTION
+Iinj_rf IN xchip.tia_out dc 0 ac 0
+Iinj_g1 xchip.xcore.w VCM dc 0 ac 0
+Iinj_g2 xchip.xcore.x VCM dc 0 ac 0
+Iinj_g3 xchip.tia_out xchip.xcore.z dc 0 ac 0
+"""
+
+
+def _probe_lines():
+    """Copies of Rf and the arrays, biased at the code, to read each G."""
+    bits = "".join(
+        f"Vprobe_s{bit} probe_s{bit} 0 {{vdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}\n"
+        f"Vprobe_sb{bit} probe_sb{bit} 0 {{vdd*(1-floor(code/{2 ** bit})+2*floor(code/{2 ** (bit + 1)}))}}\n"
+        for bit in range(trim.BITS))
+    gates = " ".join(f"probe_s{bit}" for bit in range(trim.BITS))
+    inverse = " ".join(f"probe_sb{bit}" for bit in range(trim.BITS))
+    return f"""Vdd VDD 0 {{vdd}}
+{bits}Xprobe_rf probe_rf_a probe_rf_b 0 {_rf_device()}
+Vprobe_rf_a probe_rf_a 0 {1.0 + PROBE_V}
+Vprobe_rf_b probe_rf_b 0 1.0
+Xprobe_g1 probe_g1_a probe_g1_b {gates} VDD 0 garray_n
+Vprobe_g1_a probe_g1_a 0 {0.45 + PROBE_V}
+Vprobe_g1_b probe_g1_b 0 0.45
+Xprobe_g2a probe_g2_a probe_g2_b {gates} VDD 0 garray_n
+Xprobe_g2b probe_g2_a probe_g2_b {gates} VDD 0 garray_n
+Vprobe_g2_a probe_g2_a 0 {0.45 + PROBE_V}
+Vprobe_g2_b probe_g2_b 0 0.45
+Xprobe_g3 probe_g3_a probe_g3_b {gates} {inverse} VDD 0 garray_tg
+Vprobe_g3_a probe_g3_a 0 {1.0 + PROBE_V}
+Vprobe_g3_b probe_g3_b 0 1.0
+"""
+
+
+def _head(title, header_path, netlist_path, code):
+    lines = [f"* {title}", f".include {header_path}", f".include {netlist_path}"]
+    lines += [f".include {ROOT / parent}" for parent in PARENTS]
+    lines += [f".param code={code}", f".include {FIXTURE}"]
+    return "\n".join(lines) + "\n"
+
+
+def _operating_point_lines():
+    return """op
+let vcm_op = v(VCM)
+let out_op = v(OUT)
+echo "vcm_v = $&vcm_op"
+echo "out_v = $&out_op"
+"""
+
+
+def _check_operating_point(figures, where):
+    vcm, out = figures.get("vcm_v"), figures.get("out_v")
+    if vcm is None or out is None or not 0.3 < vcm < 0.6 or abs(out - vcm) > 0.15:
+        raise simulate.SimulationError(f"{where}: implausible operating point (VCM {vcm}, OUT {out})")
+
+
+class Chain:
+    """One corner and sample of the chain: its header, cells and run folder."""
+
+    def __init__(self, header, netlist, folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.netlist = netlist
+        self.corner_header = self.folder / "corner_header.spice"
+        self.corner_header.write_text(header)
+        self.search_header = self.folder / "search_header.spice"
+        self.search_header.write_text(trim.search_header(header))
+
+    def response(self, code, search=False):
+        """Transimpedance OUT/photocurrent as [(Hz, complex ohm)]."""
+        header = self.search_header if search else self.corner_header
+        name = f"ac_{'search' if search else 'corner'}_{code}"
+        deck = _head(f"hoappg chain AC, code {code}", header, self.netlist, code)
+        deck += f"""Vdd VDD 0 {{vdd}}
+Iph IN 0 dc {PHOTO_DC} ac 1
+.control
+{_operating_point_lines()}ac dec {AC_POINTS_PER_DECADE} {AC_START} {AC_STOP}
+let h = v(OUT) - v(VCM)
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt h
+echo "run_done = 1"
+.endc
+.end
+"""
+        figures = simulate.run(deck, self.folder, name)
+        _check_operating_point(figures, name)
+        points = round(math.log10(AC_STOP / AC_START) * AC_POINTS_PER_DECADE) + 1
+        return acdata.read_wrdata(self.folder / f"{name}.txt", points, AC_START, AC_STOP)
+
+    def bandpass(self, code, search=False):
+        return biquad.fit_bandpass(self.response(code, search))
+
+    def trim(self):
+        code, measured = trim.search(lambda c: self.bandpass(c, search=True).f0)
+        return code, measured
+
+    def noise_at(self, code, frequency=TONE_HZ):
+        """Input-referred photocurrent noise in A/rtHz, and its parts.
+
+        The body of res_xhigh_po is an expression-valued resistor, which
+        ngspice's .noise treats as silent. Its thermal noise is therefore
+        added here for Rf and the three arrays: each part's noise current
+        4kT G is injected across it in AC runs at the same operating point,
+        with G read from a copy of the part biased at the same code.
+        """
+        probe = f"noise_probe_{code}"
+        deck = f"* hoappg noise, conductance of Rf and the arrays at code {code}\n"
+        deck += f".include {self.corner_header}\n.include {self.netlist}\n.param code={code}\n"
+        deck += _probe_lines() + ".control\nop\n"
+        for part in BODY_PARTS:
+            deck += f"let g_{part} = abs(i(Vprobe_{part}_a)) / {PROBE_V}\necho \"g_{part} = $&g_{part}\"\n"
+        deck += 'echo "run_done = 1"\n.endc\n.end\n'
+        conductance = simulate.run(deck, self.folder, probe)
+
+        name = f"noise_{code}"
+        deck = _head(f"hoappg chain noise, code {code}", self.corner_header, self.netlist, code)
+        deck += f"Vdd VDD 0 {{vdd}}\nIph IN 0 dc {PHOTO_DC} ac 1\n" + INJECTION_LINES
+        deck += f"""
+.control
+{_operating_point_lines()}noise v(OUT,VCM) Iph dec 20 10k 1meg
+setplot noise1
+let point = -1
+let index = 0
+while index < length(frequency)
+  if abs(frequency[index] / {frequency} - 1) < 1e-6
+    let point = index
+  end
+  let index = index + 1
+end
+let input_noise = inoise_spectrum[point]
+echo "input_noise = $&input_noise"
+"""
+        sources = ["Iph"] + [f"Iinj_{part}" for part in BODY_PARTS]
+        for source in sources:
+            deck += "".join(f"alter @{other}[acmag]={1 if other == source else 0}\n" for other in sources)
+            deck += f"ac lin 1 {frequency} {frequency}\nlet z = mag(v(OUT) - v(VCM))\n"
+            deck += f"echo \"z_{source.lower()} = $&z\"\n"
+        deck += 'echo "run_done = 1"\n.endc\n.end\n'
+        figures = simulate.run(deck, self.folder, name)
+        _check_operating_point(figures, name)
+        parts = {part: (conductance[f"g_{part}"], figures[f"z_iinj_{part}"] / figures["z_iph"])
+                 for part in BODY_PARTS}
+        return noise.with_body_noise(figures["input_noise"], self.temperature(), parts), parts
+
+    def temperature(self):
+        match = re.search(r"(?im)^\.temp\s+(\S+)", self.corner_header.read_text())
+        if not match:
+            raise simulate.SimulationError("corner header has no .temp line")
+        return float(match.group(1))
+
+    def transient(self, name, code, photocurrent, stop, start, ramp=False, probes=()):
+        """v(OUT) - v(VCM) after start, evenly sampled, and the probes' extremes."""
+        supply = ("Vdd VDD 0 pwl(0 0 20u {vdd})" if ramp else "Vdd VDD 0 {vdd}")
+        deck = _head(f"hoappg chain transient {name}, code {code}", self.corner_header, self.netlist, code)
+        deck += f"{supply}\nIph IN 0 {photocurrent}\n.control\n"
+        deck += f"tran 20n {stop} {start}{' uic' if ramp else ''}\n"
+        deck += "linearize\nlet vo = v(OUT) - v(VCM)\nset wr_singlescale\nset wr_vecnames\n"
+        deck += f"wrdata {name}.txt vo\n"
+        deck += "meas tran vcm_v avg v(VCM)\necho \"vcm_v = $&vcm_v\"\n"
+        for label, node in probes:
+            deck += f"meas tran {label}_max max {node}\necho \"{label}_max = $&{label}_max\"\n"
+            deck += f"meas tran {label}_min min {node}\necho \"{label}_min = $&{label}_min\"\n"
+        deck += "echo \"run_done = 1\"\n.endc\n.end\n"
+        figures = simulate.run(deck, self.folder, name)
+        return spectrum.read_wave(self.folder / f"{name}.txt"), figures

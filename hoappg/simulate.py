@@ -1,0 +1,58 @@
+"""ngspice runs of the project's decks."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FAILURE = re.compile(r"(?i)(^\s*error|\berror:|could not find|simulation\(s\) aborted|timestep too small|singular matrix)")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run(deck, folder, name):
+    """Run one deck in folder; return its figures printed as name = number.
+
+    Any error line, a non-zero exit or a missing end of run fails the run,
+    so a half-finished simulation never returns figures.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    bad = [line for line in text.splitlines() if FAILURE.search(line)]
+    if result.returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit {result.returncode}"
+        raise SimulationError(f"{folder / name}.sp: {detail}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if figures.get("run_done") != 1:
+        raise SimulationError(f"{folder / name}.sp: the run did not reach its end")
+    return figures
+
+
+def sign_off_files():
+    """Header and cell netlist of this corner and sample from the sign-off tool."""
+    paths = []
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        value = os.environ.get(variable)
+        if not value:
+            raise SimulationError(f"{variable} is not set; run through signoff")
+        paths.append(Path(value))
+    header, netlist, folder = paths
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"{path} is missing")
+    return header.read_text(), netlist, folder
