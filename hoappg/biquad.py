@@ -20,58 +20,47 @@ class BandPass:
         return 20 * math.log10(abs(self.gain))
 
 
-def _solve3(matrix, vector):
-    rows = [list(matrix[i]) + [vector[i]] for i in range(3)]
-    for column in range(3):
-        pivot = max(range(column, 3), key=lambda i: abs(rows[i][column]))
-        if abs(rows[pivot][column]) < 1e-300:
-            raise FitError("singular fit")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for i in range(3):
-            if i != column:
-                factor = rows[i][column] / rows[column][column]
-                rows[i] = [a - factor * b for a, b in zip(rows[i], rows[column])]
-    return [rows[i][3] / rows[i][i] for i in range(3)]
+def measure_bandpass(data, least_points=9):
+    """Centre frequency, Q and gain of a measured band-pass response.
 
-
-def fit_bandpass(data, span=3.0, least_points=9):
-    """Fit H = g (s w0/Q) / (s^2 + s w0/Q + w0^2) around the magnitude peak.
-
-    data is [(frequency, complex)] in any order. Points within a factor of
-    span of the peak are used, and the fit is linear in the coefficients of
-    H (s^2 + a s + b) = c s, with s scaled to the peak to keep it well
-    conditioned.
+    f0 is the geometric mean of the two -3 dB frequencies, Q is f0 over
+    their distance, and the gain is the peak, signed by the real part of the
+    response there. For a second-order band-pass these equal its w0, Q and
+    gain exactly, and they stay meaningful when further poles (the TIA's)
+    bend the response, where a biquad fit would not. Magnitudes are
+    interpolated in dB against log frequency.
     """
     data = sorted(data, key=lambda row: row[0])
     if len(data) < least_points:
         raise FitError(f"{len(data)} points, need {least_points}")
-    peak = max(range(len(data)), key=lambda i: abs(data[i][1]))
+    decibels = [20 * math.log10(abs(h)) if abs(h) > 0 else -math.inf for _, h in data]
+    logs = [math.log(f) for f, _ in data]
+    peak = max(range(len(data)), key=lambda i: decibels[i])
     if peak == 0 or peak == len(data) - 1:
         raise FitError("magnitude peak at the edge of the sweep")
-    f_peak = data[peak][0]
-    window = [(f, h) for f, h in data if f_peak / span <= f <= f_peak * span]
-    if len(window) < least_points:
-        raise FitError(f"{len(window)} points near the peak, need {least_points}")
 
-    normal = [[0.0] * 3 for _ in range(3)]
-    right = [0.0] * 3
-    for frequency, response in window:
-        s = 1j * frequency / f_peak
-        target = response * s * s
-        coefficients = (-s * response, -response, s)
-        for part in (lambda z: z.real, lambda z: z.imag):
-            row = [part(c) for c in coefficients]
-            value = part(target)
-            for i in range(3):
-                right[i] += row[i] * value
-                for j in range(3):
-                    normal[i][j] += row[i] * row[j]
-    a, b, c = _solve3(normal, right)
-    if a <= 0 or b <= 0:
-        raise FitError(f"no stable band-pass fits (a={a:g}, b={b:g})")
+    # parabola through the three points around the peak
+    x0, x1, x2 = logs[peak - 1:peak + 2]
+    y0, y1, y2 = decibels[peak - 1:peak + 2]
+    denominator = (x0 - x1) * (x0 - x2) * (x1 - x2)
+    a = (x2 * (y1 - y0) + x1 * (y0 - y2) + x0 * (y2 - y1)) / denominator
+    b = (x2 * x2 * (y0 - y1) + x1 * x1 * (y2 - y0) + x0 * x0 * (y1 - y2)) / denominator
+    c = y1 - a * x1 * x1 - b * x1
+    top = c - b * b / (4 * a) if a < 0 else y1
+    edge = top - 20 * math.log10(math.sqrt(2))
 
-    w0 = math.sqrt(b)
-    return BandPass(f0=f_peak * w0, q=w0 / a, gain=c / a)
+    def crossing(indices):
+        for i, j in zip(indices, indices[1:]):
+            if decibels[j] <= edge < decibels[i]:
+                t = (decibels[i] - edge) / (decibels[i] - decibels[j])
+                return math.exp(logs[i] + t * (logs[j] - logs[i]))
+        raise FitError("the response does not fall 3 dB inside the sweep")
+
+    low = crossing(list(range(peak, -1, -1)))
+    high = crossing(list(range(peak, len(data))))
+    f0 = math.sqrt(low * high)
+    sign = 1.0 if data[peak][1].real >= 0 else -1.0
+    return BandPass(f0=f0, q=f0 / (high - low), gain=sign * 10 ** (top / 20))
 
 
 def response_at(data, frequency):

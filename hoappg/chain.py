@@ -122,7 +122,7 @@ echo "run_done = 1"
         return acdata.read_wrdata(self.folder / f"{name}.txt", points, AC_START, AC_STOP)
 
     def bandpass(self, code, search=False):
-        return biquad.fit_bandpass(self.response(code, search))
+        return biquad.measure_bandpass(self.response(code, search))
 
     def trim(self):
         code, measured = trim.search(lambda c: self.bandpass(c, search=True).f0)

@@ -11,7 +11,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 class AnalyticBandPass(unittest.TestCase):
     def test_known_biquad(self):
-        result = biquad.fit_bandpass(acdata.read_wrdata(CASES / "biquad_100k_q1.txt", 201, 10e3, 1e6))
+        result = biquad.measure_bandpass(acdata.read_wrdata(CASES / "biquad_100k_q1.txt", 201, 10e3, 1e6))
         self.assertAlmostEqual(result.f0 / 100e3, 1, delta=1e-4)
         self.assertAlmostEqual(result.q, 1.0, delta=1e-4)
         self.assertAlmostEqual(result.gain / 1e5, 1, delta=1e-4)
@@ -20,15 +20,15 @@ class AnalyticBandPass(unittest.TestCase):
     def test_reversed_points_and_negative_sign(self):
         data = acdata.read_wrdata(CASES / "biquad_reversed.txt", 201, 10e3, 1e6)
         self.assertEqual([f for f, _ in data], sorted(f for f, _ in data))
-        result = biquad.fit_bandpass(data)
+        result = biquad.measure_bandpass(data)
         self.assertAlmostEqual(result.f0 / 87e3, 1, delta=1e-4)
         self.assertAlmostEqual(result.q, 1.1, delta=1e-4)
         self.assertAlmostEqual(result.gain / -1e5, 1, delta=1e-4)
 
     def test_order_of_points_does_not_matter(self):
         data = acdata.read_wrdata(CASES / "biquad_100k_q1.txt")
-        forward = biquad.fit_bandpass(data)
-        backward = biquad.fit_bandpass(list(reversed(data)))
+        forward = biquad.measure_bandpass(data)
+        backward = biquad.measure_bandpass(list(reversed(data)))
         self.assertEqual((forward.f0, forward.q, forward.gain), (backward.f0, backward.q, backward.gain))
 
     def test_response_at(self):
@@ -40,7 +40,7 @@ class AnalyticBandPass(unittest.TestCase):
     def test_peak_at_edge_fails(self):
         data = [(f, h) for f, h in acdata.read_wrdata(CASES / "biquad_100k_q1.txt") if f > 100e3]
         with self.assertRaises(biquad.FitError):
-            biquad.fit_bandpass(data)
+            biquad.measure_bandpass(data)
 
 
 class NgspiceOutput(unittest.TestCase):
@@ -49,7 +49,7 @@ class NgspiceOutput(unittest.TestCase):
             subprocess.run(["ngspice", "-b", str(CASES / "rlc_bandpass.sp")], cwd=folder,
                            check=True, capture_output=True)
             data = acdata.read_wrdata(Path(folder) / "rlc.txt", 201, 10e3, 1e6)
-        result = biquad.fit_bandpass(data)
+        result = biquad.measure_bandpass(data)
         self.assertAlmostEqual(result.f0 / (1 / (2 * math.pi * math.sqrt(0.2 * 12.5e-12))), 1, delta=1e-3)
         self.assertAlmostEqual(result.q / (1e5 * math.sqrt(12.5e-12 / 0.2)), 1, delta=1e-3)
         self.assertAlmostEqual(result.gain / 1e5, 1, delta=1e-3)
