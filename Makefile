@@ -1,6 +1,7 @@
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CHAIN_BENCHES := trim noise power tone tia_loop follower_loop
+CHAIN_BENCHES := trim noise power tone tia_loop follower_loop core_ac
 
 .PHONY: all chain test check
 
@@ -16,7 +17,7 @@ test:
 
 check: test
 	@for config in $(CONFIGS); do \
-		signoff run $$config || exit 1; \
+		signoff run $$config -j $(JOBS) || exit 1; \
 	done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -1,16 +1,20 @@
-"""Command benches that trim the chain first: trim, mismatch, noise, thd, tone."""
+"""Command benches of the chain: trim, mismatch, noise, thd and tone trim it
+first; trim_map reads f0 at every code."""
 
 import argparse
 import math
 import sys
 import tomllib
 
-from . import chain, simulate, spectrum
+from . import chain, simulate, spectrum, trim
 
 LIMITS = simulate.ROOT / "signoff" / "hoappg.limits.toml"
 TONE_PEAK_A = 0.5e-6
 SETTLE_S = 300e-6
 WINDOW_PERIODS = 20
+# VCM settles through its 700 Hz noise filter, about 0.2 ms a time constant,
+# so the tone is read 1.5 ms after the supply ramp.
+START_S = 1.5e-3
 
 
 def show(name, value):
@@ -76,25 +80,44 @@ def bench_thd(line, code):
 
 
 def bench_tone(line, code):
-    stop = SETTLE_S + 200e-6 + WINDOW_PERIODS / chain.TONE_HZ
+    stop = START_S + WINDOW_PERIODS / chain.TONE_HZ
     start = stop - WINDOW_PERIODS / chain.TONE_HZ
     wave, figures = line.transient(
         "tone", code, f"dc 0 sin({chain.PHOTO_DC} {TONE_PEAK_A:g} {chain.TONE_HZ:g})",
         stop, start, ramp=True)
     amplitude = abs(spectrum.harmonic(wave, chain.TONE_HZ, WINDOW_PERIODS))
+    show("vcm_start_us", figures["vcm_start_us"])
     show("vcm_v", figures["vcm_v"])
     show("out_tone_v", amplitude)
     show("gain_dbohm", 20 * math.log10(amplitude / TONE_PEAK_A))
 
 
+def bench_trim_map():
+    """f0 at every code against f0 at the nominal code, at the corner itself."""
+    header, netlist, folder = simulate.sign_off_files()
+    line = chain.Chain(header, netlist, folder)
+    f0 = [line.bandpass(code).f0 for code in range(32)]
+    nominal = f0[trim.NOMINAL_CODE]
+    for code, value in enumerate(f0):
+        show(f"f0_khz_code{code}", value / 1e3)
+    show("f0_nominal_khz", nominal / 1e3)
+    show("span_low_pct", 100 * (f0[0] / nominal - 1))
+    show("span_high_pct", 100 * (f0[31] / nominal - 1))
+    show("step_pct", max(100 * abs(b - a) / nominal for a, b in zip(f0, f0[1:])))
+
+
 BENCHES = {"trim": bench_trim, "mismatch": bench_mismatch, "noise": bench_noise,
            "thd": bench_thd, "tone": bench_tone}
+UNTRIMMED = {"trim_map": bench_trim_map}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hoappg.bench")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("bench", choices=sorted(BENCHES) + sorted(UNTRIMMED))
     arguments = parser.parse_args(argv)
+    if arguments.bench in UNTRIMMED:
+        UNTRIMMED[arguments.bench]()
+        return 0
     line, code = trimmed_chain()
     BENCHES[arguments.bench](line, code)
     return 0

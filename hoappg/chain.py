@@ -16,6 +16,10 @@ AC_STOP = 1e6
 TONE_HZ = 100e3
 OUT_PEAK_V = 0.2     # 0.4 Vpp at OUT
 PHOTO_DC = 1e-6
+START_CODE = 16
+START_S = 0.3e-3
+VCM_NOMINAL = 0.45
+VCM_TOLERANCE = 0.025
 
 
 PROBE_V = 5e-3
@@ -65,26 +69,62 @@ Vprobe_g3_b probe_g3_b 0 1.0
 """
 
 
-def _head(title, header_path, netlist_path, code):
+def _head(title, header_path, netlist_path, code, start=None):
     lines = [f"* {title}", f".include {header_path}", f".include {netlist_path}"]
     lines += [f".include {ROOT / parent}" for parent in PARENTS]
     lines += [f".param code={code}", f".include {FIXTURE}"]
+    if start is not None:
+        lines.append(f".include {start}")
     return "\n".join(lines) + "\n"
 
 
+def read_last_voltages(path):
+    """Node voltages at the last point of an ngspice ASCII raw file."""
+    text = Path(path).read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in text if line.startswith("No. Variables:")))
+        first = text.index("Variables:") + 1
+        values = text.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise simulate.SimulationError(f"{path}: not an ASCII raw file") from error
+    names = []
+    for line in text[first:first + count]:
+        fields = line.split()
+        if len(fields) < 3:
+            raise simulate.SimulationError(f"{path}: bad variable line {line!r}")
+        name = fields[1]
+        if name.lower().startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        names.append((name, fields[2]))
+    numbers = [line.split()[-1] for line in text[values:] if line.strip()]
+    if len(numbers) < count or len(numbers) % count:
+        raise simulate.SimulationError(f"{path}: {len(numbers)} values for {count} variables")
+    last = [float(number) for number in numbers[-count:]]
+    return {name: value for (name, kind), value in zip(names, last)
+            if kind == "voltage" and "#" not in name and name != "time"}
+
+
+CORE_NODES = ["x", "y", "z", "w"]
+
+
 def _operating_point_lines():
-    return """op
-let vcm_op = v(VCM)
-let out_op = v(OUT)
-echo "vcm_v = $&vcm_op"
-echo "out_v = $&out_op"
-"""
+    lines = "op\nlet vcm_op = v(VCM)\nlet out_op = v(OUT)\n"
+    lines += 'echo "vcm_v = $&vcm_op"\necho "out_v = $&out_op"\n'
+    for node in CORE_NODES:
+        lines += f'let {node}_op = v(xchip.xcore.{node})\necho "core_{node}_v = $&{node}_op"\n'
+    return lines
 
 
 def _check_operating_point(figures, where):
+    """The solver can settle on a false point, with core nodes beyond the
+    rails, that no supply ramp reaches; such a run has no figures."""
     vcm, out = figures.get("vcm_v"), figures.get("out_v")
     if vcm is None or out is None or not 0.3 < vcm < 0.6 or abs(out - vcm) > 0.15:
         raise simulate.SimulationError(f"{where}: implausible operating point (VCM {vcm}, OUT {out})")
+    for node in CORE_NODES:
+        level = figures.get(f"core_{node}_v")
+        if level is None or not 0.1 < level < 1.5:
+            raise simulate.SimulationError(f"{where}: implausible operating point (core {node.upper()} at {level} V)")
 
 
 class Chain:
@@ -98,12 +138,46 @@ class Chain:
         self.corner_header.write_text(header)
         self.search_header = self.folder / "search_header.spice"
         self.search_header.write_text(trim.search_header(header))
+        self._starts = {}
+
+    def start(self, search=False):
+        """A .nodeset file of the state the chain reaches after a supply ramp.
+
+        Newton from zero fails on the chain, and gmin stepping can settle on
+        a false point, with core nodes beyond the rails, that no supply ramp
+        reaches. Every operating point therefore starts from the end of a
+        ramp at the same header, 1.2 ms on, when VCM has settled through its
+        filter. The code is the middle one; the state moves little with it.
+        """
+        key = "search" if search else "corner"
+        if key in self._starts:
+            return self._starts[key]
+        header = self.search_header if search else self.corner_header
+        name = f"start_{key}"
+        deck = _head(f"hoappg chain start from a supply ramp, {key} header", header, self.netlist, START_CODE)
+        deck += f"""Vdd VDD 0 pwl(0 0 20u {{vdd}})
+Iph IN 0 dc {PHOTO_DC}
+.control
+tran 2u {START_S} {START_S - 4e-6} uic
+set filetype=ascii
+write {name}.raw
+echo "run_done = 1"
+.endc
+.end
+"""
+        simulate.run(deck, self.folder, name)
+        voltages = read_last_voltages(self.folder / f"{name}.raw")
+        lines = [f".nodeset v({node})={level:.6g}" for node, level in sorted(voltages.items())]
+        path = self.folder / f"{name}.spice"
+        path.write_text(f"* state after the supply ramp, written by hoappg.chain\n" + "\n".join(lines) + "\n")
+        self._starts[key] = path
+        return path
 
     def response(self, code, search=False):
         """Transimpedance OUT/photocurrent as [(Hz, complex ohm)]."""
         header = self.search_header if search else self.corner_header
         name = f"ac_{'search' if search else 'corner'}_{code}"
-        deck = _head(f"hoappg chain AC, code {code}", header, self.netlist, code)
+        deck = _head(f"hoappg chain AC, code {code}", header, self.netlist, code, self.start(search))
         deck += f"""Vdd VDD 0 {{vdd}}
 Iph IN 0 dc {PHOTO_DC} ac 1
 .control
@@ -147,7 +221,7 @@ echo "run_done = 1"
         conductance = simulate.run(deck, self.folder, probe)
 
         name = f"noise_{code}"
-        deck = _head(f"hoappg chain noise, code {code}", self.corner_header, self.netlist, code)
+        deck = _head(f"hoappg chain noise, code {code}", self.corner_header, self.netlist, code, self.start())
         deck += f"Vdd VDD 0 {{vdd}}\nIph IN 0 dc {PHOTO_DC} ac 1\n" + INJECTION_LINES
         deck += f"""
 .control
@@ -185,12 +259,20 @@ echo "input_noise = $&input_noise"
     def transient(self, name, code, photocurrent, stop, start, ramp=False, probes=()):
         """v(OUT) - v(VCM) after start, evenly sampled, and the probes' extremes."""
         supply = ("Vdd VDD 0 pwl(0 0 20u {vdd})" if ramp else "Vdd VDD 0 {vdd}")
-        deck = _head(f"hoappg chain transient {name}, code {code}", self.corner_header, self.netlist, code)
+        deck = _head(f"hoappg chain transient {name}, code {code}", self.corner_header, self.netlist, code,
+                     None if ramp else self.start())
         deck += f"{supply}\nIph IN 0 {photocurrent}\n.control\n"
-        deck += f"tran 20n {stop} {start}{' uic' if ramp else ''}\n"
+        # From a ramp the whole run is kept, so that the start-up of VCM can
+        # be timed; the figures below still come from after start.
+        deck += f"tran 20n {stop} {0 if ramp else start}{' uic' if ramp else ''}\n"
+        if ramp:
+            deck += (f"let vcm_off = abs(v(VCM) - {VCM_NOMINAL}) - {VCM_TOLERANCE}\n"
+                     "meas tran vcm_start when vcm_off=0 cross=last\n"
+                     "let vcm_start_us = 1e6 * vcm_start\n"
+                     "echo \"vcm_start_us = $&vcm_start_us\"\n")
         deck += "linearize\nlet vo = v(OUT) - v(VCM)\nset wr_singlescale\nset wr_vecnames\n"
         deck += f"wrdata {name}.txt vo\n"
-        deck += "meas tran vcm_v avg v(VCM)\necho \"vcm_v = $&vcm_v\"\n"
+        deck += f"meas tran vcm_v avg v(VCM) from={start}\necho \"vcm_v = $&vcm_v\"\n"
         for label, node in probes:
             deck += f"meas tran {label}_max max {node}\necho \"{label}_max = $&{label}_max\"\n"
             deck += f"meas tran {label}_min min {node}\necho \"{label}_min = $&{label}_min\"\n"

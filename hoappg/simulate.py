@@ -15,6 +15,20 @@ class SimulationError(RuntimeError):
     pass
 
 
+ITERATION_TROUBLE = re.compile(r"(?i)(singular matrix|out of range for \^)")
+RECOVERED = re.compile(r"(?i)(gmin stepping completed|source stepping completed|op finished successfully)")
+
+
+def _recovered(lines, number):
+    """A singular matrix or an overflow of a resistor's voltage law met on the
+    way to the operating point, which a later gmin or source stepping got
+    past, is not a failed run; any other is. An operating point that fails in
+    the end prints its own error line."""
+    if not ITERATION_TROUBLE.search(lines[number]):
+        return False
+    return any(RECOVERED.search(line) for line in lines[number + 1:])
+
+
 def run(deck, folder, name):
     """Run one deck in folder; return its figures printed as name = number.
 
@@ -29,7 +43,9 @@ def run(deck, folder, name):
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text(errors="replace")
-    bad = [line for line in text.splitlines() if FAILURE.search(line)]
+    lines = text.splitlines()
+    bad = [line for number, line in enumerate(lines)
+           if FAILURE.search(line) and not _recovered(lines, number)]
     if result.returncode != 0 or bad:
         detail = bad[0] if bad else f"exit {result.returncode}"
         raise SimulationError(f"{folder / name}.sp: {detail}")

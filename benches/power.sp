@@ -1,0 +1,25 @@
+hoappg supply power at the nominal code with 1 uA of photocurrent
+.include $ROOT/spice/mcfoa.sp
+.include $ROOT/spice/bpcore.sp
+.include $ROOT/spice/refs.sp
+.include $ROOT/spice/hoappg.sp
+.param code=13
+.include $ROOT/benches/chain_fixture.sp
+Vdd VDD 0 pwl(0 0 20u {vdd})
+Iph IN 0 dc 1u
+
+.control
+* The current is read at the end of a transient from a supply ramp, so it is
+* that of the state the chain powers up into, never a false operating point.
+tran 1u 600u uic
+meas tran supply_current avg i(Vdd) from=500u to=600u
+meas tran supply avg v(VDD) from=500u to=600u
+meas tran iref_pin avg v(IREF) from=500u to=600u
+meas tran vcm_v avg v(VCM) from=500u to=600u
+let power = 1e6 * (-supply_current * supply + 5e-6 * iref_pin)
+let current_ua = -1e6 * supply_current
+echo "supply_ua = $&current_ua"
+echo "vcm_v = $&vcm_v"
+echo "power_uw = $&power"
+.endc
+.end

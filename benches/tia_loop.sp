@@ -1,0 +1,101 @@
+TIA loop gain and closed-loop bandwidth at trim codes 0 and 31
+
+* SUPPLIES AND REFERENCES
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VREF vref 0 0.9
+
+* CODE 0 TIA
+XTIA0 in0 out0 fb0 vref ib0 vdd vss tia
+VBREAK0 fb0 out0 dc 0 ac 0
+IINJECT0 0 out0 dc 0 ac 0
+CPD0 in0 vss 10p
+IPD0 in0 vss dc 1u ac 0
+IIB0 ib0 vss 5u
+RIB0 ib0 vss 10meg
+CIB0 ib0 vss 1p
+
+* CODE 0 G3 ARRAY TO THE FILTER NODE
+XG30 out0 z0 vss vss vss vss vss vdd vdd vdd vdd vdd vdd vss garray_tg
+VZ0 z0 0 0.9
+
+* CODE 31 TIA
+XTIA31 in31 out31 fb31 vref ib31 vdd vss tia
+VBREAK31 fb31 out31 dc 0 ac 0
+IINJECT31 0 out31 dc 0 ac 0
+CPD31 in31 vss 10p
+IPD31 in31 vss dc 1u ac 0
+IIB31 ib31 vss 5u
+RIB31 ib31 vss 10meg
+CIB31 ib31 vss 1p
+
+* CODE 31 G3 ARRAY TO THE FILTER NODE
+XG331 out31 z31 vdd vdd vdd vdd vdd vss vss vss vss vss vdd vss garray_tg
+VZ31 z31 0 0.9
+
+* The xhigh_po feedback resistor can pull Newton onto a false operating point, so the
+* loop nodes start at their expected levels.
+.nodeset v(out0)=1 v(fb0)=1 v(in0)=0.9 v(out31)=1 v(fb31)=1 v(in31)=0.9
+
+.control
+* OPERATING POINT
+op
+let outdc0 = v(out0)
+let outdc31 = v(out31)
+echo "out_dc_v = $&outdc0"
+echo "out_dc_v = $&outdc31"
+
+* LOOP GAIN
+* Tian method at the OUT to FB break: a voltage run, then a current run
+alter @vbreak0[acmag]=1
+alter @vbreak31[acmag]=1
+ac dec 200 1k 1g
+alter @vbreak0[acmag]=0
+alter @vbreak31[acmag]=0
+alter @iinject0[acmag]=1
+alter @iinject31[acmag]=1
+ac dec 200 1k 1g
+alter @iinject0[acmag]=0
+alter @iinject31[acmag]=0
+
+* 200 points a decade keep the phase reading within 0.1 deg
+let tv0 = -ac1.v(out0)/ac1.v(fb0)
+let ti0 = (1 + i(vbreak0))/(-i(vbreak0))
+let loop0 = (tv0*ti0 - 1)/(tv0 + ti0 + 2)
+let loopdb0 = db(loop0)
+let loopph0 = 180*cph(loop0)/pi
+let tv31 = -ac1.v(out31)/ac1.v(fb31)
+let ti31 = (1 + i(vbreak31))/(-i(vbreak31))
+let loop31 = (tv31*ti31 - 1)/(tv31 + ti31 + 2)
+let loopdb31 = db(loop31)
+let loopph31 = 180*cph(loop31)/pi
+
+meas ac fc0 when loopdb0=0
+meas ac phase0 find loopph0 at=fc0
+meas ac fc31 when loopdb31=0
+meas ac phase31 find loopph31 at=fc31
+let pm0 = 180 + phase0
+let pm31 = 180 + phase31
+echo "pm_deg = $&pm0"
+echo "pm_deg = $&pm31"
+let fcmhz0 = fc0/1e6
+let fcmhz31 = fc31/1e6
+echo "fc_mhz = $&fcmhz0"
+echo "fc_mhz = $&fcmhz31"
+
+* CLOSED-LOOP BANDWIDTH
+* photocurrent drawn out of IN, -3 dB from the 1 kHz transimpedance, worse code
+alter @ipd0[acmag]=1
+alter @ipd31[acmag]=1
+ac dec 200 1k 1g
+meas ac zt0 find vdb(out0) at=1e3
+meas ac zt31 find vdb(out31) at=1e3
+let edge0 = zt0 - 3
+let edge31 = zt31 - 3
+meas ac f3db0 when vdb(out0)=$&edge0 fall=last
+meas ac f3db31 when vdb(out31)=$&edge31 fall=last
+let bw = min(f3db0, f3db31)/1e6
+echo "bw_mhz = $&bw"
+.endc
+
+.end

@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below was shown with a concrete
+failing case. The table gives the fix and the run that covers it. "Made"
+says whether that run has been made on the current schematic.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Made
+   * - R1
+     - With M1's body on VSS the body effect sets both follower gains near
+       0.8, so Q falls to about 0.8 at every corner and the trim runs out at
+       slow.
+     - blocks q, f0
+     - M1 of every follower and the VREF replica sit in deep n-well with the
+       body on the source.
+     - q row; fitted beta1 and beta2 of the model bench
+     - q row yes, model no
+   * - R2
+     - X sits 0.115 V below VCM and W at VCM, each with 0.2 V of swing, so
+       one follower window cannot hold both at slow_hot.
+     - blocks thd
+     - G2 = 2 G1, C1 = 2 C2, VCM held at 0.45 V, level shift where the
+       window is narrow.
+     - thd at slow_cold and slow_hot; crossing run at ff, 1.62 V, 70 C
+     - thd yes, crossing no
+   * - R3
+     - With VCM following the threshold, TIA_OUT and Z leave their windows at
+       1.62 V, ss, 0 C.
+     - blocks thd
+     - VCM held at 0.45 V within 25 mV; the body-tied M1 lowers the upper
+       nodes by about 0.1 V.
+     - thd at slow_cold, which prints the peaks of Z and TIA_OUT
+     - yes
+   * - R4
+     - With Cf = 0.8 pF the Rf Cf zero lands on the crossover and the TIA
+       has 39 deg of margin.
+     - blocks tia_pm
+     - Cf = 1.0 pF and the second pole at 20 MHz or above.
+     - tia_pm at codes 0 and 31; tia_bw at every corner
+     - yes
+   * - R5
+     - About ten short devices feed Y and Z, and their channel and flicker
+       noise alone exceed the noise budget.
+     - blocks noise
+     - Devices feeding Y and Z have L of 15 um or more; as few Y mirror
+       stages as the sign allows.
+     - noise row at slow_hot, with the device parts of the bench in
+       doc/design_notes.md
+     - yes; missed (2.66 pA/rtHz), pending
+   * - R6
+     - A cascoded copy held still while its shunt's drain swings gives a
+       square-law error near -40 dBc.
+     - costs THD margin
+     - Each copy's cascode is driven from X or W, so its drain follows the
+       shunt's.
+     - thd at slow_cold and slow_hot
+     - yes
+   * - R7
+     - The old trim law ran out at the top at the slow corners.
+     - costs margin
+     - G = (29 + code) Gnom / 42, code 13 nominal.
+     - trim_span_low, trim_span_high, trim_step; code printed by trim; yield
+     - yes
+   * - R8
+     - A trim step read against 100 kHz fails at fast for any 5-bit law.
+     - blocks trim_step
+     - Every trim_map figure is read against f0 at the nominal code on the
+       same corner.
+     - trim_map at every corner
+     - yes
+   * - R9
+     - ngspice drops the res_xhigh_po temperature coefficient, which moves
+       f0 by +12 % and -7 % on silicon.
+     - f0 on silicon
+     - None inside the specification. The datasheet states it as a limit of
+       the resistor; a compensated array is the first variant.
+     - model_f0; model run with the kit's coefficients
+     - no, the model is not built
+   * - R10
+     - The unit resistor was written as 8 / Glsb.
+     - minor
+     - Ru = 1 / (4 Glsb), 1.05 Mohm.
+     - trim_map rows
+     - yes
+
+Findings of the second review
+-----------------------------
+
+These cases were found by reading the plan and the specification. Each
+held for the plan, and each was run on the first-cut schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Made
+   * - S1
+     - With OUT on W, a 2 pF load adds G2 CL to the damping term, so Q
+       falls to 0.89 at nominal and 0.876 at fast, and Q follows the user's
+       load.
+     - blocks q
+     - OUT is driven by a third follower on Z whose shunt current is copied
+       nowhere. W stays internal.
+     - core_ac prints Q with OUT open and with 2 pF; own rows core_q,
+       core_q_open and core_q_load_shift (-0.04 to -0.08 %)
+     - yes
+   * - S2
+     - Mirror and copy devices of 15 um lag about 8.7 deg at f0, which
+       raises Q to about 1.18.
+     - blocks q
+     - MIM lead capacitors from X and W to VCM cancel the lag at f0; they
+       are part of the follower loads in follower_loop.
+     - q row; core_q; follower_pm
+     - yes
+   * - S3
+     - VCM had no load limit. A buffer stabilised for the filter alone rings
+       with a user's decoupling capacitor while follower_pm still passes.
+     - blocks follower_pm in use
+     - The largest load on VCM, 10 pF and 2 uA with no decoupling beyond
+       it, is stated in the port table, every chain bench carries it, and
+       follower_loop runs the VCM loop with and without it.
+     - follower_pm
+     - yes; missed with the load at slow_cold and slow_hot (41.8 and
+       44.6 deg), pending

@@ -1,0 +1,52 @@
+.subckt tia IN OUT FB VREF IB VDD VSS
+
+* BIAS
+* Every current is a copy of 1 uA unit devices, repeated rather than widened so that
+* the ratios hold. L = 4 keeps the copies within 3 % across the Vds they see.
+XMP0A IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; IB diode, five units
+XMP0B IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMP0C IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMP0D IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMP0E IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMP1 NB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; 1 uA into the NMOS diode
+XMN0 NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+
+* INPUT STAGE
+XMN5A TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; tail, six units
+XMN5B TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMN5C TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMN5D TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMN5E TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMN5F TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMN1 MIR IN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=1 AD=8.7 AS=8.7 PD=60.58 PS=60.58 ; weak inversion, flicker well under thermal at 100 kHz
+XMN2 N1 VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=1 AD=8.7 AS=8.7 PD=60.58 PS=60.58
+XMP3 MIR MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=2 AD=0.87 AS=0.87 PD=6.58 PS=6.58 ; low gm for noise, mirror pole kept above 40 MHz
+XMP4 N1 MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=2 AD=0.87 AS=0.87 PD=6.58 PS=6.58
+
+* OUTPUT STAGE
+XMP6 OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 AD=11.6 AS=11.6 PD=80.58 PS=80.58 ; about 175 uS at 12 uA
+XMN7A OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; sink, nine units
+XMN7B OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMN7C OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMN7D OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMN7E OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMN7F OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMN7G OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMN7H OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMN7I OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+* Cc of 0.36 pF sets the GBW near 24 MHz. Rz of 29 kohm is well above 1/gm of XMP6,
+* so its zero sits in the left half plane near the output pole and buys about 10 deg of margin.
+XCC N1 CZ sky130_fd_pr__cap_mim_m3_1 W=13.3 L=13.3
+XRZ CZ OUT VSS sky130_fd_pr__res_high_po_0p35 L=28
+
+* FEEDBACK
+XRF IN FB VSS sky130_fd_pr__res_xhigh_po_0p35 L=13.59 ; 100 kohm at tt
+XCF IN FB sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 ; 1.0 pF, bottom plate on the driven side
+
+* ESTIMATED WIRE LOADS
+CWIN IN VSS 5f ; 50 um from the pad
+CWN1 N1 VSS 2f ; 20 um
+CWOUT OUT VSS 5f ; 50 um to the G3 array
+CWFB FB VSS 3f ; 30 um
+
+.ends tia
