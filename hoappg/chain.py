@@ -146,8 +146,10 @@ class Chain:
         Newton from zero fails on the chain, and gmin stepping can settle on
         a false point, with core nodes beyond the rails, that no supply ramp
         reaches. Every operating point therefore starts from the end of a
-        ramp at the same header, 1.2 ms on, when VCM has settled through its
-        filter. The code is the middle one; the state moves little with it.
+        ramp at the same header, 0.3 ms on. VCM is then still settling
+        through its filter, but the state is near enough for Newton to
+        converge from it. The code is the middle one; the state moves little
+        with it.
         """
         key = "search" if search else "corner"
         if key in self._starts:
