@@ -171,7 +171,7 @@ echo "run_done = 1"
         voltages = read_last_voltages(self.folder / f"{name}.raw")
         lines = [f".nodeset v({node})={level:.6g}" for node, level in sorted(voltages.items())]
         path = self.folder / f"{name}.spice"
-        path.write_text(f"* state after the supply ramp, written by hoappg.chain\n" + "\n".join(lines) + "\n")
+        path.write_text("* state after the supply ramp, written by hoappg.chain\n" + "\n".join(lines) + "\n")
         self._starts[key] = path
         return path
 

@@ -50,7 +50,7 @@ def run(deck, folder, name):
         detail = bad[0] if bad else f"exit {result.returncode}"
         raise SimulationError(f"{folder / name}.sp: {detail}")
     figures = {}
-    for line in text.splitlines():
+    for line in lines:
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
