@@ -30,9 +30,13 @@ def filter_figures(bandpass):
     return {"f0": bandpass.f0 / 1e3, "q": bandpass.q, "gain": bandpass.gain_db}
 
 
+def signed_off_chain():
+    """The chain at the corner and sample that signoff gives this run."""
+    return chain.Chain(*simulate.sign_off_files())
+
+
 def trimmed_chain():
-    header, netlist, folder = simulate.sign_off_files()
-    line = chain.Chain(header, netlist, folder)
+    line = signed_off_chain()
     code, measured = line.trim()
     for searched in sorted(measured):
         show(f"search_f0_khz_code{searched}", measured[searched] / 1e3)
@@ -81,10 +85,9 @@ def bench_thd(line, code):
 
 def bench_tone(line, code):
     stop = START_S + WINDOW_PERIODS / chain.TONE_HZ
-    start = stop - WINDOW_PERIODS / chain.TONE_HZ
     wave, figures = line.transient(
         "tone", code, f"dc 0 sin({chain.PHOTO_DC} {TONE_PEAK_A:g} {chain.TONE_HZ:g})",
-        stop, start, ramp=True)
+        stop, START_S, ramp=True)
     amplitude = abs(spectrum.harmonic(wave, chain.TONE_HZ, WINDOW_PERIODS))
     show("vcm_start_us", figures["vcm_start_us"])
     show("vcm_v", figures["vcm_v"])
@@ -94,8 +97,7 @@ def bench_tone(line, code):
 
 def bench_trim_map():
     """f0 at every code against f0 at the nominal code, at the corner itself."""
-    header, netlist, folder = simulate.sign_off_files()
-    line = chain.Chain(header, netlist, folder)
+    line = signed_off_chain()
     f0 = [line.bandpass(code).f0 for code in range(32)]
     nominal = f0[trim.NOMINAL_CODE]
     for code, value in enumerate(f0):

@@ -201,8 +201,7 @@ echo "run_done = 1"
         return biquad.measure_bandpass(self.response(code, search))
 
     def trim(self):
-        code, measured = trim.search(lambda c: self.bandpass(c, search=True).f0)
-        return code, measured
+        return trim.search(lambda c: self.bandpass(c, search=True).f0)
 
     def noise_at(self, code, frequency=TONE_HZ):
         """Input-referred photocurrent noise in A/rtHz, and its parts.
