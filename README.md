@@ -57,13 +57,13 @@ temperature.
 | Gain of a tone through the chain, from a supply ramp | 99.96 dBohm | 98.4 dBohm, fast | 97 to 103 dBohm | tone, after trim |
 | Input noise at 100 kHz | 3.23 pA/rtHz (1) | 2.66 pA/rtHz, slow_hot: missed | 2.0 pA/rtHz at slow_hot | noise, after trim |
 | THD at 0.4 Vpp | | -43.7 dBc, slow_cold | -40 dBc at slow_cold and slow_hot | thd, after trim |
-| Power, 1 uA photocurrent | 152.5 uW | | 250 uW at tt | power, code 13 |
-| TIA phase margin, worst of codes 0 and 31 | 61.5 deg | 65.4 deg, slow_hot | 50 deg at slow_cold and slow_hot | tia_loop |
-| TIA closed-loop bandwidth | 2.09 MHz | 1.62 MHz, slow_hot | 1 MHz | tia_loop |
-| Follower and VCM buffer phase margin | 45.5 deg | 41.8 deg, slow_cold: missed | 45 deg | follower_loop (VCM with 10 pF and 2 uA) |
+| Power, 1 uA photocurrent | 152.5 uW | | 250 uW at tt | power, before trim (code 13) |
+| TIA phase margin, worst of codes 0 and 31 | 61.5 deg | 65.4 deg, slow_hot | 50 deg at slow_cold and slow_hot | tia_loop, codes 0 and 31, no trim |
+| TIA closed-loop bandwidth | 2.09 MHz | 1.62 MHz, slow_hot | 1 MHz | tia_loop, codes 0 and 31, no trim |
+| Follower and VCM buffer phase margin | 45.5 deg | 41.8 deg, slow_cold: missed | 45 deg | follower_loop (VCM with 10 pF and 2 uA), before trim (code 13) |
 | Trim step, spans | 2.40 %, -30.8 %, +42.1 % | 2.40 %, -30.7 %, +41.3 % | 2.5 %, -30 %, +30 % | trim_map, every code |
 | Mismatch yield, 50 samples | | 50 of 50 at slow_hot | 0.96 | mismatch, each sample trimmed |
-| VCM settled within 25 mV after the ramp | 598 us | 1326 us, slow_hot | own row, 1500 us | tone |
+| VCM settled within 25 mV after the ramp | 598 us | 1326 us, slow_hot | own row, 1500 us | tone, after trim |
 
 (1) From `signoff sim signoff/hoappg.toml noise --corner tt`; the noise row
 itself is judged at slow_hot only.
