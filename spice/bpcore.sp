@@ -3,16 +3,20 @@
 XA X Y Z W OUT IB VDD VSS mcfoa
 
 * INTEGRATING CAPACITORS
-* Three equal units, two for C1 and one for C2, with Y and Z on the top plate
+* Six equal units, four for C1 (63.6 pF) and two for C2 (31.8 pF), with Y and
+* Z on the top plate
 XC1A Y VCM sky130_fd_pr__cap_mim_m3_1 W=89 L=89 ; 15.9 pF
 XC1B Y VCM sky130_fd_pr__cap_mim_m3_1 W=89 L=89 ; 15.9 pF
-XC2 Z VCM sky130_fd_pr__cap_mim_m3_1 W=89 L=89 ; 15.9 pF
+XC1C Y VCM sky130_fd_pr__cap_mim_m3_1 W=89 L=89 ; 15.9 pF
+XC1D Y VCM sky130_fd_pr__cap_mim_m3_1 W=89 L=89 ; 15.9 pF
+XC2A Z VCM sky130_fd_pr__cap_mim_m3_1 W=89 L=89 ; 15.9 pF
+XC2B Z VCM sky130_fd_pr__cap_mim_m3_1 W=89 L=89 ; 15.9 pF
 
 * LEAD CAPACITORS
 * They cancel the phase lag of the long mirror devices at f0, which would
 * otherwise raise Q.
-XCLX X VCM sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2 ; 2.5 pF
-XCLW W VCM sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85 ; 1.25 pF
+XCLX X VCM sky130_fd_pr__cap_mim_m3_1 W=49.9 L=49.9 ; 5 pF
+XCLW W VCM sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2 ; 2.5 pF
 
 * TRIM ARRAYS
 XG1 W VCM S0 S1 S2 S3 S4 VDD VSS garray_n

@@ -1,57 +1,57 @@
 .subckt garray_tg A B S0 S1 S2 S3 S4 SB0 SB1 SB2 SB3 SB4 VDD VSS
 * Same unit and law as garray_n. Here both ends sit near 0.9 to 1.3 V, where
 * an NMOS switch alone turns off at 1.62 V, so every branch has a
-* transmission gate on the TIA side. Per Glsb of its branch each gate has a
-* pfet_01v8_lvt 0.84/0.35 finger and an nfet_01v8_lvt 0.42/0.15 finger, so
+* transmission gate on the TIA side. Per Glsb of its branch each gate has two
+* pfet_01v8_lvt 0.84/0.35 fingers and two nfet_01v8_lvt 0.42/0.15 fingers, so
 * Ron/R is the same in every branch (0.1 to 0.3 % at slow_cold).
 
 * BASE, 7 PARALLEL AND A STRING OF 4 (29 GLSB)
-XMBN A VDD NB VSS sky130_fd_pr__nfet_01v8_lvt W=12.18 L=0.15 nf=29 AD=3.53 AS=3.53 PD=24.94 PS=24.94 ; always-on dummy
-XMBP A VSS NB VDD sky130_fd_pr__pfet_01v8_lvt W=24.36 L=0.35 nf=29 AD=7.06 AS=7.06 PD=49.30 PS=49.30 ; always-on dummy
-XRB0 NB B VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
-XRB1 NB B VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
-XRB2 NB B VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
-XRB3 NB B VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
-XRB4 NB B VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
-XRB5 NB B VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
-XRB6 NB B VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
-XRB7 NB NB1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
-XRB8 NB1 NB2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
-XRB9 NB2 NB3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
-XRB10 NB3 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
+XMBN A VDD NB VSS sky130_fd_pr__nfet_01v8_lvt W=24.36 L=0.15 nf=58 AD=7.06 AS=7.06 PD=49.30 PS=49.30 ; always-on dummy
+XMBP A VSS NB VDD sky130_fd_pr__pfet_01v8_lvt W=48.72 L=0.35 nf=58 AD=14.13 AS=14.13 PD=98.02 PS=98.02 ; always-on dummy
+XRB0 NB B VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
+XRB1 NB B VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
+XRB2 NB B VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
+XRB3 NB B VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
+XRB4 NB B VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
+XRB5 NB B VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
+XRB6 NB B VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
+XRB7 NB NB1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
+XRB8 NB1 NB2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
+XRB9 NB2 NB3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
+XRB10 NB3 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
 
 * BIT 4, 4 PARALLEL (16 GLSB)
-XM4N A S4 N4 VSS sky130_fd_pr__nfet_01v8_lvt W=6.72 L=0.15 nf=16 AD=1.95 AS=1.95 PD=14.02 PS=14.02
-XM4P A SB4 N4 VDD sky130_fd_pr__pfet_01v8_lvt W=13.44 L=0.35 nf=16 AD=3.90 AS=3.90 PD=27.46 PS=27.46
-XR40 N4 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
-XR41 N4 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
-XR42 N4 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
-XR43 N4 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
+XM4N A S4 N4 VSS sky130_fd_pr__nfet_01v8_lvt W=13.44 L=0.15 nf=32 AD=3.90 AS=3.90 PD=27.46 PS=27.46
+XM4P A SB4 N4 VDD sky130_fd_pr__pfet_01v8_lvt W=26.88 L=0.35 nf=32 AD=7.80 AS=7.80 PD=54.34 PS=54.34
+XR40 N4 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
+XR41 N4 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
+XR42 N4 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
+XR43 N4 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
 
 * BIT 3, 2 PARALLEL (8 GLSB)
-XM3N A S3 N3 VSS sky130_fd_pr__nfet_01v8_lvt W=3.36 L=0.15 nf=8 AD=0.97 AS=0.97 PD=7.30 PS=7.30
-XM3P A SB3 N3 VDD sky130_fd_pr__pfet_01v8_lvt W=6.72 L=0.35 nf=8 AD=1.95 AS=1.95 PD=14.02 PS=14.02
-XR30 N3 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
-XR31 N3 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
+XM3N A S3 N3 VSS sky130_fd_pr__nfet_01v8_lvt W=6.72 L=0.15 nf=16 AD=1.95 AS=1.95 PD=14.02 PS=14.02
+XM3P A SB3 N3 VDD sky130_fd_pr__pfet_01v8_lvt W=13.44 L=0.35 nf=16 AD=3.90 AS=3.90 PD=27.46 PS=27.46
+XR30 N3 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
+XR31 N3 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
 
 * BIT 2, 1 UNIT (4 GLSB)
-XM2N A S2 N2 VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=4 AD=0.49 AS=0.49 PD=3.94 PS=3.94
-XM2P A SB2 N2 VDD sky130_fd_pr__pfet_01v8_lvt W=3.36 L=0.35 nf=4 AD=0.97 AS=0.97 PD=7.30 PS=7.30
-XR20 N2 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
+XM2N A S2 N2 VSS sky130_fd_pr__nfet_01v8_lvt W=3.36 L=0.15 nf=8 AD=0.97 AS=0.97 PD=7.30 PS=7.30
+XM2P A SB2 N2 VDD sky130_fd_pr__pfet_01v8_lvt W=6.72 L=0.35 nf=8 AD=1.95 AS=1.95 PD=14.02 PS=14.02
+XR20 N2 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
 
 * BIT 1, 2 IN SERIES (2 GLSB)
-XM1N A S1 N1 VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=2 AD=0.24 AS=0.24 PD=2.26 PS=2.26
-XM1P A SB1 N1 VDD sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 nf=2 AD=0.49 AS=0.49 PD=3.94 PS=3.94
-XR10 N1 N11 VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
-XR11 N11 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
+XM1N A S1 N1 VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=4 AD=0.49 AS=0.49 PD=3.94 PS=3.94
+XM1P A SB1 N1 VDD sky130_fd_pr__pfet_01v8_lvt W=3.36 L=0.35 nf=4 AD=0.97 AS=0.97 PD=7.30 PS=7.30
+XR10 N1 N11 VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
+XR11 N11 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
 
 * BIT 0, 4 IN SERIES (1 GLSB)
-XM0N A S0 N0 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.12 AS=0.12 PD=1.42 PS=1.42
-XM0P A SB0 N0 VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 AD=0.24 AS=0.24 PD=2.26 PS=2.26
-XR00 N0 N01 VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
-XR01 N01 N02 VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
-XR02 N02 N03 VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
-XR03 N03 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
+XM0N A S0 N0 VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=2 AD=0.24 AS=0.24 PD=2.26 PS=2.26
+XM0P A SB0 N0 VDD sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 nf=2 AD=0.49 AS=0.49 PD=3.94 PS=3.94
+XR00 N0 N01 VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
+XR01 N01 N02 VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
+XR02 N02 N03 VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
+XR03 N03 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
 
 * WIRING
 CWA A VSS 20f ; estimated wire load, 200 um along the switch row
