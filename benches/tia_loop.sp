@@ -3,7 +3,7 @@ TIA loop gain and closed-loop bandwidth at trim codes 0 and 31
 * SUPPLIES AND REFERENCES
 VDD vdd 0 {vdd}
 VSS vss 0 0
-VREF vref 0 0.9
+VREF vref 0 1.07 ; VCM plus the replica Vgs, 1.05 to 1.1 V over the corners
 
 * CODE 0 TIA
 XTIA0 in0 out0 fb0 vref ib0 vdd vss tia
@@ -17,7 +17,7 @@ CIB0 ib0 vss 1p
 
 * CODE 0 G3 ARRAY TO THE FILTER NODE
 XG30 out0 z0 vss vss vss vss vss vdd vdd vdd vdd vdd vdd vss garray_tg
-VZ0 z0 0 0.9
+VZ0 z0 0 1.07
 
 * CODE 31 TIA
 XTIA31 in31 out31 fb31 vref ib31 vdd vss tia
@@ -31,11 +31,11 @@ CIB31 ib31 vss 1p
 
 * CODE 31 G3 ARRAY TO THE FILTER NODE
 XG331 out31 z31 vdd vdd vdd vdd vdd vss vss vss vss vss vdd vss garray_tg
-VZ31 z31 0 0.9
+VZ31 z31 0 1.07
 
 * The xhigh_po feedback resistor can pull Newton onto a false operating point, so the
 * loop nodes start at their expected levels.
-.nodeset v(out0)=1 v(fb0)=1 v(in0)=0.9 v(out31)=1 v(fb31)=1 v(in31)=0.9
+.nodeset v(out0)=1.17 v(fb0)=1.17 v(in0)=1.07 v(out31)=1.17 v(fb31)=1.17 v(in31)=1.07
 
 .control
 * OPERATING POINT

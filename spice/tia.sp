@@ -24,7 +24,7 @@ XMP3 MIR MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=2 AD=0.87 AS=0.87 PD=6.58
 XMP4 N1 MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=2 AD=0.87 AS=0.87 PD=6.58 PS=6.58
 
 * OUTPUT STAGE
-XMP6 OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 AD=11.6 AS=11.6 PD=80.58 PS=80.58 ; about 175 uS at 12 uA
+XMP6 OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.75 AD=6.96 AS=6.96 PD=48.58 PS=48.58 ; 155 to 177 uS at 13 uA, L = 0.75 keeps gds low at the 1.42 V peak
 XMN7A OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; sink, nine units
 XMN7B OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XMN7C OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
@@ -34,10 +34,10 @@ XMN7F OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=
 XMN7G OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XMN7H OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XMN7I OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-* Cc of 0.36 pF sets the GBW near 24 MHz. Rz of 29 kohm is well above 1/gm of XMP6,
-* so its zero sits in the left half plane near the output pole and buys about 10 deg of margin.
+* Cc of 0.36 pF sets the GBW near 24 MHz. Rz of 41 kohm is well above 1/gm of XMP6, so its
+* zero sits in the left half plane near 11 MHz and buys 10 to 16 deg.
 XCC N1 CZ sky130_fd_pr__cap_mim_m3_1 W=13.3 L=13.3
-XRZ CZ OUT VSS sky130_fd_pr__res_high_po_0p35 L=28
+XRZ CZ OUT VSS sky130_fd_pr__res_high_po_0p35 L=40
 
 * FEEDBACK
 XRF IN FB VSS sky130_fd_pr__res_xhigh_po_0p35 L=13.59 ; 100 kohm at tt
