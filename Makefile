@@ -2,8 +2,13 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHAIN_BENCHES := trim noise power tone tia_loop follower_loop core_ac
+CROSSINGS := crossings/hoappg_crossings.toml
+CROSSING_BENCHES := tia_loop core_ac follower_loop power thd
+CROSSING_CORNERS := ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_hot,slow_cold
+FIGURE_LINE := '^[[:space:]]*[A-Za-z_][A-Za-z0-9_]*[[:space:]]*=[[:space:]]*[-+0-9.eE]+([[:space:]]|$$)'
+comma := ,
 
-.PHONY: all chain test check
+.PHONY: all chain test check crossings
 
 all: chain
 
@@ -21,3 +26,30 @@ check: test
 	done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# CROSSINGS
+# Run once before the corners count as closed, never in CI. signoff exits 1
+# for a missed row as well as for a failed run, so a run counts as failed
+# only when its line carries no figures. A row missed at a crossing is a
+# finding for the design notes and leaves the target passing.
+crossings:
+	@mkdir -p build
+	@{ signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		-j 2 --out build/crossings; echo $$? > build/crossings.status; } 2>&1 | tee build/crossings.log; \
+	status=$$(cat build/crossings.status); \
+	[ $$status -le 1 ] || exit $$status; \
+	failed=0; \
+	for bench in $(CROSSING_BENCHES); do \
+		for corner in $(subst $(comma), ,$(CROSSING_CORNERS)); do \
+			run=build/crossings/spec/$$bench/$$corner; \
+			if grep -Eq "^$$bench $$corner: [A-Za-z_][A-Za-z0-9_]*=" build/crossings.log; then \
+				printf '\n# %s at %s\n' $$bench $$corner >> build/crossings.log; \
+				log=$$run/run.log; [ -f $$log ] || log=$$run/command.log; \
+				grep -E $(FIGURE_LINE) $$log >> build/crossings.log; \
+			else \
+				echo "crossings: $$bench failed at $$corner" | tee -a build/crossings.log; failed=1; \
+			fi; \
+		done; \
+	done; \
+	echo "Figures of every run: build/crossings.log"; \
+	exit $$failed

@@ -6,7 +6,7 @@ import math
 import sys
 import tomllib
 
-from . import chain, simulate, spectrum, trim
+from . import chain, noise, simulate, spectrum, trim
 
 LIMITS = simulate.ROOT / "signoff" / "hoappg.limits.toml"
 TONE_PEAK_A = 0.5e-6
@@ -15,6 +15,8 @@ WINDOW_PERIODS = 20
 # VCM settles through its 700 Hz noise filter, about 0.2 ms a time constant,
 # so the tone is read 1.5 ms after the supply ramp.
 START_S = 1.5e-3
+DEVICE_FLOOR_A = 0.05e-12
+SHARES_TOLERANCE = 0.02
 
 
 def show(name, value):
@@ -62,11 +64,25 @@ def bench_mismatch(line, code):
 
 
 def bench_noise(line, code):
-    total, parts = line.noise_at(code)
-    for part, (conductance, ratio) in parts.items():
+    result = line.noise_at(code)
+    for part, (conductance, ratio) in result.parts.items():
         show(f"{part}_us", conductance * 1e6)
         show(f"{part}_transfer", ratio)
-    show("in_noise_pa", total * 1e12)
+        show(f"{part}_pa", result.bodies[part] * 1e12)
+    show("in_noise_pa", result.total * 1e12)
+
+    listed, rest = noise.ranked(result.devices, DEVICE_FLOOR_A)
+    for instance, share in listed:
+        show(f"dev_{noise.figure_name(instance)}_pa", share * 1e12)
+    show("dev_rest_pa", rest * 1e12)
+
+    # The shares must add up to the total, or the device table is misread.
+    shares = [*result.devices.values(), *result.bodies.values()]
+    added = math.sqrt(sum(share ** 2 for share in shares))
+    show("shares_rss_pa", added * 1e12)
+    if abs(added / result.total - 1) > SHARES_TOLERANCE:
+        raise simulate.SimulationError(
+            f"device shares add to {added * 1e12:.4g} pA/rtHz against {result.total * 1e12:.4g}")
 
 
 def bench_thd(line, code):

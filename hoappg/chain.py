@@ -3,6 +3,7 @@
 import math
 import re
 from pathlib import Path
+from typing import NamedTuple
 
 from . import acdata, biquad, noise, simulate, spectrum, trim
 
@@ -107,6 +108,13 @@ def read_last_voltages(path):
 CORE_NODES = ["x", "y", "z", "w"]
 
 
+class NoiseResult(NamedTuple):
+    total: float       # A/rtHz at IN
+    parts: dict        # body part: (G, transfer against the photocurrent)
+    bodies: dict       # body part: A/rtHz at IN
+    devices: dict      # instance: A/rtHz at IN, from .noise
+
+
 def _operating_point_lines():
     lines = "op\nlet vcm_op = v(VCM)\nlet out_op = v(OUT)\n"
     lines += 'echo "vcm_v = $&vcm_op"\necho "out_v = $&out_op"\n'
@@ -204,13 +212,14 @@ echo "run_done = 1"
         return trim.search(lambda c: self.bandpass(c, search=True).f0)
 
     def noise_at(self, code, frequency=TONE_HZ):
-        """Input-referred photocurrent noise in A/rtHz, and its parts.
+        """Input-referred photocurrent noise in A/rtHz, with its shares.
 
         The body of res_xhigh_po is an expression-valued resistor, which
         ngspice's .noise treats as silent. Its thermal noise is therefore
         added here for Rf and the three arrays: each part's noise current
         4kT G is injected across it in AC runs at the same operating point,
-        with G read from a copy of the part biased at the same code.
+        with G read from a copy of the part biased at the same code. The
+        other devices' shares come from ngspice's own device noise.
         """
         probe = f"noise_probe_{code}"
         deck = f"* hoappg noise, conductance of Rf and the arrays at code {code}\n"
@@ -226,8 +235,11 @@ echo "run_done = 1"
         deck += f"Vdd VDD 0 {{vdd}}\nIph IN 0 dc {PHOTO_DC} ac 1\n" + INJECTION_LINES
         deck += f"""
 .control
-{_operating_point_lines()}noise v(OUT,VCM) Iph dec 20 10k 1meg
+{_operating_point_lines()}noise v(OUT,VCM) Iph dec 20 10k 1meg 1
 setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata {name}_devices.txt all
 let point = -1
 let index = 0
 while index < length(frequency)
@@ -249,7 +261,12 @@ echo "input_noise = $&input_noise"
         _check_operating_point(figures, name)
         parts = {part: (conductance[f"g_{part}"], figures[f"z_iinj_{part}"] / figures["z_iph"])
                  for part in BODY_PARTS}
-        return noise.with_body_noise(figures["input_noise"], self.temperature(), parts), parts
+        temperature = self.temperature()
+        return NoiseResult(
+            total=noise.with_body_noise(figures["input_noise"], temperature, parts),
+            parts=parts,
+            bodies=noise.body_shares(temperature, parts),
+            devices=noise.device_shares(self.folder / f"{name}_devices.txt", frequency, figures["z_iph"]))
 
     def temperature(self):
         match = re.search(r"(?im)^\.temp\s+(\S+)", self.corner_header.read_text())

@@ -1,8 +1,9 @@
 """Writes the analytic band-pass cases of tests/cases in ngspice wrdata form.
 
-Generated files: biquad_100k_q1.txt, biquad_reversed.txt, and
+Generated files: biquad_100k_q1.txt, biquad_reversed.txt,
 ac_truncated.txt, which is the ngspice output of rlc_bandpass.sp cut off
-in its 120th row. Run from tests/cases.
+in its 120th row, and noise_devices.txt, the noise1 plot of
+noise_devices.sp. Run from tests/cases.
 """
 
 import math
@@ -33,3 +34,8 @@ with tempfile.TemporaryDirectory() as folder:
                    check=True, capture_output=True)
     lines = (Path(folder) / "rlc.txt").read_text().splitlines(keepends=True)
 Path("ac_truncated.txt").write_text("".join(lines[:120]) + lines[120][:25])
+
+with tempfile.TemporaryDirectory() as folder:
+    subprocess.run(["ngspice", "-b", str(Path("noise_devices.sp").resolve())], cwd=folder,
+                   check=True, capture_output=True)
+    Path("noise_devices.txt").write_text((Path(folder) / "noise_devices.txt").read_text())

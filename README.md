@@ -66,7 +66,10 @@ temperature.
 | VCM settled within 25 mV after the ramp | 598 us | 1326 us, slow_hot | own row, 1500 us | tone, after trim |
 
 (1) From `signoff sim signoff/hoappg.toml noise --corner tt`; the noise row
-itself is judged at slow_hot only.
+itself is judged at slow_hot only, and an own stretch row holds the same
+figure to 2.0 pA/rtHz at every corner. The noise bench also prints each
+device's share at IN (dev_INSTANCE_pa, from ngspice's device noise) and
+the share of each resistor body that it adds (rf_pa, g1_pa, g2_pa, g3_pa).
 
 The rows still missed (noise, the VCM buffer's margin with its port load)
 and the parts not built yet (the core's layout, the Verilog-A model, the
@@ -85,6 +88,7 @@ listed in `signoff/pending` with their reasons and best figures.
 | `make` | simulates the chain at the typical corner and prints its figures |
 | `make test` | runs the tests of the trim and measurement code |
 | `make check` | the tests, then `signoff run` on every configuration in signoff/ (this is what CI runs) |
+| `make crossings` | runs the short benches once at the crossings of process against the passives, outside CI, and writes every run's figures to build/crossings.log |
 
 | Folder | Contents |
 |---|---|
@@ -93,4 +97,5 @@ listed in `signoff/pending` with their reasons and best figures.
 | hoappg/ | trim procedure and measurement code (Python) |
 | tests/ | tests of that code; tests/cases holds their inputs, tests/faults the planted faults |
 | signoff/ | sign-off configuration, locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners, which reuses the benches of signoff/hoappg.toml |
 | doc/ | design review and design notes |
