@@ -8,43 +8,42 @@ follower_loop: loop gain of the X, W and O followers (Tian injection at the M1 d
 
 * SUPPLIES AND BIAS
 VDD vdd 0 {vdd}
-VCM vcm 0 0.45
+VCM vcm 0 0.55
 IB pb 0 5u
-* As in mcfoa, each fixed source drops 0.25 V (NMOS) or 0.1 V (PMOS) on its
+* As in mcfoa, each fixed source drops 0.3 V (NMOS) or 0.1 V (PMOS) on its
 * source resistor.
-XPB pb pb spb vdd sky130_fd_pr__pfet_01v8_lvt W=30 L=15 AD=8.7 AS=8.7 PD=60.58 PS=60.58
-XRPB vdd spb 0 sky130_fd_pr__res_high_po_0p35 L=20
-XPN nb pb spn vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=15 AD=6.96 AS=6.96 PD=48.58 PS=48.58
-XRPN vdd spn 0 sky130_fd_pr__res_high_po_0p35 L=25
+XPB pb pb spb vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=8 AD=17.4 AS=17.4 PD=120.58 PS=120.58
+XRPB vdd spb 0 sky130_fd_pr__res_high_po_0p35 L=19
+XPN nb pb spn vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=8 AD=6.96 AS=6.96 PD=48.58 PS=48.58
+XRPN vdd spn 0 sky130_fd_pr__res_high_po_0p35 L=49
 XNN nb nb snn 0 sky130_fd_pr__nfet_01v8 W=15 L=15 AD=4.35 AS=4.35 PD=30.58 PS=30.58
-XRNN snn 0 0 sky130_fd_pr__res_high_po_0p35 L=62.5
+XRNN snn 0 0 sky130_fd_pr__res_high_po_0p35 L=149
 
 * CODE 13
 VS1 son 0 {vdd}
 VS0 soff 0 0
 
 * INPUT LEVELS
-* Body-tied replicas at 4 uA put X 45 mV below VCM and W and O on VCM, as
-* the filter loop does.
-VXL xl 0 0.405
+* Body-tied replicas at the density of M1 put X 50 mV below VCM and W and O
+* on VCM, as the filter loop does.
+VXL xl 0 0.50
 IRX vdd yin 4u
 XRX yin yin xl xl sky130_fd_pr__nfet_01v8_lvt W=10 L=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
 IRW vdd zin 4u
 XRW zin zin vcm vcm sky130_fd_pr__nfet_01v8_lvt W=10 L=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
-VZ zcopy 0 0.95
+VZ zcopy 0 1.07
+VYL yload 0 1.0
 
 * X FOLLOWER
 XFX yin x dx sx gx pb nb vdd 0 fvf
 VPX sx dx DC 0 AC 0
 IPX 0 sx DC 0 AC 0
-XN2 cx gx 0 0 sky130_fd_pr__nfet_01v8 W=15 L=15 AD=4.35 AS=4.35 PD=30.58 PS=30.58
-XN3 zcopy kx cx cx sky130_fd_pr__nfet_01v8_lvt W=10 L=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
-XP5 0 x kx kx sky130_fd_pr__pfet_01v8_lvt W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XP6 kx pb sp6 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=15 AD=1.74 AS=1.74 PD=12.58 PS=12.58
-XRP6 vdd sp6 0 sky130_fd_pr__res_high_po_0p35 L=100
+XN2 cx gx sn2 0 sky130_fd_pr__nfet_01v8 W=60 L=15 AD=17.4 AS=17.4 PD=120.58 PS=120.58
+XRN2 sn2 0 0 sky130_fd_pr__res_high_po_0p35 L=6
+XN3 zcopy yin cx cx sky130_fd_pr__nfet_01v8_lvt W=20 L=1 AD=5.8 AS=5.8 PD=40.58 PS=40.58
 XG2A x vcm son soff son son soff vdd 0 garray_n
 XG2B x vcm son soff son son soff vdd 0 garray_n
-XCLX x vcm sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2
+XCLX x vcm sky130_fd_pr__cap_mim_m3_1 W=49.9 L=49.9
 CX1 x 0 60f
 CX2 cx 0 10f
 
@@ -52,14 +51,15 @@ CX2 cx 0 10f
 XFW zin w dw sw gw pb nb vdd 0 fvf
 VPW sw dw DC 0 AC 0
 IPW 0 sw DC 0 AC 0
-XN4 cw gw 0 0 sky130_fd_pr__nfet_01v8 W=15 L=15 AD=4.35 AS=4.35 PD=30.58 PS=30.58
-XN5 py kw cw cw sky130_fd_pr__nfet_01v8_lvt W=10 L=1 AD=2.9 AS=2.9 PD=20.58 PS=20.58
-XP3 py py vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=15 AD=6.96 AS=6.96 PD=48.58 PS=48.58
-XP7 0 w kw kw sky130_fd_pr__pfet_01v8_lvt W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XP8 kw pb sp8 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=15 AD=1.74 AS=1.74 PD=12.58 PS=12.58
-XRP8 vdd sp8 0 sky130_fd_pr__res_high_po_0p35 L=100
+XN4 cw gw sn4 0 sky130_fd_pr__nfet_01v8 W=60 L=15 AD=17.4 AS=17.4 PD=120.58 PS=120.58
+XRN4 sn4 0 0 sky130_fd_pr__res_high_po_0p35 L=6
+XN5 py zin cw cw sky130_fd_pr__nfet_01v8_lvt W=20 L=1 AD=5.8 AS=5.8 PD=40.58 PS=40.58
+XP3 py py sp3 vdd sky130_fd_pr__pfet_01v8_lvt W=50 L=4 AD=14.5 AS=14.5 PD=100.58 PS=100.58
+XRP3 vdd sp3 0 sky130_fd_pr__res_high_po_0p35 L=14
+XP4 yload py sp4 vdd sky130_fd_pr__pfet_01v8_lvt W=50 L=4 AD=14.5 AS=14.5 PD=100.58 PS=100.58
+XRP4 vdd sp4 0 sky130_fd_pr__res_high_po_0p35 L=14
 XG1 w vcm son soff son son soff vdd 0 garray_n
-XCLW w vcm sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85
+XCLW w vcm sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2
 CW1 w 0 60f
 CW2 cw 0 10f
 CW3 py 0 15f
@@ -68,7 +68,7 @@ CW3 py 0 15f
 XFO zin o do so go pb nb vdd 0 fvf
 VPO so do DC 0 AC 0
 IPO 0 so DC 0 AC 0
-XCO go 0 sky130_fd_pr__cap_mim_m3_1 W=24.3 L=24.3
+XCO go 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 CO1 o 0 50f
 CLOAD o 0 2p
 

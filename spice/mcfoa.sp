@@ -15,11 +15,18 @@ XRN1 SN1 VSS VSS sky130_fd_pr__res_high_po_0p35 L=149 ; 150 kohm
 
 * GATE LINE FILTERS
 * The sources that feed Y and Z see the diodes, and through XP0 the bias
-* block, through 1 Mohm. On the PMOS line the gates of the sources
-* themselves, about 40 pF, put the corner near 4 kHz; the NMOS line needs
-* 18 pF more for about 7 kHz. The diode branches' noise is so cut more than
-* ten times at f0. The resistors are high_po, whose noise .noise sees.
+* block, through 1 Mohm. The PMOS line holds about 60 pF (40 pF of gate
+* capacitors and the sources' own gates) for a corner near 2.7 kHz, because
+* its noise reaches Y through the W follower's M3 with nothing to cancel it.
+* The NMOS line needs 18 pF more for about 7 kHz. The resistors are high_po,
+* whose noise .noise sees.
 XRFI IB IBF VSS sky130_fd_pr__res_high_po_0p35 L=1000 ; 1 Mohm
+XCFI0 VDD IBF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=20 AD=11.6 AS=11.6 PD=80.58 PS=80.58 ; six of about 6.7 pF
+XCFI1 VDD IBF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=20 AD=11.6 AS=11.6 PD=80.58 PS=80.58
+XCFI2 VDD IBF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=20 AD=11.6 AS=11.6 PD=80.58 PS=80.58
+XCFI3 VDD IBF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=20 AD=11.6 AS=11.6 PD=80.58 PS=80.58
+XCFI4 VDD IBF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=20 AD=11.6 AS=11.6 PD=80.58 PS=80.58
+XCFI5 VDD IBF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=20 AD=11.6 AS=11.6 PD=80.58 PS=80.58
 XRFN NB NBF VSS sky130_fd_pr__res_high_po_0p35 L=1000 ; 1 Mohm
 XCFN0 VSS NBF VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=20 AD=11.6 AS=11.6 PD=80.6 PS=80.6 ; three of about 6 pF
 XCFN1 VSS NBF VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=20 AD=11.6 AS=11.6 PD=80.6 PS=80.6
@@ -55,13 +62,11 @@ XRN6 SN6 VSS VSS sky130_fd_pr__res_high_po_0p35 L=36.5 ; 37.5 kohm
 * START-UP
 * The core can still settle with Y near VSS, the X follower starved and Z high,
 * where the copy cannot match a shunt driven into triode. A starved follower
-* lifts its M1 drain to VDD, which turns these paths on and pulls its input
-* up. Each path needs a threshold plus a diode drop, about 0.95 V, because in
-* operation the M1 drain rises up to 0.5 V above the input at a trough.
-XN7 VDD DX Y7 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 AD=0.15 AS=0.15 PD=1.58 PS=1.58
-XN7D Y7 Y7 Y VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 AD=0.15 AS=0.15 PD=1.58 PS=1.58
-XN8 VDD DW Z8 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 AD=0.15 AS=0.15 PD=1.58 PS=1.58
-XN8D Z8 Z8 Z VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 AD=0.15 AS=0.15 PD=1.58 PS=1.58
+* lifts its M1 drain to VDD, which turns these devices on and pulls its input
+* up. In operation the M1 drain sits at most 0.4 V above the input, and the
+* input near 1 V lifts their threshold to about 0.7 V, so they stay off.
+XN7 VDD DX Y VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 AD=0.15 AS=0.15 PD=1.58 PS=1.58
+XN8 VDD DW Z VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 AD=0.15 AS=0.15 PD=1.58 PS=1.58
 
 * OUTPUT FOLLOWER
 * O copies W from Z so the user load stays out of the filter loop. With no copy
