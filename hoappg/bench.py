@@ -2,11 +2,12 @@
 first; trim_map reads f0 at every code."""
 
 import argparse
+import cmath
 import math
 import sys
 import tomllib
 
-from . import chain, noise, simulate, spectrum, trim
+from . import biquad, chain, noise, simulate, spectrum, trim
 
 LIMITS = simulate.ROOT / "signoff" / "hoappg.limits.toml"
 TONE_PEAK_A = 0.5e-6
@@ -111,6 +112,33 @@ def bench_tone(line, code):
     show("gain_dbohm", 20 * math.log10(amplitude / TONE_PEAK_A))
 
 
+def bench_core_ac():
+    """The core at the nominal code, driven by the TIA, with 2 pF on OUT and open.
+
+    The DC level of OUT against VCM comes first, from the operating point
+    of the same run. A core that has latched shows it there, and has no
+    band-pass response to measure, so its Q figures are then left out and
+    their rows stay unmeasured.
+    """
+    line = signed_off_chain()
+    results = {}
+    for load, suffix in ((True, ""), (False, "_open")):
+        data, level = line.ac_run(trim.NOMINAL_CODE, core=True, load=load)
+        show(f"core_out_offset_mv{suffix}", 1e3 * (level["out_v"] - level["vcm_v"]))
+        try:
+            bandpass = biquad.measure_bandpass(data)
+        except biquad.FitError as error:
+            print(f"core_ac: no band-pass response at code {trim.NOMINAL_CODE}{suffix}: {error}", file=sys.stderr)
+            continue
+        results[suffix] = bandpass
+        show(f"core_f0_khz{suffix}", bandpass.f0 / 1e3)
+        show(f"core_q{suffix}", bandpass.q)
+        show(f"core_gain_db{suffix}", bandpass.gain_db)
+        show(f"core_phase_deg{suffix}", math.degrees(cmath.phase(biquad.response_at(data, bandpass.f0))))
+    if len(results) == 2:
+        show("core_q_shift_pct", 100 * (results[""].q / results["_open"].q - 1))
+
+
 def bench_trim_map():
     """f0 at every code against f0 at the nominal code, at the corner itself."""
     line = signed_off_chain()
@@ -126,7 +154,7 @@ def bench_trim_map():
 
 BENCHES = {"trim": bench_trim, "mismatch": bench_mismatch, "noise": bench_noise,
            "thd": bench_thd, "tone": bench_tone}
-UNTRIMMED = {"trim_map": bench_trim_map}
+UNTRIMMED = {"trim_map": bench_trim_map, "core_ac": bench_core_ac}
 
 
 def main(argv=None):

@@ -19,7 +19,6 @@ OUT_PEAK_V = 0.2     # 0.4 Vpp at OUT
 PHOTO_DC = 1e-6
 START_CODE = 16
 START_S = 0.3e-3
-VCM_NOMINAL = 0.45
 VCM_TOLERANCE = 0.025
 
 
@@ -185,14 +184,27 @@ echo "run_done = 1"
 
     def response(self, code, search=False):
         """Transimpedance OUT/photocurrent as [(Hz, complex ohm)]."""
+        data, figures = self.ac_run(code, search)
+        _check_operating_point(figures, f"AC at code {code}")
+        return data
+
+    def ac_run(self, code, search=False, core=False, load=True):
+        """One AC run and the operating point it printed, unchecked.
+
+        With core, the response is the band-pass core's own, OUT/TIA_OUT,
+        both against VCM, as the TIA drives it and the references bias it.
+        Without load, the 2 pF on OUT is taken off.
+        """
         header = self.search_header if search else self.corner_header
-        name = f"ac_{'search' if search else 'corner'}_{code}"
+        name = f"ac_{'search' if search else 'corner'}_{code}{'_core' if core else ''}{'' if load else '_open'}"
+        quantity = "(v(OUT) - v(VCM)) / (v(xchip.tia_out) - v(VCM))" if core else "v(OUT) - v(VCM)"
+        unload = "" if load else "alter cload 1e-18\n"
         deck = _head(f"hoappg chain AC, code {code}", header, self.netlist, code, self.start(search))
         deck += f"""Vdd VDD 0 {{vdd}}
 Iph IN 0 dc {PHOTO_DC} ac 1
 .control
-{_operating_point_lines()}ac dec {AC_POINTS_PER_DECADE} {AC_START} {AC_STOP}
-let h = v(OUT) - v(VCM)
+{_operating_point_lines()}{unload}ac dec {AC_POINTS_PER_DECADE} {AC_START} {AC_STOP}
+let h = {quantity}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt h
@@ -201,9 +213,8 @@ echo "run_done = 1"
 .end
 """
         figures = simulate.run(deck, self.folder, name)
-        _check_operating_point(figures, name)
         points = round(math.log10(AC_STOP / AC_START) * AC_POINTS_PER_DECADE) + 1
-        return acdata.read_wrdata(self.folder / f"{name}.txt", points, AC_START, AC_STOP)
+        return acdata.read_wrdata(self.folder / f"{name}.txt", points, AC_START, AC_STOP), figures
 
     def bandpass(self, code, search=False):
         return biquad.measure_bandpass(self.response(code, search))
@@ -281,16 +292,17 @@ echo "input_noise = $&input_noise"
                      None if ramp else self.start())
         deck += f"{supply}\nIph IN 0 {photocurrent}\n.control\n"
         # From a ramp the whole run is kept, so that the start-up of VCM can
-        # be timed; the figures below still come from after start.
+        # be timed against its level after start, where the figures below
+        # come from.
         deck += f"tran 20n {stop} {0 if ramp else start}{' uic' if ramp else ''}\n"
+        deck += f"meas tran vcm_v avg v(VCM) from={start}\necho \"vcm_v = $&vcm_v\"\n"
         if ramp:
-            deck += (f"let vcm_off = abs(v(VCM) - {VCM_NOMINAL}) - {VCM_TOLERANCE}\n"
+            deck += (f"let vcm_off = abs(v(VCM) - vcm_v) - {VCM_TOLERANCE}\n"
                      "meas tran vcm_start when vcm_off=0 cross=last\n"
                      "let vcm_start_us = 1e6 * vcm_start\n"
                      "echo \"vcm_start_us = $&vcm_start_us\"\n")
         deck += "linearize\nlet vo = v(OUT) - v(VCM)\nset wr_singlescale\nset wr_vecnames\n"
         deck += f"wrdata {name}.txt vo\n"
-        deck += f"meas tran vcm_v avg v(VCM) from={start}\necho \"vcm_v = $&vcm_v\"\n"
         for label, node in probes:
             deck += f"meas tran {label}_max max {node}\necho \"{label}_max = $&{label}_max\"\n"
             deck += f"meas tran {label}_min min {node}\necho \"{label}_min = $&{label}_min\"\n"
