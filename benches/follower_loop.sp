@@ -73,36 +73,75 @@ CO1 o 0 50f
 CLOAD o 0 2p
 
 * VCM BUFFER
-* The refs block as used, and two copies of its buffer with the loop broken
-* between DRV and SNS: one with nothing on VCM, one with the port limit of
-* 10 pF and 2 uA pushed in. Sinking is the worse direction, because the
-* extra shunt current raises gm2 and lowers the damping. RCORE stands for the
-* G1 and G2 returns (100k and 50k to nodes at VCM).
-IREF 0 riref 5u
-RREF riref 0 10meg
-CREF riref 0 1p
-XBIAS riref rib0 rib1 rib2 vdd 0 bias
+* The core is 8.6 pF of lead and bottom-plate capacitance, the G1 and G2
+* returns (60 uS, here 16.7 kohm to an AC ground so that they load only in
+* AC) and 2.7 uA of standing current drawn out of VCM into G2. The port adds
+* up to 10 pF and 2 uA either way.
+.subckt vcm_case VCM DRV SNS VDD cport=0 iport=0
+XBUF VCM VREF IB DRV SNS VDD 0 vcm_buf
+IB IB 0 5u
+CCORE VCM 0 8.6p
+RRET VCM RET 16.7k
+CRET RET 0 1u
+ISTD VCM 0 2.7u
+CPORT VCM 0 {cport+1f} ; 1 fF keeps the case without port load legal
+IPORT 0 VCM {iport}
+.ends vcm_case
 
-VDDR rvddr 0 {vdd}
-XREFS rvcm rvref rib2 rvddr 0 refs
-RCORE rvcm rcore 33k
-VCORE rcore 0 0.45
-CCORE rvcm 0 0.3p
-IZ 0 rvcm dc 0 ac 0 ; output impedance probe
-
-XOPEN0 rvcm0 rvref0 rib0 rx0 ry0 vdd 0 vcm_buf
+* Five copies with the loop broken between DRV and SNS
+XOPEN0 rvcm0 rx0 ry0 vdd vcm_case
+XOPEN1 rvcm1 rx1 ry1 vdd vcm_case cport=10p iport=2u
+XOPEN2 rvcm2 rx2 ry2 vdd vcm_case cport=10p iport=-2u
+XOPEN3 rvcm3 rx3 ry3 vdd vcm_case iport=2u
+XOPEN4 rvcm4 rx4 ry4 vdd vcm_case iport=-2u
 VINJ0 ry0 rx0 dc 0 ac 1
 IINJ0 0 ry0 dc 0 ac 0
-RCORE0 rvcm0 rcore 33k
-CCORE0 rvcm0 0 0.3p
-
-XOPEN1 rvcm1 rvref1 rib1 rx1 ry1 vdd 0 vcm_buf
 VINJ1 ry1 rx1 dc 0 ac 1
 IINJ1 0 ry1 dc 0 ac 0
-RCORE1 rvcm1 rcore 33k
-CCORE1 rvcm1 0 0.3p
-CLOAD1 rvcm1 0 10p
-ILOAD1 0 rvcm1 2u
+VINJ2 ry2 rx2 dc 0 ac 1
+IINJ2 0 ry2 dc 0 ac 0
+VINJ3 ry3 rx3 dc 0 ac 1
+IINJ3 0 ry3 dc 0 ac 0
+VINJ4 ry4 rx4 dc 0 ac 1
+IINJ4 0 ry4 dc 0 ac 0
+
+* The refs block as used, with the core load, for the output impedance
+IBZ rib 0 5u
+XREFS rvcm rvref rib vdd 0 refs
+CCORE rvcm 0 8.6p
+RRET rvcm rret 16.7k
+CRET rret 0 1u
+ISTD rvcm 0 2.7u
+IZ 0 rvcm dc 0 ac 0
+
+* START-UP
+* Supply and IREF ramp from zero in 20 us. Their DC values serve the
+* operating point of the AC analyses, and the transient runs with uic, so
+* that these copies start unpowered with every node at zero. The core's AC
+* return is left out here, because the core's nodes follow VCM and carry no
+* current through it at these rates. The standing current fades out below
+* 0.1 V, and the port current comes from the same supply, so that neither
+* drives the unpowered VCM below ground.
+IREF 0 riref dc 5u pwl(0 0 20u 5u)
+RREF riref 0 10meg
+CREF riref 0 1p
+VDDB rvddb 0 dc {vdd} pwl(0 0 20u {vdd})
+XBIAS riref rib0 rib1 rib2 rvddb 0 bias
+
+VDDR rvddr 0 dc {vdd} pwl(0 0 20u {vdd})
+XRAMP0 rvcmr0 rvrefr0 rib0 rvddr 0 refs
+CRAMP0 rvcmr0 0 8.6p
+BRAMP0 rvcmr0 0 I = 2.7u*tanh(v(rvcmr0)/0.05)
+
+VDDR1 rvddr1 0 dc {vdd} pwl(0 0 20u {vdd})
+XRAMP1 rvcmr1 rvrefr1 rib1 rvddr1 0 refs
+CRAMP1 rvcmr1 0 18.6p
+BRAMP1 rvcmr1 0 I = 2.7u*tanh(v(rvcmr1)/0.05) - 2u*v(rvddr1)/{vdd}
+
+VDDR2 rvddr2 0 dc {vdd} pwl(0 0 20u {vdd})
+XRAMP2 rvcmr2 rvrefr2 rib2 rvddr2 0 refs
+CRAMP2 rvcmr2 0 18.6p
+BRAMP2 rvcmr2 0 I = 4.7u*tanh(v(rvcmr2)/0.05)
 
 
 .control
@@ -148,57 +187,102 @@ foreach name x w o
   echo "pm_deg = $&pm"
 end
 
-* VCM BUFFER LOOP
+* VCM LEVEL LAW
+* VCM is the sum of three steps, each an nfet_01v8 Vgs up and one Vgs down.
+op
+let implant = v(xrefs.xbuf.v5) - v(xrefs.xbuf.v3)
+let ptat = v(xrefs.xbuf.v3) - v(xrefs.xbuf.v1)
+let follower = v(xrefs.xbuf.v1) - v(xrefs.xbuf.rf) + v(rvcm)
+echo "vcm_step_implant_v = $&implant"
+echo "vcm_step_ptat_v = $&ptat"
+echo "vcm_step_follower_v = $&follower"
 
+* VCM BUFFER LOOP
 * Tian double injection: Tv = -v(x)/v(y) with the voltage probe,
-* Ti = i(x side)/i(y side) with the current probe.
+* Ti = i(x side)/i(y side) with the current probe. Each case prints its own
+* margin.
 ac dec 40 1e3 1e9
 set vplot = $curplot
-let tv0 = -v(rx0)/v(ry0)
-let tv1 = -v(rx1)/v(ry1)
-alter @vinj0[acmag] = 0
-alter @vinj1[acmag] = 0
-alter @iinj0[acmag] = 1
-alter @iinj1[acmag] = 1
+foreach case 0 1 2 3 4
+  let tv{$case} = -v(rx{$case})/v(ry{$case})
+  alter @vinj{$case}[acmag] = 0
+  alter @iinj{$case}[acmag] = 1
+end
 ac dec 40 1e3 1e9
-let ti0 = i(vinj0)/(1 - i(vinj0))
-let ti1 = i(vinj1)/(1 - i(vinj1))
-let t0 = ({$vplot}.tv0*ti0 - 1)/({$vplot}.tv0 + ti0 + 2)
-let t1 = ({$vplot}.tv1*ti1 - 1)/({$vplot}.tv1 + ti1 + 2)
-let t0db = db(t0)
-let t1db = db(t1)
-let t0ph = 180/pi*cph(t0)
-let t1ph = 180/pi*cph(t1)
-meas ac fu0 when t0db=0 fall=1
-meas ac fu1 when t1db=0 fall=1
-meas ac ph0 find t0ph at=fu0
-meas ac ph1 find t1ph at=fu1
-meas ac dc0 find t0db at=1e3
-let pm0 = 180 + ph0
-let pm1 = 180 + ph1
-echo "loop_dc_db = $&dc0"
-echo "ugf_noload_hz = $&fu0"
-echo "vcm loop without load: pm_deg below"
-echo "pm_deg = $&pm0"
-echo "ugf_load_hz = $&fu1"
-echo "vcm loop with 10 pF and 2 uA: pm_deg below"
-echo "pm_deg = $&pm1"
+foreach case 0 1 2 3 4
+  let ti = i(vinj{$case})/(1 - i(vinj{$case}))
+  let tv = {$vplot}.tv{$case}
+  let tl = (tv*ti - 1)/(tv + ti + 2)
+  let tldb = db(tl)
+  let tlph = 180/pi*cph(tl)
+  meas ac fuv when tldb=0 fall=1
+  meas ac phv find tlph at=fuv
+  meas ac dcv find tldb at=1e3
+  let pmv = 180 + phv
+  if $case = 0
+    echo "vcm loop, core alone"
+  end
+  if $case = 1
+    echo "vcm loop, core with 10 pF and 2 uA pushed in"
+  end
+  if $case = 2
+    echo "vcm loop, core with 10 pF and 2 uA pulled out"
+  end
+  if $case = 3
+    echo "vcm loop, core with 2 uA pushed in"
+  end
+  if $case = 4
+    echo "vcm loop, core with 2 uA pulled out"
+  end
+  echo "vcm_loop_dc_db = $&dcv"
+  echo "vcm_ugf_hz = $&fuv"
+  echo "pm_deg = $&pmv"
+  alter @iinj{$case}[acmag] = 0
+end
 
-alter @iinj0[acmag] = 0
-alter @iinj1[acmag] = 0
+* OUTPUT IMPEDANCE
 alter @iz[acmag] = 1
 ac dec 40 1e3 1e8
 let zmag = mag(v(rvcm))
-meas ac zout find zmag at=1e6
-echo "zout_1mhz_ohm = $&zout"
+meas ac z100k find zmag at=1e5
+meas ac z300k find zmag at=3e5
+echo "zout_100khz_ohm = $&z100k"
+echo "zout_300khz_ohm = $&z300k"
+alter @iz[acmag] = 0
 
-tran 1u 300u
-meas tran vcmv avg v(rvcm) from=250u to=300u
-meas tran vrefv avg v(rvref) from=250u to=300u
-meas tran iddr avg i(vddr) from=250u to=300u
+* OUTPUT NOISE
+* ngspice gives the res_xhigh_po bodies no noise. The 5.2 Mohm of the
+* stack filter would add about 5 nV/rtHz at 100 kHz, in RSS.
+noise v(rvcm) iz dec 10 1e4 1e6
+setplot previous
+let vcm_noise = onoise_spectrum[10]*1e9
+echo "vcm_noise_100khz_nv = $&vcm_noise"
+
+* START-UP, LEVELS AND SUPPLY CURRENT
+tran 2u 3m uic
+meas tran vcmv avg v(rvcmr0) from=2.8m to=3m
+meas tran vrefv avg v(rvrefr0) from=2.8m to=3m
+meas tran iddr avg i(vddr) from=2.8m to=3m
+meas tran vcmv1 avg v(rvcmr1) from=2.8m to=3m
+meas tran vcmv2 avg v(rvcmr2) from=2.8m to=3m
+let off0 = abs(v(rvcmr0) - vcmv) - 0.025
+let off1 = abs(v(rvcmr1) - vcmv1) - 0.025
+let off2 = abs(v(rvcmr2) - vcmv2) - 0.025
+meas tran settle0 when off0=0 cross=last
+meas tran settle1 when off1=0 cross=last
+meas tran settle2 when off2=0 cross=last
+let start0 = 1e6*settle0
+let start1 = 1e6*settle1
+let start2 = 1e6*settle2
 let iddr_ua = -iddr*1e6
 echo "vcm_v = $&vcmv"
 echo "vref_v = $&vrefv"
 echo "refs_idd_ua = $&iddr_ua"
+echo "start-up within 25 mV, core alone"
+echo "vcm_start_us = $&start0"
+echo "start-up within 25 mV, core with 10 pF and 2 uA pushed in"
+echo "vcm_start_us = $&start1"
+echo "start-up within 25 mV, core with 10 pF and 2 uA pulled out"
+echo "vcm_start_us = $&start2"
 .endc
 .end
