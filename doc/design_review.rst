@@ -140,3 +140,60 @@ held for the plan, and each was run on the first-cut schematic.
      - follower_pm
      - yes; missed with the load at slow_cold and slow_hot (41.8 and
        44.6 deg), pending
+
+Findings of the review of the second revision
+---------------------------------------------
+
+The second revision doubles the filter's conductance and capacitance, raises
+VCM and degenerates every device whose current reaches Z or Y. Its four
+findings were run on the revised schematic; the figures are in
+doc/design_notes.md and doc/crossings.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Made
+   * - T1
+     - After trim at slow the X shunt and its Z copy peak at 15.4 uA and the
+       W shunt and its Y copy at 12.7 uA, and source drops sized at rest put
+       both pairs in triode at the troughs.
+     - blocks thd
+     - Shunts and copies run at 2 uA a square (60/15 at 8 uA) with equal
+       6.9 kohm source resistors, sized at the peak currents with 50 mV of
+       saturation margin at slow_hot.
+     - thd at slow_cold and slow_hot; crossings; noise device table
+     - T1_MADE
+   * - T2
+     - A VCM of five implant-offset steps spreads 65 mV and is lowest at
+       slow_hot, where the troughs are tightest.
+     - costs margin
+     - VCM is an implant-offset step plus PTAT steps, so it rises with
+       temperature; the own vcm_level row follows that law.
+     - vcm_level at every corner; thd; crossings
+     - T2_MADE
+   * - T3
+     - The VCM buffer must source the G2 and C2 returns and the port current,
+       and a Miller loop that holds 45 deg over 8.6 to 18.6 pF leaves VCM at
+       400 ohm.
+     - blocks follower_pm
+     - The buffer's shunt idles at 16 uA, and its loop is compensated for
+       8.6 to 18.6 pF with -2 to +2 uA at the port.
+     - follower_loop with 0 and 10 pF and with +2 and -2 uA, at every
+       corner; power
+     - T3_MADE
+   * - T4
+     - The raised VCM leaves M1 of the W follower 45 mV of Vds at the W peak
+       at ff, 70 C, 1.62 V, and the Y mirror's cascode 15 to 40 mV at
+       slow_cold.
+     - costs margin at fast
+     - The level shift is 0.3 V, the Y mirror runs at low density, and the
+       copy cascodes are twins of the follower input device driven from Y
+       and Z, so the copy drains follow X and W at every corner.
+     - crossing at ff, 70 C, 1.62 V; thd; follower_loop at fast
+     - T4_MADE

@@ -23,6 +23,8 @@ VCM_TOLERANCE = 0.025
 
 
 PROBE_V = 5e-3
+PROBE_VCM = 0.55     # G1 and G2 sit at VCM
+PROBE_TOP = 1.07     # Rf and G3 sit near VREF
 BODY_PARTS = ["rf", "g1", "g2", "g3"]
 
 
@@ -54,18 +56,18 @@ def _probe_lines():
     inverse = " ".join(f"probe_sb{bit}" for bit in range(trim.BITS))
     return f"""Vdd VDD 0 {{vdd}}
 {bits}Xprobe_rf probe_rf_a probe_rf_b 0 {_rf_device()}
-Vprobe_rf_a probe_rf_a 0 {1.0 + PROBE_V}
-Vprobe_rf_b probe_rf_b 0 1.0
+Vprobe_rf_a probe_rf_a 0 {PROBE_TOP + PROBE_V}
+Vprobe_rf_b probe_rf_b 0 {PROBE_TOP}
 Xprobe_g1 probe_g1_a probe_g1_b {gates} VDD 0 garray_n
-Vprobe_g1_a probe_g1_a 0 {0.45 + PROBE_V}
-Vprobe_g1_b probe_g1_b 0 0.45
+Vprobe_g1_a probe_g1_a 0 {PROBE_VCM + PROBE_V}
+Vprobe_g1_b probe_g1_b 0 {PROBE_VCM}
 Xprobe_g2a probe_g2_a probe_g2_b {gates} VDD 0 garray_n
 Xprobe_g2b probe_g2_a probe_g2_b {gates} VDD 0 garray_n
-Vprobe_g2_a probe_g2_a 0 {0.45 + PROBE_V}
-Vprobe_g2_b probe_g2_b 0 0.45
+Vprobe_g2_a probe_g2_a 0 {PROBE_VCM + PROBE_V}
+Vprobe_g2_b probe_g2_b 0 {PROBE_VCM}
 Xprobe_g3 probe_g3_a probe_g3_b {gates} {inverse} VDD 0 garray_tg
-Vprobe_g3_a probe_g3_a 0 {1.0 + PROBE_V}
-Vprobe_g3_b probe_g3_b 0 1.0
+Vprobe_g3_a probe_g3_a 0 {PROBE_TOP + PROBE_V}
+Vprobe_g3_b probe_g3_b 0 {PROBE_TOP}
 """
 
 
@@ -126,7 +128,7 @@ def _check_operating_point(figures, where):
     """The solver can settle on a false point, with core nodes beyond the
     rails, that no supply ramp reaches; such a run has no figures."""
     vcm, out = figures.get("vcm_v"), figures.get("out_v")
-    if vcm is None or out is None or not 0.3 < vcm < 0.6 or abs(out - vcm) > 0.15:
+    if vcm is None or out is None or not 0.3 < vcm < 0.75 or abs(out - vcm) > 0.15:
         raise simulate.SimulationError(f"{where}: implausible operating point (VCM {vcm}, OUT {out})")
     for node in CORE_NODES:
         level = figures.get(f"core_{node}_v")

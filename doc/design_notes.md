@@ -2,7 +2,9 @@
 
 Each design failure met so far, with its cause and fix. Figures name the
 deck and corner that made them and come from the schematic unless said
-otherwise.
+otherwise. The sections up to "References" describe the first circuit
+(filter at 10 uS, shunts at 4 uA, VCM at 0.45 V); "Second revision"
+describes the circuit that replaced it.
 
 ## TIA
 
@@ -132,3 +134,113 @@ the noise bench (signoff sim, schematic, after trim).
 - The follower's level shift first used res_xhigh_po, and the operating
   point then settled with the shift's gate at hundreds of volts; it is
   res_high_po now.
+
+## Second revision
+
+The filter now runs at twice its former conductance and capacitance
+(G1 = G3 = 20 uS, G2 = 40 uS, C1 = 63.6 pF, C2 = 31.8 pF), with 525 kohm
+array units and switches twice as wide. The MCFOA carries 8 uA in its
+shunts, copies and Y mirror, VCM rises to about 0.55 V with a law that
+rises with temperature, and the TIA drives the heavier G3 load. Figures
+below come from the schematic; benches run through `signoff sim` unless a
+note says a scratch deck made them.
+
+### MCFOA
+
+- The shunts and their copies are nfet_01v8 60/15 at 2 uA a square, with
+  equal 6.9 kohm res_high_po source resistors. At the X trough at slow_hot
+  (15.4 uA) the resistor drops 0.12 V and Vdsat is 0.19 V, which the
+  trough of about 0.41 V holds with 0.1 V to spare (thd bench probes, after
+  trim at code 26).
+- The copy cascodes were first driven from PMOS followers on X and W, as
+  in the first circuit. Their Vsg does not track the NMOS cascode's Vgs:
+  the copy drain sat 0.1 V above the shunt's at slow_cold and up to
+  0.12 V below it at ff, 70 C. At slow_cold the Y mirror's cascode then
+  kept 30 mV at the W peak, and THD was -49.0 dBc at slow_cold (scratch
+  chain with an ideal VCM of 0.535 V). Each cascode is now a twin of the
+  follower's M1, driven from the follower's input (Y for the Z copy, Z for
+  the Y copy), so the copy drain follows X and W within 40 mV at every
+  corner. THD at slow_cold became -56.8 dBc on the same deck.
+- With a 0.3 V level shift and the PMOS bias line at L = 15 (Vdsat 0.21 V
+  at slow_hot), THD was -49.6 dBc at slow_hot and -43.0 dBc at the ff,
+  70 C, 1.62 V crossing, where M1 of the W follower kept 0.11 V at the W
+  peak. A 0.36 V shift made it worse (-44.0 and -36.8 dBc), because M3 then
+  kept 0.18 V against its 0.16 V Vdsat at the troughs, and the start-up
+  devices saw 0.48 V of Vgs. The shift is back at 0.3 V with the PMOS line
+  at L = 8 (Vdsat 0.16 V): -53.5 dBc at slow_hot and -50.8 dBc at the
+  crossing (scratch chain, ideal VCM).
+- A diode in series with each start-up device, tried to lift its
+  threshold, left the core latched with Y at 0.19 V after the supply
+  ramp: body effect held the path to about 4 uA against the 8 uA of the Y
+  bias removal. The start-up devices are single again. In operation their
+  sources sit near 1 V, which lifts their threshold to about 0.7 V
+  against at most 0.39 V of Vgs.
+- Without the PMOS gate line's filter capacitors, the line's 1 Mohm
+  resistor gave 0.40 pA/rtHz at slow_hot (0.72 at fast), because that
+  line's noise reaches Y through the W follower's M3 with nothing to
+  cancel it. 40 pF of gate capacitors bring it to 0.09 pA/rtHz.
+- The lead capacitors are twice the first circuit's (5 pF on X, 2.5 pF on
+  W), as the conductances are.
+
+### Noise
+
+Attempt 4 on the noise row is this revision: 1.55 pA/rtHz at slow_hot
+(noise bench, after trim at code 26), against 2.66 for the first circuit.
+The own stretch row of 2.0 pA/rtHz at every corner is missed at fast
+(2.40 pA/rtHz, code 3), where the referral to IN scales with 1/(R C) as the
+plan expects. The largest shares at slow_hot, in pA/rtHz at IN:
+
+| Source | First circuit | Second revision |
+|---|---|---|
+| X shunt, Z copy | 1.10, 1.11 | 0.41, 0.41 |
+| their source resistors | none | 0.32, 0.33 |
+| W shunt, Y copy | 1.03, 1.03 | 0.40, 0.41 |
+| their source resistors | none | 0.29, 0.30 |
+| Y mirror (XP3, XP4) and its resistors | 0.48, 0.48 | 0.17, 0.16 and 0.25, 0.25 |
+| follower bias sources M3 (X, W) and resistors | 0.38, 0.35 | 0.25, 0.22 and 0.34, 0.30 |
+| X follower input M1 | 0.34 | 0.24 |
+| bias removals at Z and Y and resistors | 0.25, 0.25 | 0.18, 0.15 and 0.26, 0.21 |
+| G1, G2, G3 bodies | 0.35, 0.50, 0.36 | 0.25, 0.35, 0.25 |
+| Rf body | 0.41 | 0.41 |
+| TIA | 0.35 | input pair 0.23, 0.22 |
+| VCM buffer | 0.24 | input device 0.09 |
+| total | 2.66 | 1.55 |
+
+### References
+
+- The VCM buffer was rebuilt for the revision. VCM is an implant-offset
+  step (nfet_01v8 against nfet_01v8_lvt at one density), a PTAT step (two
+  nfet_01v8 at 55 to 1 in weak inversion, +0.57 mV/K) and the follower's
+  own step: 0.527 V at slow_cold, 0.549 V at tt, 0.575 V at slow_hot and
+  0.534 V at fast (follower_loop).
+- A plain follower with its input device at L = 1 or 2 left VCM at 78 to
+  165 ohm at 100 kHz, because that device's DIBL (gm/gds 60 to 90) set the
+  loop gain. The input device is now cascoded from the stack and the shunt
+  gate level-shifted, for 38 to 53 ohm at 100 kHz.
+- An integrator capacitor on DRV with only a snubber on VCM needed 100 to
+  150 pF of snubber for 45 to 55 deg. A resistor in series with the DRV
+  capacitor (zero near 3 MHz) gives 75 deg or more with 27 pF.
+- An nfet gate capacitor on DRV with its channel on the resistor node
+  shorted the zero through its channel-to-body capacitance and left 9.8 dB
+  of gain margin. A pfet_01v8_lvt with its gate on the resistor node gives
+  12 dB or more (scratch decks).
+- The level was first tuned on decks without ngbehavior=hsa, which the
+  sign-off runs use, and came out 22 mV low there. It is tuned on the
+  sign-off's own settings now.
+- A ten-segment stack filter made start-up 0.67 to 0.77 ms. Five segments
+  give 0.34 to 0.44 ms (follower_loop start-up copies) at about 0.5
+  nV/rtHz more.
+- Attempt 2 on follower_pm is this buffer: 75.3 deg at worst (fast, 10 pF
+  with 2 uA pulled out), and the X, W and O followers 72.3 deg at worst
+  (slow_cold), against 45.
+
+### TIA
+
+- With the G3 array at 37 to 73 kohm the margins held, but the TIA's own
+  THD was -57.5 dBc at slow_hot (code 31, scratch deck), because the
+  40/0.5 second stage swings from 6.5 to 20 uA and its gds rises towards
+  the 1.42 V peak. A 24/0.75 device gives -60.4 to -61.2 dBc at no extra
+  current. 80/0.5 made THD worse (-55.5 dBc) and 80/1 cost 6 to 7 deg
+  through its gate capacitance.
+- The 24/0.75 device with the 29 kohm nulling resistor left 54.0 deg at
+  fast; 41 kohm puts the zero near 11 MHz for 57.2 deg.
