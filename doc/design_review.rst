@@ -35,7 +35,7 @@ Findings of the first review
      - G2 = 2 G1, C1 = 2 C2, VCM held at 0.45 V, level shift where the
        window is narrow.
      - thd at slow_cold and slow_hot; crossing run at ff, 1.62 V, 70 C
-     - thd yes, crossing no
+     - yes; crossing in doc/crossings.md
    * - R3
      - With VCM following the threshold, TIA_OUT and Z leave their windows at
        1.62 V, ss, 0 C.
@@ -59,7 +59,8 @@ Findings of the first review
        stages as the sign allows.
      - noise row at slow_hot, with the device parts of the bench in
        doc/design_notes.md
-     - yes; missed (2.66 pA/rtHz), pending
+     - yes; 2.66 pA/rtHz on the first circuit, 1.55 on the second
+       revision
    * - R6
      - A cascoded copy held still while its shunt's drain swings gives a
        square-law error near -40 dBc.
@@ -138,8 +139,8 @@ held for the plan, and each was run on the first-cut schematic.
        it, is stated in the port table, every chain bench carries it, and
        follower_loop runs the VCM loop with and without it.
      - follower_pm
-     - yes; missed with the load at slow_cold and slow_hot (41.8 and
-       44.6 deg), pending
+     - yes; 41.8 deg with the load on the first circuit, 75.3 deg at
+       worst on the second revision
 
 Findings of the review of the second revision
 ---------------------------------------------
@@ -168,7 +169,7 @@ doc/design_notes.md and doc/crossings.md.
        6.9 kohm source resistors, sized at the peak currents with 50 mV of
        saturation margin at slow_hot.
      - thd at slow_cold and slow_hot; crossings; noise device table
-     - T1_MADE
+     - yes; -57.0 and -52.8 dBc, crossings met
    * - T2
      - A VCM of five implant-offset steps spreads 65 mV and is lowest at
        slow_hot, where the troughs are tightest.
@@ -176,7 +177,7 @@ doc/design_notes.md and doc/crossings.md.
      - VCM is an implant-offset step plus PTAT steps, so it rises with
        temperature; the own vcm_level row follows that law.
      - vcm_level at every corner; thd; crossings
-     - T2_MADE
+     - yes; 0.529 to 0.577 V
    * - T3
      - The VCM buffer must source the G2 and C2 returns and the port current,
        and a Miller loop that holds 45 deg over 8.6 to 18.6 pF leaves VCM at
@@ -186,7 +187,7 @@ doc/design_notes.md and doc/crossings.md.
        8.6 to 18.6 pF with -2 to +2 uA at the port.
      - follower_loop with 0 and 10 pF and with +2 and -2 uA, at every
        corner; power
-     - T3_MADE
+     - yes; 75.3 deg at worst, 207.7 uW
    * - T4
      - The raised VCM leaves M1 of the W follower 45 mV of Vds at the W peak
        at ff, 70 C, 1.62 V, and the Y mirror's cascode 15 to 40 mV at
@@ -196,4 +197,4 @@ doc/design_notes.md and doc/crossings.md.
        copy cascodes are twins of the follower input device driven from Y
        and Z, so the copy drains follow X and W at every corner.
      - crossing at ff, 70 C, 1.62 V; thd; follower_loop at fast
-     - T4_MADE
+     - yes; -49.7 dBc at the crossing
