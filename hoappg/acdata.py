@@ -7,6 +7,22 @@ class AcDataError(ValueError):
     pass
 
 
+def read_rows(path, first_name, error):
+    """The header and the data rows of a wrdata file, each split into fields.
+
+    The header must start with first_name (the scale), or the file is
+    refused with error, as is a file that cannot be read.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as reason:
+        raise error(f"{path}: {reason}") from reason
+    if not lines or lines[0][0].lower() != first_name:
+        raise error(f"{path}: no wrdata header")
+    return lines[0], lines[1:]
+
+
 def read_wrdata(path, points=None, fstart=None, fstop=None):
     """Return [(frequency, complex value)] sorted by frequency.
 
@@ -15,16 +31,9 @@ def read_wrdata(path, points=None, fstart=None, fstop=None):
     With points, fstart and fstop given, a file that holds fewer rows or
     ends early is refused, so a cut-off run never reads as a result.
     """
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise AcDataError(f"{path}: {error}") from error
-    if not lines or lines[0][0].lower() != "frequency":
-        raise AcDataError(f"{path}: no wrdata header")
-
+    _, rows = read_rows(path, "frequency", AcDataError)
     data = []
-    for number, fields in enumerate(lines[1:], start=2):
+    for number, fields in enumerate(rows, start=2):
         if len(fields) != 3:
             raise AcDataError(f"{path}:{number}: expected 3 columns, got {len(fields)}")
         try:

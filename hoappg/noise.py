@@ -4,6 +4,8 @@ that its .noise leaves silent."""
 import math
 import re
 
+from . import acdata
+
 BOLTZMANN = 1.380649e-23
 
 # A kit cell wraps its primitive, and the fixed-width resistors add a level
@@ -61,17 +63,9 @@ def figure_name(instance_path):
 
 
 def _row_at(path, frequency):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise NoiseDataError(f"{path}: {error}") from error
-    if not lines or lines[0][0].lower() != "frequency":
-        raise NoiseDataError(f"{path}: no wrdata header")
-
-    header = lines[0]
+    header, rows = acdata.read_rows(path, "frequency", NoiseDataError)
     found = None
-    for number, fields in enumerate(lines[1:], start=2):
+    for number, fields in enumerate(rows, start=2):
         if len(fields) != len(header):
             raise NoiseDataError(f"{path}:{number}: {len(fields)} columns for {len(header)} names")
         try:

@@ -3,6 +3,8 @@
 import cmath
 import math
 
+from . import acdata
+
 
 class SpectrumError(ValueError):
     pass
@@ -10,15 +12,9 @@ class SpectrumError(ValueError):
 
 def read_wave(path):
     """[(time, value)] from a wrdata file of one real vector."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise SpectrumError(f"{path}: {error}") from error
-    if not lines or lines[0][0].lower() != "time":
-        raise SpectrumError(f"{path}: no wrdata header")
+    _, rows = acdata.read_rows(path, "time", SpectrumError)
     wave = []
-    for number, fields in enumerate(lines[1:], start=2):
+    for number, fields in enumerate(rows, start=2):
         if len(fields) != 2:
             raise SpectrumError(f"{path}:{number}: expected 2 columns, got {len(fields)}")
         try:
