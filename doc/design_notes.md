@@ -180,7 +180,9 @@ note says a scratch deck made them.
   line's noise reaches Y through the W follower's M3 with nothing to
   cancel it. 40 pF of gate capacitors bring it to 0.09 pA/rtHz.
 - The lead capacitors are twice the first circuit's (5 pF on X, 2.5 pF on
-  W), as the conductances are.
+  W), as the conductances are. core_ac then gives the core's Q at code 13
+  as 0.95 to 1.05 over the four corners, and the trimmed chain 0.99 to
+  1.03 (signoff run).
 
 ### Noise
 
