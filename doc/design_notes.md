@@ -179,6 +179,12 @@ note says a scratch deck made them.
   resistor gave 0.40 pA/rtHz at slow_hot (0.72 at fast), because that
   line's noise reaches Y through the W follower's M3 with nothing to
   cancel it. 40 pF of gate capacitors bring it to 0.09 pA/rtHz.
+- The follower bias sources M3 share the PMOS line with the Z bias
+  removal XP2, so that their currents keep the 9 to 8 ratio that cancels
+  M1's bias at Z. The Z peak at slow_cold leaves XP2 0.35 V under VDD,
+  which limits the line's source drop to 0.1 V. M3 then keeps 0.26 V of
+  Vsd at the X trough at slow_hot against its 0.16 V Vdsat, and it and its
+  resistor give 0.25 and 0.34 pA/rtHz at IN.
 - The lead capacitors are twice the first circuit's (5 pF on X, 2.5 pF on
   W), as the conductances are. core_ac then gives the core's Q at code 13
   as 0.95 to 1.05 over the four corners, and the trimmed chain 0.99 to
