@@ -1,5 +1,6 @@
 """Command benches of the chain: trim, mismatch, noise, thd and tone trim it
-first; trim_map reads f0 at every code."""
+first; trim_map reads f0 at every code, and core_ac the core at the nominal
+code."""
 
 import argparse
 import cmath
@@ -13,8 +14,9 @@ LIMITS = simulate.ROOT / "signoff" / "hoappg.limits.toml"
 TONE_PEAK_A = 0.5e-6
 SETTLE_S = 300e-6
 WINDOW_PERIODS = 20
-# VCM settles through its 700 Hz noise filter, about 0.2 ms a time constant,
-# so the tone is read 1.5 ms after the supply ramp.
+# VCM settles through its 1.7 kHz stack filter, within 25 mV by about
+# 0.45 ms at the slowest corner, and the tone is read 1.5 ms after the
+# supply ramp.
 START_S = 1.5e-3
 DEVICE_FLOOR_A = 0.05e-12
 SHARES_TOLERANCE = 0.02
