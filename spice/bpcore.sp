@@ -2,21 +2,17 @@
 
 XA X Y Z W OUT IB VDD VSS mcfoa
 
-* INTEGRATING CAPACITORS
-* Six equal units, four for C1 (63.6 pF) and two for C2 (31.8 pF), with Y and
-* Z on the top plate
-XC1A Y VCM sky130_fd_pr__cap_mim_m3_1 W=89 L=89 ; 15.9 pF
-XC1B Y VCM sky130_fd_pr__cap_mim_m3_1 W=89 L=89 ; 15.9 pF
-XC1C Y VCM sky130_fd_pr__cap_mim_m3_1 W=89 L=89 ; 15.9 pF
-XC1D Y VCM sky130_fd_pr__cap_mim_m3_1 W=89 L=89 ; 15.9 pF
-XC2A Z VCM sky130_fd_pr__cap_mim_m3_1 W=89 L=89 ; 15.9 pF
-XC2B Z VCM sky130_fd_pr__cap_mim_m3_1 W=89 L=89 ; 15.9 pF
-
-* LEAD CAPACITORS
-* They cancel the phase lag of the long mirror devices at f0, which would
-* otherwise raise Q.
-XCLX X VCM sky130_fd_pr__cap_mim_m3_1 W=49.9 L=49.9 ; 5 pF
-XCLW W VCM sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2 ; 2.5 pF
+* CAPACITORS
+* One common-centroid array of 1.27 pF units (the kit's generator stops at
+* 30 um), with Y, Z, X and W on the top plates and VCM on the shared bottom
+* plate: 50 units for C1 (63.3 pF), 25 for C2 (31.6 pF), and for the lead
+* capacitors 4 on X (5.1 pF) and 2 on W (2.5 pF). The lead capacitors cancel
+* the phase lag of the long mirror devices at f0, which would otherwise raise
+* Q.
+XC1 Y VCM sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=50
+XC2 Z VCM sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=25
+XCLX X VCM sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=4
+XCLW W VCM sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=2
 
 * TRIM ARRAYS
 XG1 W VCM S0 S1 S2 S3 S4 VDD VSS garray_n
@@ -24,13 +20,5 @@ XG2A X VCM S0 S1 S2 S3 S4 VDD VSS garray_n
 XG2B X VCM S0 S1 S2 S3 S4 VDD VSS garray_n
 XG3 TIN Z S0 S1 S2 S3 S4 SB0 SB1 SB2 SB3 SB4 VDD VSS garray_tg
 XTD T0 T1 T2 T3 T4 S0 S1 S2 S3 S4 SB0 SB1 SB2 SB3 SB4 VDD VSS trim_drv
-
-* WIRING
-C1 Y VSS 40f ; estimated wire load
-C2 Z VSS 40f ; estimated wire load
-C3 X VSS 60f ; estimated wire load
-C4 W VSS 60f ; estimated wire load
-C5 OUT VSS 50f ; estimated wire load
-C6 TIN VSS 50f ; estimated wire load
 
 .ends bpcore

@@ -25,9 +25,4 @@ XC1 S G sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XM4 G NB S4 VSS sky130_fd_pr__nfet_01v8 W=7.5 L=15 AD=2.18 AS=2.18 PD=15.58 PS=15.58 ; 1 uA
 XR4 S4 VSS VSS sky130_fd_pr__res_high_po_0p35 L=299 ; 300 kohm, 0.3 V as on the NB diode
 
-* WIRING
-C1 OUT VSS 20f ; estimated wire load
-C2 D VSS 5f ; estimated wire load
-C3 G VSS 10f ; estimated wire load
-
 .ends fvf

@@ -48,7 +48,4 @@ XR02 N02 N03 VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
 XR03 N03 N0 VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
 XM0 N0 S0 B VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=2 AD=0.24 AS=0.24 PD=2.26 PS=2.26
 
-* WIRING
-CWA A VSS 20f ; estimated wire load, 200 um across the resistor block
-CWB B VSS 20f ; estimated wire load, 200 um along the switch row
 .ends garray_n

@@ -53,7 +53,4 @@ XR01 N01 N02 VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
 XR02 N02 N03 VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
 XR03 N03 B VSS sky130_fd_pr__res_xhigh_po_0p35 L=71.2
 
-* WIRING
-CWA A VSS 20f ; estimated wire load, 200 um along the switch row
-CWB B VSS 20f ; estimated wire load, 200 um across the resistor block
 .ends garray_tg

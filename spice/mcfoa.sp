@@ -72,13 +72,6 @@ XN8 VDD DW Z VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 AD=0.15 AS=0.15 PD=1.58 PS=1.
 * O copies W from Z so the user load stays out of the filter loop. With no copy
 * on its shunt gate, O needs the MIM cap there to hold 2 pF with margin.
 XFO Z O DO DO GO IBF NBF VDD VSS fvf
-XCO GO VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 ; 5 pF, stands in for the missing copy gate
-
-* WIRING
-C1 CX VSS 10f ; estimated wire load
-C2 CW VSS 10f ; estimated wire load
-C3 PY VSS 15f ; estimated wire load
-C4 NBF VSS 30f ; estimated wire load
-C5 IB VSS 30f ; estimated wire load
+XCO GO VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=4 ; 5.1 pF, stands in for the missing copy gate
 
 .ends mcfoa
