@@ -1,4 +1,7 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHAIN_BENCHES := trim noise power tone tia_loop follower_loop core_ac
@@ -8,7 +11,7 @@ CROSSING_CORNERS := ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_hot,slow_cold
 FIGURE_LINE := '^[[:space:]]*[A-Za-z_][A-Za-z0-9_]*[[:space:]]*=[[:space:]]*[-+0-9.eE]+([[:space:]]|$$)'
 comma := ,
 
-.PHONY: all chain test check crossings
+.PHONY: all chain test check crossings layout layout-plot
 
 all: chain
 
@@ -20,12 +23,25 @@ chain:
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-check: test
+check: test layout
 	@for config in $(CONFIGS); do \
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# LAYOUT
+# Magic writes its cells into the folder it runs in, so it runs in build/layout.
+# The script exits non-zero on any error, and the GDS is written last.
+layout:
+	@rm -rf build/layout && mkdir -p build/layout
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bpcore.tcl \
+		</dev/null >magic.log 2>&1 || { tail -20 magic.log; echo "layout: magic failed"; exit 1; }
+	@test -s build/layout/bpcore.gds || { echo "layout: no GDS written"; exit 1; }
+	@echo "layout: build/layout/bpcore.gds"
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/bpcore.gds doc/bpcore_layout.png
 
 # CROSSINGS
 # Run once before the corners count as closed, never in CI. signoff exits 1

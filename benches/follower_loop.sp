@@ -1,8 +1,11 @@
 follower_loop: loop gain of the X, W and O followers (Tian injection at the M1 drain) and of the VCM buffer with and without its port load
-.include $ROOT/spice/mcfoa.sp
+.include $ROOT/spice/fvf.sp
+.include $ROOT/spice/garray_n.sp
 .include $ROOT/spice/refs.sp
 
 * Each follower is an fvf cell with the loads it sees inside mcfoa and bpcore.
+* The wiring capacitors are each net's total in the extraction of the drawn
+* core (make layout, then signoff run signoff/bpcore.toml).
 * The loop is broken between D (M1 drain) and S (level shift top), which
 * mcfoa joins. VPx has its positive end on the S side.
 
@@ -43,9 +46,11 @@ XRN2 sn2 0 0 sky130_fd_pr__res_high_po_0p35 L=6
 XN3 zcopy yin cx cx sky130_fd_pr__nfet_01v8_lvt W=20 L=1 AD=5.8 AS=5.8 PD=40.58 PS=40.58
 XG2A x vcm son soff son son soff vdd 0 garray_n
 XG2B x vcm son soff son son soff vdd 0 garray_n
-XCLX x vcm sky130_fd_pr__cap_mim_m3_1 W=49.9 L=49.9
-CX1 x 0 60f
-CX2 cx 0 10f
+XCLX x vcm sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=4
+CX1 x 0 352f
+CX2 cx 0 35f
+CX3 dx 0 153f
+CX4 gx 0 197f
 
 * W FOLLOWER
 XFW zin w dw sw gw pb nb vdd 0 fvf
@@ -59,17 +64,21 @@ XRP3 vdd sp3 0 sky130_fd_pr__res_high_po_0p35 L=14
 XP4 yload py sp4 vdd sky130_fd_pr__pfet_01v8_lvt W=50 L=4 AD=14.5 AS=14.5 PD=100.58 PS=100.58
 XRP4 vdd sp4 0 sky130_fd_pr__res_high_po_0p35 L=14
 XG1 w vcm son soff son son soff vdd 0 garray_n
-XCLW w vcm sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2
-CW1 w 0 60f
-CW2 cw 0 10f
-CW3 py 0 15f
+XCLW w vcm sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=2
+CW1 w 0 248f
+CW2 cw 0 47f
+CW3 py 0 44f
+CW4 dw 0 153f
+CW5 gw 0 187f
 
 * O FOLLOWER
 XFO zin o do so go pb nb vdd 0 fvf
 VPO so do DC 0 AC 0
 IPO 0 so DC 0 AC 0
-XCO go 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-CO1 o 0 50f
+XCO go 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=4
+CO1 o 0 56f
+CO2 do 0 139f
+CO3 go 0 383f
 CLOAD o 0 2p
 
 * VCM BUFFER

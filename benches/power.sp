@@ -1,6 +1,4 @@
 hoappg supply power at the nominal code with 1 uA of photocurrent
-.include $ROOT/spice/mcfoa.sp
-.include $ROOT/spice/bpcore.sp
 .include $ROOT/spice/refs.sp
 .include $ROOT/spice/hoappg.sp
 .param code=13

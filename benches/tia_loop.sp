@@ -1,4 +1,5 @@
 TIA loop gain and closed-loop bandwidth at trim codes 0 and 31
+.include $ROOT/spice/garray_tg.sp
 
 * SUPPLIES AND REFERENCES
 VDD vdd 0 {vdd}

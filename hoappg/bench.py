@@ -35,9 +35,13 @@ def filter_figures(bandpass):
     return {"f0": bandpass.f0 / 1e3, "q": bandpass.q, "gain": bandpass.gain_db}
 
 
-def signed_off_chain():
-    """The chain at the corner and sample that signoff gives this run."""
-    return chain.Chain(*simulate.sign_off_files())
+def signed_off_chain(fixtures=()):
+    """The chain at the corner and sample that signoff gives this run.
+
+    fixtures are SPICE files of blocks that the run's netlist lacks, such as
+    the TIA and the references when only the core is signed off.
+    """
+    return chain.Chain(*simulate.sign_off_files(), fixtures=fixtures)
 
 
 def trimmed_chain():
@@ -114,7 +118,7 @@ def bench_tone(line, code):
     show("gain_dbohm", 20 * math.log10(amplitude / TONE_PEAK_A))
 
 
-def bench_core_ac():
+def bench_core_ac(fixtures=()):
     """The core at the nominal code, driven by the TIA, with 2 pF on OUT and open.
 
     The DC level of OUT against VCM comes first, from the operating point
@@ -122,7 +126,7 @@ def bench_core_ac():
     band-pass response to measure, so its Q figures are then left out and
     their rows stay unmeasured.
     """
-    line = signed_off_chain()
+    line = signed_off_chain(fixtures)
     results = {}
     for load, suffix in ((True, ""), (False, "_open")):
         data, level = line.ac_run(trim.NOMINAL_CODE, core=True, load=load)
@@ -162,7 +166,14 @@ UNTRIMMED = {"trim_map": bench_trim_map, "core_ac": bench_core_ac}
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hoappg.bench")
     parser.add_argument("bench", choices=sorted(BENCHES) + sorted(UNTRIMMED))
+    parser.add_argument("--fixture", nargs="+", default=[], metavar="FILE",
+                        help="SPICE file of a block that drives or loads the core (core_ac only)")
     arguments = parser.parse_args(argv)
+    if arguments.fixture and arguments.bench != "core_ac":
+        parser.error("--fixture applies to core_ac only")
+    if arguments.bench == "core_ac":
+        bench_core_ac(arguments.fixture)
+        return 0
     if arguments.bench in UNTRIMMED:
         UNTRIMMED[arguments.bench]()
         return 0

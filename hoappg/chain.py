@@ -8,7 +8,7 @@ from typing import NamedTuple
 from . import acdata, biquad, noise, simulate, spectrum, trim
 
 ROOT = simulate.ROOT
-PARENTS = ["spice/mcfoa.sp", "spice/bpcore.sp", "spice/refs.sp", "spice/hoappg.sp"]
+PARENTS = ["spice/refs.sp", "spice/hoappg.sp"]
 FIXTURE = ROOT / "benches" / "chain_fixture.sp"
 
 AC_POINTS_PER_DECADE = 100
@@ -25,6 +25,9 @@ VCM_TOLERANCE = 0.025
 PROBE_V = 5e-3
 PROBE_VCM = 0.55     # G1 and G2 sit at VCM
 PROBE_TOP = 1.07     # Rf and G3 sit near VREF
+# The arrays are drawn inside bpcore, so their probe copies come from the
+# schematics that its layout matches.
+PROBE_FILES = ["spice/garray_n.sp", "spice/garray_tg.sp"]
 BODY_PARTS = ["rf", "g1", "g2", "g3"]
 
 
@@ -71,9 +74,9 @@ Vprobe_g3_b probe_g3_b 0 {PROBE_TOP}
 """
 
 
-def _head(title, header_path, netlist_path, code, start=None):
+def _head(title, header_path, netlist_path, code, start=None, fixtures=()):
     lines = [f"* {title}", f".include {header_path}", f".include {netlist_path}"]
-    lines += [f".include {ROOT / parent}" for parent in PARENTS]
+    lines += [f".include {ROOT / path}" for path in (*fixtures, *PARENTS)]
     lines += [f".param code={code}", f".include {FIXTURE}"]
     if start is not None:
         lines.append(f".include {start}")
@@ -139,8 +142,9 @@ def _check_operating_point(figures, where):
 class Chain:
     """One corner and sample of the chain: its header, cells and run folder."""
 
-    def __init__(self, header, netlist, folder):
+    def __init__(self, header, netlist, folder, fixtures=()):
         self.folder = Path(folder)
+        self.fixtures = tuple(fixtures)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.netlist = netlist
         self.corner_header = self.folder / "corner_header.spice"
@@ -165,7 +169,8 @@ class Chain:
             return self._starts[key]
         header = self.search_header if search else self.corner_header
         name = f"start_{key}"
-        deck = _head(f"hoappg chain start from a supply ramp, {key} header", header, self.netlist, START_CODE)
+        deck = _head(f"hoappg chain start from a supply ramp, {key} header", header, self.netlist,
+                     START_CODE, fixtures=self.fixtures)
         deck += f"""Vdd VDD 0 pwl(0 0 20u {{vdd}})
 Iph IN 0 dc {PHOTO_DC}
 .control
@@ -201,7 +206,8 @@ echo "run_done = 1"
         name = f"ac_{'search' if search else 'corner'}_{code}{'_core' if core else ''}{'' if load else '_open'}"
         quantity = "(v(OUT) - v(VCM)) / (v(xchip.tia_out) - v(VCM))" if core else "v(OUT) - v(VCM)"
         unload = "" if load else "alter cload 1e-18\n"
-        deck = _head(f"hoappg chain AC, code {code}", header, self.netlist, code, self.start(search))
+        deck = _head(f"hoappg chain AC, code {code}", header, self.netlist, code, self.start(search),
+                     fixtures=self.fixtures)
         deck += f"""Vdd VDD 0 {{vdd}}
 Iph IN 0 dc {PHOTO_DC} ac 1
 .control
@@ -237,6 +243,7 @@ echo "run_done = 1"
         probe = f"noise_probe_{code}"
         deck = f"* hoappg noise, conductance of Rf and the arrays at code {code}\n"
         deck += f".include {self.corner_header}\n.include {self.netlist}\n.param code={code}\n"
+        deck += "".join(f".include {ROOT / path}\n" for path in PROBE_FILES)
         deck += _probe_lines() + ".control\nop\n"
         for part in BODY_PARTS:
             deck += f"let g_{part} = abs(i(Vprobe_{part}_a)) / {PROBE_V}\necho \"g_{part} = $&g_{part}\"\n"
@@ -244,7 +251,8 @@ echo "run_done = 1"
         conductance = simulate.run(deck, self.folder, probe)
 
         name = f"noise_{code}"
-        deck = _head(f"hoappg chain noise, code {code}", self.corner_header, self.netlist, code, self.start())
+        deck = _head(f"hoappg chain noise, code {code}", self.corner_header, self.netlist, code,
+                     self.start(), fixtures=self.fixtures)
         deck += f"Vdd VDD 0 {{vdd}}\nIph IN 0 dc {PHOTO_DC} ac 1\n" + INJECTION_LINES
         deck += f"""
 .control
@@ -291,7 +299,7 @@ echo "input_noise = $&input_noise"
         """v(OUT) - v(VCM) after start, evenly sampled, and the probes' extremes."""
         supply = ("Vdd VDD 0 pwl(0 0 20u {vdd})" if ramp else "Vdd VDD 0 {vdd}")
         deck = _head(f"hoappg chain transient {name}, code {code}", self.corner_header, self.netlist, code,
-                     None if ramp else self.start())
+                     None if ramp else self.start(), fixtures=self.fixtures)
         deck += f"{supply}\nIph IN 0 {photocurrent}\n.control\n"
         # From a ramp the whole run is kept, so that the start-up of VCM can
         # be timed against its level after start, where the figures below

@@ -252,3 +252,74 @@ plan expects. The largest shares at slow_hot, in pA/rtHz at IN:
   through its gate capacitance.
 - The 24/0.75 device with the 29 kohm nulling resistor left 54.0 deg at
   fast; 41 kohm puts the zero near 11 MHz for 57.2 deg.
+
+## Layout of the core
+
+bpcore is drawn by layout/bpcore.tcl in three blocks placed west to east:
+the trim block (mirrored, so that its filter pins face the array), the
+capacitor array and the MCFOA, joined through two channels of metal5 tracks
+and two supply buses along the north edge. Every device comes from the
+kit's Magic generators. DRC (the kit's KLayout deck and Magic's full rules),
+LVS and the capacitance extraction are those of `signoff run
+signoff/bpcore.toml`; the figures below name that run or a `signoff sim`
+bench, and all come from the extraction unless said otherwise.
+
+- The kit's MIM generator stops at 30 um a side, so the 89 um units of the
+  schematic could not be drawn. The array uses 1.27 pF units (25 x 25 um):
+  50 for C1, 25 for C2, 4 for the X lead capacitor and 2 for W, in a 9 x 9
+  common-centroid map with a ring of narrow dummies. C1 and C2 keep their
+  2 : 1 ratio; C1 is 0.5 % below its former 63.6 pF and the lead capacitors
+  moved from 5.0 and 2.5 pF to 5.1 and 2.5 pF.
+- Via4 cannot stack on the MIM top-plate contact, and Magic extracts every
+  square micron of top-plate metal4 as coupling to the bottom plate (about
+  0.09 fF/um2). With the generator's full contact that added 4.8 % to every
+  capacitor. The contact now covers a fifth of each unit and a metal4 bar
+  leads to the via4 under the net's own metal5 track, which leaves 2.0 to
+  2.8 % (1.27 pF more on Y, 0.73 pF on Z).
+- The extraction lowers f0 at code 13 from 98.2 kHz (schematic, trim_map,
+  tt) to 95.5 kHz (core_ac, tt), so the trim at tt takes code 15 instead of
+  14. Q before trim on the extraction is 0.955 at slow_cold to 1.057 at
+  fast (core_q, signoff/bpcore.toml), against 0.95 to 1.05 on the schematic.
+- The trim block's 96 units and two dummies are one generated row sharing
+  one guard ring, ordered so that each array's centroid, and each even
+  branch's, is the row's centre. The odd base unit and the single bit-2
+  unit of each array are mirror partners near the centre, which leaves the
+  bit-2 centroids 0.4 to 2.9 um off.
+- Long resistors are straight generator fingers chained in series by
+  metal1. The generator's snake extracted shorter than its fingers add up
+  (56.1 um for three 20 um fingers). XRFI and XRFN come out at 997 um (0.3 %
+  short) and XR1 and XR4 at 299.1 um, because they share one finger length.
+- Multi-finger MOSFETs with 30 to 40 um fingers failed the latch-up rules
+  (LU.2, LU.3), because the middle of the diffusion lay more than 15 um
+  from a tap. The shunts, copies and filter capacitors are single-finger
+  units of 30 um (24 um for XCFI and XCFN) with their own rings.
+- The five body-on-source devices share one deep n-well, each in its own
+  hole of an n-well frame on VDD. Their bodies first shorted to VDD, because
+  the holes were read back from Magic's box and landed in the wrong place;
+  they are now drawn from fixed coordinates.
+- Generator devices of different heights butted together overlapped their
+  ring contacts (licon.2); they are now 0.5 um apart with an li bridge.
+- A .mag left in Magic's working folder is reloaded instead of the new
+  cell, and the GDS then misses generated subcells. `make layout` empties
+  build/layout before every run.
+- Magic's findlabel stops moving the box once a block is placed in the top
+  cell, so the top level reads every block's pins before it creates the top
+  cell.
+- Under a layout fault the extracted nets keep only the names labelled in
+  the top cell. X, Y, Z and W are therefore labelled on the east channel,
+  where the chain's noise injection and start-up probes reach them.
+- The first supply straps stood 1 um apart in metal5 (m5.2, 1.6 um); they
+  are now 2 um apart.
+- The Y-copy fault was planted in spice/mcfoa.sp. Once the chain simulates
+  the extraction, a schematic edit no longer reaches the benches, so the
+  fault is now a slip in the layout script: the drain of the W copy
+  cascode (XN5) is dropped onto the Y trunk instead of PY. core_ac on that
+  extraction found OUT 109 mV above VCM at tt, 396 mV at slow_cold, 366 mV
+  at slow_hot and 141 mV below it at fast, so core_out_offset catches it at
+  every corner. The layout fault of signoff/bpcore.toml moves one unit of
+  the array from Y to Z, which LVS refuses.
+- The follower loop bench cannot break a loop inside an extraction, so it
+  still runs the followers from fvf.sp, now with each node's wiring
+  capacitance from the extraction (140 to 153 fF on each M1 drain, 187 to 383 fF
+  on each shunt gate, 352 fF on X and 248 fF on W). The worst margin at tt
+  stays at 72.4 deg.
