@@ -44,8 +44,8 @@ def signed_off_chain(fixtures=()):
     return chain.Chain(*simulate.sign_off_files(), fixtures=fixtures)
 
 
-def trimmed_chain():
-    line = signed_off_chain()
+def trimmed_chain(fixtures=()):
+    line = signed_off_chain(fixtures)
     code, measured = line.trim()
     for searched in sorted(measured):
         show(f"search_f0_khz_code{searched}", measured[searched] / 1e3)
@@ -145,9 +145,9 @@ def bench_core_ac(fixtures=()):
         show("core_q_shift_pct", 100 * (results[""].q / results["_open"].q - 1))
 
 
-def bench_trim_map():
+def bench_trim_map(fixtures=()):
     """f0 at every code against f0 at the nominal code, at the corner itself."""
-    line = signed_off_chain()
+    line = signed_off_chain(fixtures)
     f0 = [line.bandpass(code).f0 for code in range(32)]
     nominal = f0[trim.NOMINAL_CODE]
     for code, value in enumerate(f0):
@@ -167,17 +167,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hoappg.bench")
     parser.add_argument("bench", choices=sorted(BENCHES) + sorted(UNTRIMMED))
     parser.add_argument("--fixture", nargs="+", default=[], metavar="FILE",
-                        help="SPICE file of a block that drives or loads the core (core_ac only)")
+                        help="SPICE file of a block that the run's netlist lacks")
     arguments = parser.parse_args(argv)
-    if arguments.fixture and arguments.bench != "core_ac":
-        parser.error("--fixture applies to core_ac only")
-    if arguments.bench == "core_ac":
-        bench_core_ac(arguments.fixture)
-        return 0
     if arguments.bench in UNTRIMMED:
-        UNTRIMMED[arguments.bench]()
+        UNTRIMMED[arguments.bench](arguments.fixture)
         return 0
-    line, code = trimmed_chain()
+    line, code = trimmed_chain(arguments.fixture)
     BENCHES[arguments.bench](line, code)
     return 0
 

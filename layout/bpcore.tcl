@@ -216,8 +216,16 @@ set trim_bottom_nets {NB N4 N3 N2 N1 N0 N11}
 set trim_side_nets {NB N0 N1}
 
 # SWITCH SLOTS
-# Bit, fingers, gate of the NMOS rows, gate of the PMOS row.
-set trim_slots {B 58 VDD VSS  4 32 S4 SB4  3 16 S3 SB3  2 8 S2 SB2  1 4 S1 SB1  0 2 S0 SB0}
+# Bit, NMOS fingers and finger width, PMOS fingers and finger width, gate of
+# the NMOS rows, gate of the PMOS row.
+set trim_slots {
+    B 4 6.09 8 6.09 VDD VSS
+    4 2 6.72 4 6.72 S4 SB4
+    3 1 6.72 2 6.72 S3 SB3
+    2 1 3.36 1 6.72 S2 SB2
+    1 1 1.68 1 3.36 S1 SB1
+    0 1 0.84 1 1.68 S0 SB0
+}
 set trim_buses {VDD VSS S0 S1 S2 S3 S4 SB0 SB1 SB2 SB3 SB4}
 set trim_ports {TIN 1 X 2 Z 3 W 4 VCM 5 T0 6 T1 7 T2 8 T3 9 T4 10 VDD 11 VSS 12}
 
@@ -276,29 +284,38 @@ proc trim_place {gen name x y args} {
 
 # One switch with its fingers joined: even columns to the upper bar, odd
 # columns to the lower bar, gates to a via stack west of the guard ring.
-# Returns the east edge of the guard ring and the gate via's centre. At
-# L = 0.15 the generator alternates the gate contacts between top and bottom,
-# so the NMOS gets two gate bars joined at the west end.
-proc trim_switch {gen name xs y nf} {
+# The ring's lower edge sits at yb whatever the finger width, so the devices
+# of a row share one strap and one lower bar. Returns the east edge of the
+# guard ring, the gate via's centre and the upper bar's height. At L = 0.15
+# the generator alternates the gate contacts between top and bottom, so the
+# NMOS gets two gate bars joined at the west end.
+proc trim_switch {gen name xs yb nf w} {
+    set h [expr {$w / 2.0}]
     if {[string match *pfet* $gen]} {
         set pitch 0.64
         set x0 [expr {$xs + 1.8}]
         set xg [expr {$xs + 1.25}]
+        set y [expr {$yb + $h + 0.91}]
         set ysd [expr {$y - 0.18}]
-        set ybar 1.55
+        set ylow [expr {$yb - 0.22}]
+        set yhigh [expr {$y + $h + 1.13}]
         set cx [expr {$x0 + $nf * 0.32 + 0.655}]
-        trim_place $gen $name $cx $y w 0.84 l 0.35 nf $nf botc 0
-        set gates {{0.445 0.675}}
+        trim_place $gen $name $cx $y w $w l 0.35 nf $nf botc 0
+        set gates [list [list [expr {$h + 0.025}] [expr {$h + 0.255}]]]
         set interleaved 0
     } else {
-        set pitch 0.48
+        # a single finger has its contacts 0.44 apart
+        set pitch [expr {$nf == 1 ? 0.44 : 0.48}]
         set x0 [expr {$xs + 1.0}]
         set xg [expr {$xs + 0.45}]
+        set y [expr {$yb + $h + 1.04}]
         set ysd $y
-        set ybar 1.45
+        set ylow [expr {$yb - 0.2}]
+        set yhigh [expr {$y + $h + 1.24}]
         set cx [expr {$x0 + $nf * 0.24 + 0.655}]
-        trim_place $gen $name $cx $y w 0.42 l 0.15 nf $nf
-        set gates {{-0.6 -0.37} {0.37 0.6}}
+        trim_place $gen $name $cx $y w $w l 0.15 nf $nf
+        set gates [list [list [expr {-$h - 0.39}] [expr {-$h - 0.16}]] \
+            [list [expr {$h + 0.16}] [expr {$h + 0.39}]]]
         set interleaved 1
     }
     set xc0 [expr {$cx - $nf * $pitch / 2.0}]
@@ -308,9 +325,9 @@ proc trim_switch {gen name xs y nf} {
         set xc [expr {$xc0 + $c * $pitch}]
         trim_v1 $xc $ysd
         if {$c % 2 == 0} {
-            trim_vwire m2 $xc $ysd [expr {$y + $ybar}] 0.26
+            trim_vwire m2 $xc $ysd $yhigh 0.26
         } else {
-            trim_vwire m2 $xc $ysd [expr {$y - $ybar}] 0.26
+            trim_vwire m2 $xc $ysd $ylow 0.26
         }
     }
 
@@ -320,12 +337,12 @@ proc trim_switch {gen name xs y nf} {
         trim_rect m1 [expr {$xg - 0.25}] [expr {$y + [lindex $g 0]}] $xend [expr {$y + [lindex $g 1]}]
     }
     if {$interleaved} {
-        trim_vwire m1 $xg [expr {$y - 0.6}] [expr {$y + 0.6}] 0.5
+        trim_vwire m1 $xg [expr {$y - $h - 0.39}] [expr {$y + $h + 0.39}] 0.5
         trim_via m1 m3 $xg $y 0.5
-        return [list [expr {$cx + $nf * 0.24 + 0.655}] $xg $y]
+        return [list [expr {$cx + $nf * 0.24 + 0.655}] $xg $y $yhigh]
     }
-    trim_via m1 m3 $xg [expr {$y + 0.56}] 0.5
-    return [list [expr {$cx + $nf * 0.32 + 0.655}] $xg [expr {$y + 0.56}]]
+    trim_via m1 m3 $xg [expr {$y + $h + 0.14}] 0.5
+    return [list [expr {$cx + $nf * 0.32 + 0.655}] $xg [expr {$y + $h + 0.14}] $yhigh]
 }
 
 # One inverter: NMOS at y, PMOS at yp, sources tied to the guard rings.
@@ -358,8 +375,8 @@ proc draw_bpcore_trim {} {
     set yp 10.0
     set ymid 8.0
     set ybus0 13.0
-    set y_rows {G3P 26.5 G3N 30.7 G2B 34.5 G2A 38.3 G1 42.1}
-    set ybot0 44.7
+    set y_rows {G3P 25.2 G3N 35.6 G2B 46.0 G2A 56.4 G1 66.8}   ;# lower ring edges
+    set ybot0 77.0
     set pitch 0.83
     set xtin 6.5
     set xvcm 7.5
@@ -368,15 +385,27 @@ proc draw_bpcore_trim {} {
     # columns, and every row places its device of that bit in the same slot.
     set slot_x {}
     set xs $xs0
-    foreach {bit nf gn gp} $trim_slots {
-        set width [expr {max(1.8 + $nf * 0.64 + 1.31, 5.0) + 0.6}]
+    foreach {bit nn wn np wp gn gp} $trim_slots {
+        set width [expr {max(1.8 + $np * 0.64 + 1.31, 5.0) + 0.6}]
         dict set slot_x $bit $xs
         set xs [trim_r [expr {$xs + $width}]]
     }
     set xe $xs
-    set xside0 [expr {$xe + 0.5}]
-    set xvss [expr {$xe + 10.5}]
-    set xvdd [expr {$xe + 13.5}]
+
+    # The inverters sit east of the switch slots, because their outputs rise
+    # to the buses where the gate columns come down.
+    set xd0 [expr {$xe + 1.0}]
+    set xd1 [expr {$xd0 + 6.4 * 5}]
+
+    # The string ends come down east of the resistor row, which is wider
+    # than the switch slots.
+    set cxres [expr {$xs0 + 48.5 * $pitch + 0.825}]
+    set ring_l [expr {$cxres - 48.5 * $pitch - 0.825}]
+    set ring_r [expr {$cxres + 48.5 * $pitch + 0.825}]
+    set xedge [expr {max($xe, $ring_r)}]
+    set xside0 [expr {$xedge + 0.5}]
+    set xvss [expr {$xedge + 10.5}]
+    set xvdd [expr {$xedge + 13.5}]
     set xright [expr {$xvdd + 5.0}]
 
     set ybus {}
@@ -394,7 +423,6 @@ proc draw_bpcore_trim {} {
         }
     }
     set yres [expr {$ybot0 + 0.7 * ($i - 1) + 1.0 + 38.33}]
-    set cxres [expr {$xs0 + 48.5 * $pitch + 0.825}]
     # The signal tracks sit next to the pads, which keeps their stubs short.
     set ytop {}
     set y [expr {$yres + 38.33 + 0.9}]
@@ -425,8 +453,6 @@ proc draw_bpcore_trim {} {
 
     set ypad_top [expr {$yres + 36.6}]
     set ypad_bot [expr {$yres - 36.6}]
-    set ring_l [expr {$cxres - 48.5 * $pitch - 0.825}]
-    set ring_r [expr {$cxres + 48.5 * $pitch + 0.825}]
     set n 0
     foreach u $units {
         lassign $u a role
@@ -505,18 +531,25 @@ proc draw_bpcore_trim {} {
         G2B {sky130_fd_pr__nfet_01v8 VCM} G3N {sky130_fd_pr__nfet_01v8_lvt TIN}
         G3P {sky130_fd_pr__pfet_01v8_lvt TIN}}
     set column {}
+    set bars {}
+    set wmax 0.0
+    foreach {bit nn wn np wp gn gp} $trim_slots {
+        set wmax [expr {max($wmax, $wp)}]
+    }
     dict for {row spec} $rows {
         lassign $spec gen common
-        set y [dict get $y_rows $row]
+        set yb [dict get $y_rows $row]
         set pmos [string match *pfet* $gen]
-        set ybar [expr {$pmos ? 1.55 : 1.45}]
         set a [expr {$row in {G3N G3P} ? "G3" : $row}]
         set k [lsearch $trim_arrays $a]
-        foreach {bit nf gn gp} $trim_slots {
+        foreach {bit nn wn np wp gn gp} $trim_slots {
             set xs [dict get $slot_x $bit]
-            lassign [trim_switch $gen trim_${row}_$bit $xs $y $nf] xr xg yg
+            set nf [expr {$pmos ? $np : $nn}]
+            set w [expr {$pmos ? $wp : $wn}]
+            lassign [trim_switch $gen trim_${row}_$bit $xs $yb $nf $w] xr xg yg ynode
             set xbar [expr {max($xr, $xs + 2.05 + 0.8 * 3 + 0.25)}]
-            trim_hwire m2 [expr {$y + $ybar}] [expr {$xs + 1.0}] $xbar 0.5
+            trim_hwire m2 $ynode [expr {$xs + 1.0}] $xbar 0.5
+            dict set bars $row.$bit $ynode
 
             # gate column down to its bus
             set gate [expr {$pmos ? $gp : $gn}]
@@ -526,38 +559,33 @@ proc draw_bpcore_trim {} {
                 dict set column $gate [list $xg [lindex [dict get $column $gate] 1]]
             }
 
-            # node column up to the channel
+            # node column up to the channel, or for G3P up to the G3N bar
             set node [expr {$bit eq "B" ? "NB" : "N$bit"}]
             set xd [expr {$xs + 2.05 + 0.8 * $k}]
-            trim_via m2 m3 $xd [expr {$y + $ybar}] 0.5
-            if {$row ne "G3P"} {
+            trim_via m2 m3 $xd $ynode 0.5
+            if {$row eq "G3P"} {
+                trim_vwire m3 $xd $ynode [dict get $bars G3N.$bit] 0.3
+            } else {
                 set yt [dict get $ybottom $a.$node]
                 trim_via m2 m3 $xd $yt 0.5
-                trim_vwire m3 $xd [expr {$y + $ybar}] $yt 0.3
-            }
-        }
-        if {$row eq "G3N"} {
-            # the G3 node columns continue down to the PMOS row
-            foreach {bit nf gn gp} $trim_slots {
-                set xd [expr {[dict get $slot_x $bit] + 2.05 + 0.8 * 3}]
-                trim_vwire m3 $xd [expr {$y + 1.45}] [expr {[dict get $y_rows G3P] + 1.55}] 0.3
+                trim_vwire m3 $xd $ynode $yt 0.3
             }
         }
 
         # common bar west to its column
+        set ylow [expr {$yb - ($pmos ? 0.22 : 0.2)}]
         set xw [expr {$common eq "VCM" ? $xvcm : $xtin}]
-        trim_hwire m2 [expr {$y - $ybar}] [expr {$xw - 0.25}] $xe 0.3
-        trim_via m2 m3 $xw [expr {$y - $ybar}] 0.5
+        trim_hwire m2 $ylow [expr {$xw - 0.25}] $xe 0.3
+        trim_via m2 m3 $xw $ylow 0.5
 
         # guard rings joined along their lower edge
-        set yg0 [expr {$y - ($pmos ? 1.33 : 1.25)}]
-        vias li m1 [trim_r $xs0] [trim_r $yg0] [trim_r [expr {$pmos ? $xvdd + 2 : $xvss + 2}]] \
-            [trim_r [expr {$yg0 + 0.34}]]
+        vias li m1 [trim_r $xs0] [trim_r $yb] [trim_r [expr {$pmos ? $xvdd + 2 : $xvss + 2}]] \
+            [trim_r [expr {$yb + 0.34}]]
         if {$pmos} {
-            trim_via m1 m4 [expr {$xvdd + 1.0}] [expr {$yg0 + 0.17}] 2.0
-            trim_rect nwell $xs0 [expr {$y - 1.8}] $xe [expr {$y + 1.8}]
+            trim_via m1 m4 [expr {$xvdd + 1.0}] [expr {$yb + 0.17}] 2.0
+            trim_rect nwell $xs0 [expr {$yb - 0.47}] $xe [expr {$yb + $wmax + 2.29}]
         } else {
-            trim_via m1 m4 [expr {$xvss + 1.0}] [expr {$yg0 + 0.17}] 2.0
+            trim_via m1 m4 [expr {$xvss + 1.0}] [expr {$yb + 0.17}] 2.0
         }
     }
 
@@ -570,20 +598,21 @@ proc draw_bpcore_trim {} {
     }
 
     # VCM and TIN columns
-    set yg1 [expr {[dict get $y_rows G1] - 1.45}]
-    set yg2b [expr {[dict get $y_rows G2B] - 1.45}]
+    set yg1 [expr {[dict get $y_rows G1] - 0.2}]
+    set yg2b [expr {[dict get $y_rows G2B] - 0.2}]
+    set yvcm [expr {[dict get $y_rows G2A] + 3.0}]
     trim_vwire m3 $xvcm $yg2b $yg1 0.3
-    trim_via m3 m4 $xvcm 36.0 0.6
-    trim_hwire m4 36.0 3.0 [expr {$xvcm + 0.3}] 0.6
-    trim_pin VCM 0 34.5 3 37.5
-    trim_vwire m3 $xtin 1.5 [expr {[dict get $y_rows G3N] - 1.45}] 0.3
+    trim_via m3 m4 $xvcm $yvcm 0.6
+    trim_hwire m4 $yvcm 3.0 [expr {$xvcm + 0.3}] 0.6
+    trim_pin VCM 0 [expr {$yvcm - 1.5}] 3 [expr {$yvcm + 1.5}]
+    trim_vwire m3 $xtin 1.5 [expr {[dict get $y_rows G3N] - 0.2}] 0.3
     trim_via m3 m4 $xtin 1.5 1.5
     trim_pin TIN [expr {$xtin - 1.5}] 0 [expr {$xtin + 1.5}] 3
 
     # BUSES
     foreach net $trim_buses {
         set y [dict get $ybus $net]
-        set x1 $xe
+        set x1 $xd1
         if {$net eq "VSS"} {set x1 [expr {$xvss + 1.0}]}
         if {$net eq "VDD"} {set x1 [expr {$xvdd + 1.0}]}
         trim_hwire m2 $y $xs0 $x1 0.3
@@ -593,7 +622,6 @@ proc draw_bpcore_trim {} {
 
     # TRIM INVERTERS
     # The first stage gives SB from T, the second gives S from SB.
-    set xd0 [expr {[dict get $slot_x B] + 6.0}]
     for {set b 0} {$b < 5} {incr b} {
         set x [expr {$xd0 + 6.4 * $b}]
         set xa [expr {$x + 1.2}]
@@ -620,7 +648,6 @@ proc draw_bpcore_trim {} {
             trim_via m2 m3 $xo $y 0.5
         }
     }
-    set xd1 [expr {$xd0 + 6.4 * 5}]
     trim_rect nwell [expr {$xd0 - 0.2}] [expr {$yp - 1.8}] $xd1 [expr {$yp + 1.8}]
     trim_hwire li [expr {$yn - 1.08}] [expr {$xd0 + 0.3}] [expr {$xd1 + 0.5}] 0.34
     trim_via li m1 [expr {$xd1 + 0.5}] [expr {$yn - 1.08}] 0.5
@@ -637,7 +664,7 @@ proc draw_bpcore_trim {} {
     trim_hwire m1 $yres [expr {$ring_r + 1.0}] [expr {$xvss + 1.0}] 0.5
     trim_via m1 m4 [expr {$xvss + 1.0}] $yres 2.0
     trim_rect m4 $xvss 3.5 [expr {$xvss + 2.0}] [expr {$yres + 1.0}]
-    trim_rect m4 $xvdd 3.5 $xright [expr {[dict get $y_rows G3P] + 1.0}]
+    trim_rect m4 $xvdd 3.5 $xright [expr {[dict get $y_rows G3P] + 2.3}]
     trim_pin VDD $xvdd 4.0 $xright 9.0
     set yvss [expr {[dict get $y_rows G2A]}]
     trim_rect m4 $xvss $yvss $xright [expr {$yvss + 5.0}]

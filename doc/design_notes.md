@@ -321,5 +321,5 @@ bench, and all come from the extraction unless said otherwise.
 - The follower loop bench cannot break a loop inside an extraction, so it
   still runs the followers from fvf.sp, now with each node's wiring
   capacitance from the extraction (140 to 153 fF on each M1 drain, 187 to 383 fF
-  on each shunt gate, 352 fF on X and 248 fF on W). The worst margin at tt
+  on each shunt gate, 349 fF on X and 252 fF on W). The worst margin at tt
   stays at 72.4 deg.
