@@ -46,7 +46,7 @@ XRN2 sn2 0 0 sky130_fd_pr__res_high_po_0p35 L=6
 XN3 zcopy yin cx cx sky130_fd_pr__nfet_01v8_lvt W=20 L=1 AD=5.8 AS=5.8 PD=40.58 PS=40.58
 XG2A x vcm son soff son son soff vdd 0 garray_n
 XG2B x vcm son soff son son soff vdd 0 garray_n
-XCLX x vcm sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=4
+XCLX x vcm sky130_fd_pr__cap_mim_m3_1 W=24.65 L=24.65 m=4
 CX1 x 0 349f
 CX2 cx 0 35f
 CX3 dx 0 153f
@@ -64,7 +64,7 @@ XRP3 vdd sp3 0 sky130_fd_pr__res_high_po_0p35 L=14
 XP4 yload py sp4 vdd sky130_fd_pr__pfet_01v8_lvt W=50 L=4 AD=14.5 AS=14.5 PD=100.58 PS=100.58
 XRP4 vdd sp4 0 sky130_fd_pr__res_high_po_0p35 L=14
 XG1 w vcm son soff son son soff vdd 0 garray_n
-XCLW w vcm sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=2
+XCLW w vcm sky130_fd_pr__cap_mim_m3_1 W=24.65 L=24.65 m=2
 CW1 w 0 252f
 CW2 cw 0 47f
 CW3 py 0 44f

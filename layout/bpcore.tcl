@@ -69,7 +69,7 @@ proc draw_bpcore_caps {} {
     }
 
     # GRID
-    set unit 25.0
+    set unit 24.65
     set pitch_x 27.0        ;# the bottom-plate contact sits in this gap
     set pitch_y 26.2
     set strip 6.0           ;# dummy depth

@@ -264,22 +264,36 @@ LVS and the capacitance extraction are those of `signoff run
 signoff/bpcore.toml`; the figures below name that run or a `signoff sim`
 bench, and all come from the extraction unless said otherwise.
 
+- The drawn core covers 198,730 um2 (bpcore.area_um2, `signoff run
+  signoff/bpcore.toml`), against the 75,000 um2 of the plan. The array
+  alone is 258.9 x 265.0 um (68,600 um2): the 103 pF at 2 fF/um2 need
+  about 52,000 um2 of plate, and the dummies, gaps and buses add the rest.
+  The MCFOA is 250.0 x 278.1 um, mostly the 15 um shunts and copies, the
+  40/20 gate capacitors and the two 1 Mohm filter resistors, and it leaves
+  empty strips between its rows of unequal length. The trim block is
+  110 x 191 um, and the strip above it is empty. Stacking the array over
+  the MCFOA, or the upper plate of cap_mim_m3_2 over the same units, would
+  be the first step to a smaller core.
 - The kit's MIM generator stops at 30 um a side, so the 89 um units of the
-  schematic could not be drawn. The array uses 1.27 pF units (25 x 25 um):
-  50 for C1, 25 for C2, 4 for the X lead capacitor and 2 for W, in a 9 x 9
-  common-centroid map with a ring of narrow dummies. C1 and C2 keep their
-  2 : 1 ratio; C1 is 0.5 % below its former 63.6 pF and the lead capacitors
-  moved from 5.0 and 2.5 pF to 5.1 and 2.5 pF.
+  schematic could not be drawn. The array uses equal units, 50 for C1, 25
+  for C2, 4 for the X lead capacitor and 2 for W, in a 9 x 9
+  common-centroid map with a ring of narrow dummies, so C1 and C2 keep
+  their 2 : 1 ratio. They were first 25 x 25 um (1.27 pF), which left C1
+  0.5 % below its former 63.6 pF and put the lead capacitors at 5.1 and
+  2.5 pF.
 - Via4 cannot stack on the MIM top-plate contact, and Magic extracts every
   square micron of top-plate metal4 as coupling to the bottom plate (about
   0.09 fF/um2). With the generator's full contact that added 4.8 % to every
   capacitor. The contact now covers a fifth of each unit and a metal4 bar
   leads to the via4 under the net's own metal5 track, which leaves 2.0 to
   2.8 % (1.27 pF more on Y, 0.73 pF on Z).
-- The extraction lowers f0 at code 13 from 98.2 kHz (schematic, trim_map,
-  tt) to 95.5 kHz (core_ac, tt), so the trim at tt takes code 15 instead of
-  14. Q before trim on the extraction is 0.955 at slow_cold to 1.057 at
-  fast (core_q, signoff/bpcore.toml), against 0.95 to 1.05 on the schematic.
+- With 25 um units the extraction lowered f0 at code 13 from 98.2 kHz
+  (schematic, trim_map, tt) to 95.6 kHz (extraction, trim_map, tt). The trim
+  then took code 15 at tt and 28 at both slow corners, three codes from the
+  top. The units are now 24.65 um, 2.7 % less capacitance, which puts f0 at
+  code 13 back at 98.3 kHz (extraction, trim_map, tt).
+- Q before trim on the extraction is CORE_Q_RANGE (core_q,
+  signoff/bpcore.toml), against 0.95 to 1.05 on the schematic.
 - The trim block's 96 units and two dummies are one generated row sharing
   one guard ring, ordered so that each array's centroid, and each even
   branch's, is the row's centre. The odd base unit and the single bit-2
@@ -318,6 +332,25 @@ bench, and all come from the extraction unless said otherwise.
   at slow_hot and 141 mV below it at fast, so core_out_offset catches it at
   every corner. The layout fault of signoff/bpcore.toml moves one unit of
   the array from Y to Z, which LVS refuses.
+- The first trim switches were drawn in fingers of 0.42 um (NMOS) and
+  0.84 um (PMOS), as the schematic's nf gave them. Magic extracts every
+  finger as a device of its own, so the core held about 600 switch devices,
+  and one start transient of the chain took 68 s against 17 s with the
+  fingers merged (scratch run of the trim bench's deck at slow_hot). The
+  whole `signoff run signoff/hoappg.toml` took 40 minutes, over the 30 that
+  CI allows. The switches now use fingers of up to 6.72 um with the same
+  total widths (57 devices), and the trim bench at tt takes 48 s instead of
+  111 s. The trim block went from 127 x 159 um to 110 x 191 um.
+- In that redraw the PMOS gate columns first landed on the inverter output
+  columns (met3.2, and S shorted to SB in LVS), because the narrower slots
+  left the inverters under them; the inverters now sit east of the slots.
+- The trim bench, which gives the f0, q and gain rows, lists only bpcore
+  as its cell and takes the TIA, the bias and the references from their
+  schematics as fixtures, as core_ac does in signoff/bpcore.toml. The
+  figures are those of the full chain (f0 100.2 kHz and Q 1.02 at tt in
+  both set-ups), and the table then marks the rows as met on the
+  extraction. Rf, which sets the gain, is still the TIA's schematic
+  resistor.
 - The follower loop bench cannot break a loop inside an extraction, so it
   still runs the followers from fvf.sp, now with each node's wiring
   capacitance from the extraction (140 to 153 fF on each M1 drain, 187 to 383 fF
