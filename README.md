@@ -19,8 +19,9 @@ built on SKY130 1.8 V devices and runs from 1.62 to 1.98 V over 0 to 70 C.
 ```
 
 The filter is the five-passive universal topology driven at its BP3 input,
-with C1 = 63.6 pF, C2 = 31.8 pF, G1 = G3 = 20 uS and G2 = 40 uS at the
-nominal code. Its gain at f0 is one, so the whole 100 dBohm comes from Rf.
+with C1 = 61.5 pF, C2 = 30.8 pF, G1 = G3 = 20 uS and G2 = 40 uS at the
+nominal code, and about 1.6 pF and 1.1 pF more on Y and Z from the wiring
+of the drawn core. Its gain at f0 is one, so the whole 100 dBohm comes from Rf.
 OUT is a third follower on Z whose current is copied nowhere, so the load on
 OUT does not enter the filter loop. MIM lead capacitors from X and W to VCM
 cancel the lag of the long mirror devices at f0. The MCFOA's shunts, copies
@@ -36,40 +37,76 @@ most of the input noise.
 | OUT | analog output | band-pass output, read against VCM, for 2 pF |
 | VCM | analog output | filter reference, 0.53 V at 0 C, 0.55 V at 27 C and 0.58 V at 70 C; the next stage may add at most 10 pF and push or pull at most 2 uA; no decoupling capacitor beyond that |
 | IREF | analog input | 5 uA bias current into the macro |
-| TRIM[4:0] | digital input | static trim code, 1.8 V CMOS, 13 is nominal |
+| TRIM[4:0] | digital input | static trim code, 1.8 V CMOS, 13 is nominal (the trim procedure sets 14 at tt) |
+
+## Layout
+
+The core, bpcore (the MCFOA, C1, C2, the lead capacitors, the four trim
+arrays with their switches and the trim inverters), is one cell drawn by
+layout/bpcore.tcl from the kit's Magic device generators. `make layout`
+writes build/layout/bpcore.gds, which is not committed; `make layout-plot`
+draws the picture below from it. The TIA, the references and the bias are
+not drawn.
+
+![bpcore, drawn by layout/bpcore.tcl](doc/bpcore_layout.png)
+
+| Block (west to east) | Size | Matching |
+|---|---|---|
+| trim block | 110 x 191 um | 96 res_xhigh_po_0p35 units of G1, G2A, G2B and G3 interleaved common-centroid in one row, a dummy at each end |
+| capacitor array | 259 x 265 um | 81 MIM units of 24.65 um (50 on Y, 25 on Z, 4 on X, 2 on W) in a 9 x 9 common-centroid map, a ring of dummies, Y and Z on the top plates |
+| MCFOA | 250 x 278 um | each shunt interdigitated with its copy, and the Y mirror pair, as dummy, A, B, B, A, dummy; the five body-on-source devices in isolated p-wells in one deep n-well |
+
+`signoff run signoff/bpcore.toml` on this revision gives:
+
+| Figure | Value |
+|---|---|
+| Area (bpcore.area_um2) | 198,830 um2, against 75,000 um2 in the plan |
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS, netgen | 211 devices and 11 ports match |
+| Core Q at code 13, before trim, extraction (core_q) | 1.01 at tt, 0.96 at slow_cold to 1.07 at fast, against 0.88 to 1.12 |
+| Planted layout fault (one Y unit of the array moved to Z) | caught by LVS |
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE of every
-block, with junction areas and estimated wire loads; no layout is drawn
-yet). Unless a line says otherwise it was made by `signoff run
-signoff/hoappg.toml` on this revision, whose spec/values.csv and
-spec/table.md under build/signoff/hoappg hold every corner; "tt" is 1.8 V,
-27 C, and the worst of the four corners (tt, slow_cold, slow_hot, fast) is
-named. "After trim" means the code that the trim procedure found at 1.8 V
-and 27 C on the corner's process, held at the corner's supply and
-temperature.
+Every figure below was made by `signoff run signoff/hoappg.toml` on this
+revision, whose spec/values.csv and spec/table.md under
+build/signoff/hoappg hold every corner, unless its line says otherwise.
+"Extraction" means that the core is simulated from the extraction of its
+layout (Magic, capacitance only) while the TIA, the references and the bias
+come from their schematics with junction areas; "schematic" means that no
+extraction enters the figure. "tt" is 1.8 V, 27 C, and the worst of the
+four corners (tt, slow_cold, slow_hot, fast) is named. "After trim" means
+the code that the trim procedure found at 1.8 V and 27 C on the corner's
+process, held at the corner's supply and temperature. The last column but
+one gives the worst corner of the schematic run made before the layout
+(second revision, 89 um capacitor units and estimated wire loads).
 
-| Figure | tt | Worst corner | Limit | Bench, trim |
-|---|---|---|---|---|
-| f0 | 98.2 kHz | | | trim_map, before trim (code 13) |
-| f0 | 100.5 kHz (code 14) | 99.4 kHz, fast (code 3) | 92 to 108 kHz | trim, after trim |
-| Q | 1.01 | 1.03, slow_hot | 0.88 to 1.12 | trim, after trim |
-| Gain at f0 | 100.1 dBohm | 98.5 dBohm, fast | 97 to 103 dBohm | trim, after trim |
-| Gain of a tone through the chain, from a supply ramp | 100.1 dBohm | 98.5 dBohm, fast | 97 to 103 dBohm | tone, after trim |
-| Input noise at 100 kHz | 1.86 pA/rtHz | 1.55 pA/rtHz at slow_hot; 2.40 at fast (1) | 2.0 pA/rtHz at slow_hot | noise, after trim |
-| THD at 0.4 Vpp | | -52.8 dBc, slow_hot | -40 dBc at slow_cold and slow_hot | thd, after trim |
-| Power, 1 uA photocurrent | 207.7 uW | | 250 uW at tt | power, before trim (code 13) |
-| TIA phase margin, worst of codes 0 and 31 | 63.4 deg | 67.7 deg, slow_hot | 50 deg at slow_cold and slow_hot | tia_loop, codes 0 and 31, no trim |
-| TIA closed-loop bandwidth | 2.03 MHz | 1.57 MHz, slow_hot | 1 MHz | tia_loop, codes 0 and 31, no trim |
-| Follower and VCM buffer phase margin | 73.5 deg | 72.3 deg, slow_cold | 45 deg | follower_loop (VCM with 0 and 10 pF and with -2 and +2 uA), before trim (code 13) |
-| Core Q, driven by the TIA, 2 pF on OUT | 1.00 | 0.95 to 1.05 over the corners | own row, 0.88 to 1.12 | core_ac, before trim (code 13) |
-| Trim step, spans | 2.38 %, -30.8 %, +41.7 % | 2.38 %, -30.7 %, +40.7 % | 2.5 %, -30 %, +30 % | trim_map, every code |
-| Mismatch yield, 50 samples | | 50 of 50 at slow_hot | 0.96 | mismatch, each sample trimmed |
-| VCM during the tone | 0.551 V | 0.529 V at slow_cold, 0.577 V at slow_hot | own rows, by temperature | tone, after trim |
-| VCM settled within 25 mV of that level after the ramp | 387 us | 443 us, slow_hot | own row, 1500 us | tone, after trim |
+| Figure | tt | Worst corner | Limit | Before layout, schematic | Bench, trim | View |
+|---|---|---|---|---|---|---|
+| f0 | 98.3 kHz | | | 98.2 kHz at tt | trim_map, before trim (code 13) | extraction |
+| f0 | 100.6 kHz (code 14) | 99.4 kHz, slow_hot (code 26) | 92 to 108 kHz | 99.4 kHz, fast (code 3) | trim, after trim | extraction |
+| Q | 1.02 | 1.04, slow_hot | 0.88 to 1.12 | 1.03, slow_hot | trim, after trim | extraction |
+| Gain at f0 | 100.2 dBohm | 98.6 dBohm, fast | 97 to 103 dBohm | 98.5 dBohm, fast | trim, after trim | extraction (1) |
+| Gain of a tone through the chain, from a supply ramp | 100.2 dBohm | 98.6 dBohm, fast | 97 to 103 dBohm | 98.5 dBohm, fast | tone, after trim | extraction |
+| Input noise at 100 kHz | 1.87 pA/rtHz | 1.55 pA/rtHz at slow_hot; 2.40 at fast (2) | 2.0 pA/rtHz at slow_hot | 1.55 pA/rtHz, slow_hot | noise, after trim | extraction |
+| THD at 0.4 Vpp | | -51.2 dBc, slow_hot | -40 dBc at slow_cold and slow_hot | -52.8 dBc, slow_hot | thd, after trim | extraction |
+| Power, 1 uA photocurrent | 207.0 uW | | 250 uW at tt | 207.7 uW | power, before trim (code 13) | extraction |
+| TIA phase margin, worst of codes 0 and 31 | | 67.8 deg, slow_hot | 50 deg at slow_cold and slow_hot | 67.7 deg, slow_hot | tia_loop, codes 0 and 31, no trim | schematic, with the G3 array's schematic as load |
+| TIA closed-loop bandwidth | 2.02 MHz | 1.57 MHz, slow_hot | 1 MHz | 1.57 MHz, slow_hot | tia_loop, codes 0 and 31, no trim | schematic |
+| Follower and VCM buffer phase margin | 72.6 deg | 72.2 deg, slow_cold | 45 deg | 72.3 deg, slow_cold | follower_loop (VCM with 0 and 10 pF and with -2 and +2 uA), before trim (code 13) | schematic, with the node capacitances of the extraction (3) |
+| Core Q, driven by the TIA, 2 pF on OUT | 1.01 | 0.96 to 1.07 over the corners | own row, 0.88 to 1.12 | 0.95 to 1.05 | core_ac, before trim (code 13) | extraction |
+| Trim step, spans | 2.45 %, -30.9 %, +41.8 % | 2.45 %, -30.7 %, +40.7 % | 2.5 %, -30 %, +30 % | 2.38 %, -30.7 %, +40.7 % | trim_map, every code | extraction |
+| Mismatch yield, 50 samples | | 50 of 50 at slow_hot | 0.96 | 50 of 50 | mismatch, each sample trimmed | extraction |
+| VCM during the tone | 0.551 V | 0.529 V at slow_cold, 0.577 V at slow_hot | own rows, by temperature | the same | tone, after trim | extraction |
+| VCM settled within 25 mV of that level after the ramp | 387 us | 443 us, slow_hot | own row, 1500 us | 443 us, slow_hot | tone, after trim | extraction |
 
-(1) The noise row judges slow_hot only. An own stretch row holds the same
+(1) The trim bench, which gives the f0, q and gain rows, lists only the
+core as its cell and takes the TIA, the bias and the references from their
+schematics as fixtures, so spec/table.md marks those three rows as met on
+the extracted core. Rf, which sets the gain, is the TIA's schematic
+resistor.
+
+(2) The noise row judges slow_hot only. An own stretch row holds the same
 figure to 2.0 pA/rtHz at every corner and is missed at fast, where the
 referral to IN scales with 1/(R C); slow_cold gives 1.40 pA/rtHz. The
 noise bench also prints each device's share at IN (dev_INSTANCE_pa, from
@@ -77,17 +114,22 @@ ngspice's device noise) and the share of each resistor body that it adds
 (rf_pa, g1_pa, g2_pa, g3_pa). The stretch goal of 1.2 pA/rtHz at slow_hot
 is missed; the stretch goal of -50 dBc THD is met.
 
+(3) A loop cannot be broken inside an extraction, so the followers run from
+their schematic with each node's wiring capacitance taken from the
+extraction.
+
 The blocks' shortest benches were also run at the crossings of process
-against passives (`make crossings`); doc/crossings.md records them. The
-parts not built yet (the core's layout, the Verilog-A model and its
-agreement row, the datasheet, and the faults that come with the model and
-the layout) are listed in signoff/pending; doc/design_notes.md records
-the design failures met and the attempts on each missed row.
+against passives (`make crossings`), on the schematic before the layout;
+doc/crossings.md records them. The parts not built yet (the Verilog-A model
+and its agreement row, the datasheet, and the circuit fault that comes with
+the model) are listed in signoff/pending; doc/design_notes.md records the
+design failures met and the attempts on each missed row.
 
 ## Using the repository
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3.11
-or newer, and `signoff`, the project's sign-off tool. Only a `signoff run`
+The project needs ngspice 45, Magic 8.3, the SKY130 kit under `$PDK_ROOT`,
+Python 3.11 or newer, and `signoff`, the project's sign-off tool; the
+layout plot needs KLayout's Python module (`$PYTHON_EXE`). Only a `signoff run`
 whose last line is `SIGNOFF PASS` is signed off. Items not met yet are
 listed in `signoff/pending` with their reasons and best figures.
 
@@ -95,15 +137,18 @@ listed in `signoff/pending` with their reasons and best figures.
 |---|---|
 | `make` | simulates the chain at the typical corner and prints its figures |
 | `make test` | runs the tests of the trim and measurement code |
-| `make check` | the tests, then `signoff run` on every configuration in signoff/ (this is what CI runs) |
+| `make layout` | draws the core from layout/bpcore.tcl into build/layout/bpcore.gds |
+| `make layout-plot` | draws the layout again and redraws doc/bpcore_layout.png from it |
+| `make check` | the tests, the layout, then `signoff run` on every configuration in signoff/ (this is what CI runs) |
 | `make crossings` | runs the short benches once at the crossings of process against the passives, outside CI, and writes every run's figures to build/crossings.log |
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, hand-written; hoappg.sp is the top cell |
+| layout/ | the Magic script that draws the core, and the script of its plot |
 | benches/ | ngspice testbenches and the chain fixture |
 | hoappg/ | trim procedure and measurement code (Python) |
 | tests/ | tests of that code; tests/cases holds their inputs, tests/faults the planted faults |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations (hoappg.toml for the chain, bpcore.toml for the drawn core), locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, which reuses the benches of signoff/hoappg.toml |
-| doc/ | design review, design notes and the record of the crossings |
+| doc/ | design review, design notes, the record of the crossings and the layout plot |

@@ -4,7 +4,8 @@ Each design failure met so far, with its cause and fix. Figures name the
 deck and corner that made them and come from the schematic unless said
 otherwise. The sections up to "References" describe the first circuit
 (filter at 10 uS, shunts at 4 uA, VCM at 0.45 V); "Second revision"
-describes the circuit that replaced it.
+describes the circuit that replaced it, and "Layout of the core" its drawn
+core.
 
 ## TIA
 
@@ -264,10 +265,10 @@ LVS and the capacitance extraction are those of `signoff run
 signoff/bpcore.toml`; the figures below name that run or a `signoff sim`
 bench, and all come from the extraction unless said otherwise.
 
-- The drawn core covers 198,730 um2 (bpcore.area_um2, `signoff run
+- The drawn core covers 198,830 um2 (bpcore.area_um2, `signoff run
   signoff/bpcore.toml`), against the 75,000 um2 of the plan. The array
-  alone is 258.9 x 265.0 um (68,600 um2): the 103 pF at 2 fF/um2 need
-  about 52,000 um2 of plate, and the dummies, gaps and buses add the rest.
+  alone is 258.9 x 265.0 um (68,600 um2): its 100 pF at 2 fF/um2 need
+  about 50,000 um2 of plate, and the dummies, gaps and buses add the rest.
   The MCFOA is 250.0 x 278.1 um, mostly the 15 um shunts and copies, the
   40/20 gate capacitors and the two 1 Mohm filter resistors, and it leaves
   empty strips between its rows of unequal length. The trim block is
@@ -292,8 +293,9 @@ bench, and all come from the extraction unless said otherwise.
   then took code 15 at tt and 28 at both slow corners, three codes from the
   top. The units are now 24.65 um, 2.7 % less capacitance, which puts f0 at
   code 13 back at 98.3 kHz (extraction, trim_map, tt).
-- Q before trim on the extraction is CORE_Q_RANGE (core_q,
-  signoff/bpcore.toml), against 0.95 to 1.05 on the schematic.
+- Q before trim on the extraction is 0.960 at slow_cold, 1.010 at tt and
+  1.066 at fast (core_q, signoff/bpcore.toml), against 0.95 to 1.05 on the
+  schematic.
 - The trim block's 96 units and two dummies are one generated row sharing
   one guard ring, ordered so that each array's centroid, and each even
   branch's, is the row's centre. The odd base unit and the single bit-2
@@ -353,6 +355,6 @@ bench, and all come from the extraction unless said otherwise.
   resistor.
 - The follower loop bench cannot break a loop inside an extraction, so it
   still runs the followers from fvf.sp, now with each node's wiring
-  capacitance from the extraction (140 to 153 fF on each M1 drain, 187 to 383 fF
-  on each shunt gate, 349 fF on X and 252 fF on W). The worst margin at tt
-  stays at 72.4 deg.
+  capacitance from the extraction (140 to 153 fF on each M1 drain, 187 to
+  383 fF on each shunt gate, 349 fF on X and 252 fF on W). The worst margin
+  at tt stays at 72.4 deg.
