@@ -673,6 +673,9 @@ proc draw_bpcore_trim {} {
     save bpcore_trim
 }
 
+# MCFOA
+# Drawn flat, with the three followers of fvf.sp inside it.
+
 # DEVICE HELPERS
 # Generator cells are placed by their lower-left corner. The geometry kept in
 # mcfoa_geo follows the generators' own arithmetic, so terminals can be found

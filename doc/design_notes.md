@@ -330,7 +330,7 @@ bench, and all come from the extraction unless said otherwise.
   the extraction, a schematic edit no longer reaches the benches, so the
   fault is now a slip in the layout script: the drain of the W copy
   cascode (XN5) is dropped onto the Y trunk instead of PY. core_ac on that
-  extraction found OUT 109 mV above VCM at tt, 396 mV at slow_cold, 366 mV
+  extraction found OUT 109 mV above VCM at tt, 395 mV at slow_cold, 366 mV
   at slow_hot and 141 mV below it at fast, so core_out_offset catches it at
   every corner. The layout fault of signoff/bpcore.toml moves one unit of
   the array from Y to Z, which LVS refuses.
