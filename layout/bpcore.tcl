@@ -1,8 +1,13 @@
 # DRAWING HELPERS
-# Coordinates are in microns. A contact is painted over the overlap less its
-# metal enclosure, and Magic writes the cut arrays itself.
+# Coordinates are in microns, rounded to the 5 nm grid. A contact is painted
+# over the overlap less its metal enclosure, and Magic writes the cut arrays
+# itself.
+proc grid {v} {
+    return [expr {round($v * 200) / 200.0}]
+}
+
 proc rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
+    box [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
     paint $layer
 }
 
@@ -22,6 +27,12 @@ proc vias {from to x0 y0 x1 y1} {
         rect $cut [expr {$x0 + $inset}] [expr {$y0 + $inset}] \
             [expr {$x1 - $inset}] [expr {$y1 - $inset}]
     }
+}
+
+# Square via stack of the given size centred on a point.
+proc via_at {from to x y size} {
+    set h [expr {$size / 2.0}]
+    vias $from $to [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
 proc pin {name layer x0 y0 x1 y1 index} {
@@ -229,43 +240,28 @@ set trim_slots {
 set trim_buses {VDD VSS S0 S1 S2 S3 S4 SB0 SB1 SB2 SB3 SB4}
 set trim_ports {TIN 1 X 2 Z 3 W 4 VCM 5 T0 6 T1 7 T2 8 T3 9 T4 10 VDD 11 VSS 12}
 
-proc trim_r {v} {
-    return [expr {round($v * 200) / 200.0}]
-}
-
-proc trim_rect {layer x0 y0 x1 y1} {
-    rect $layer [trim_r $x0] [trim_r $y0] [trim_r $x1] [trim_r $y1]
-}
-
-# Box of the given size centred on a point.
-proc trim_via {from to x y size} {
-    set h [expr {$size / 2.0}]
-    vias $from $to [trim_r [expr {$x - $h}]] [trim_r [expr {$y - $h}]] \
-        [trim_r [expr {$x + $h}]] [trim_r [expr {$y + $h}]]
-}
-
 # Single via1 on a source or drain stripe, enclosed lengthwise.
 proc trim_v1 {x y} {
-    trim_rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    trim_rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    trim_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc trim_pin {name x0 y0 x1 y1} {
     global trim_ports
-    pin $name m4 [trim_r $x0] [trim_r $y0] [trim_r $x1] [trim_r $y1] [dict get $trim_ports $name]
+    pin $name m4 [grid $x0] [grid $y0] [grid $x1] [grid $y1] [dict get $trim_ports $name]
 }
 
 proc trim_vwire {layer x y0 y1 w} {
     set h [expr {$w / 2.0}]
     if {$y0 > $y1} {set t $y0; set y0 $y1; set y1 $t}
-    trim_rect $layer [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
+    rect $layer [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
 }
 
 proc trim_hwire {layer y x0 x1 w} {
     set h [expr {$w / 2.0}]
     if {$x0 > $x1} {set t $x0; set x0 $x1; set x1 $t}
-    trim_rect $layer $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
+    rect $layer $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
 }
 
 # Generated devices are symmetric about their own origin, so the instance is
@@ -334,14 +330,14 @@ proc trim_switch {gen name xs yb nf w} {
     # gates
     set xend [expr {$xc0 + ($nf - 0.5) * $pitch + 0.145}]
     foreach g $gates {
-        trim_rect m1 [expr {$xg - 0.25}] [expr {$y + [lindex $g 0]}] $xend [expr {$y + [lindex $g 1]}]
+        rect m1 [expr {$xg - 0.25}] [expr {$y + [lindex $g 0]}] $xend [expr {$y + [lindex $g 1]}]
     }
     if {$interleaved} {
         trim_vwire m1 $xg [expr {$y - $h - 0.39}] [expr {$y + $h + 0.39}] 0.5
-        trim_via m1 m3 $xg $y 0.5
+        via_at m1 m3 $xg $y 0.5
         return [list [expr {$cx + $nf * 0.24 + 0.655}] $xg $y $yhigh]
     }
-    trim_via m1 m3 $xg [expr {$y + $h + 0.14}] 0.5
+    via_at m1 m3 $xg [expr {$y + $h + 0.14}] 0.5
     return [list [expr {$cx + $nf * 0.32 + 0.655}] $xg [expr {$y + $h + 0.14}] $yhigh]
 }
 
@@ -349,17 +345,17 @@ proc trim_switch {gen name xs yb nf w} {
 proc trim_inverter {name x y yp} {
     trim_place sky130_fd_pr__nfet_01v8 ${name}n $x $y w 0.42 l 0.15 nf 1
     trim_place sky130_fd_pr__pfet_01v8 ${name}p $x $yp w 0.84 l 0.15 nf 1
-    trim_rect li [expr {$x - 0.8}] [expr {$y - 0.1}] [expr {$x - 0.2}] [expr {$y + 0.1}]
-    trim_rect li [expr {$x - 0.8}] [expr {$yp - 0.1}] [expr {$x - 0.2}] [expr {$yp + 0.1}]
+    rect li [expr {$x - 0.8}] [expr {$y - 0.1}] [expr {$x - 0.2}] [expr {$y + 0.1}]
+    rect li [expr {$x - 0.8}] [expr {$yp - 0.1}] [expr {$x - 0.2}] [expr {$yp + 0.1}]
     trim_vwire m1 $x [expr {$y + 0.37}] [expr {$yp - 0.625}] 0.29
     trim_v1 [expr {$x + 0.22}] $y
     trim_v1 [expr {$x + 0.22}] $yp
     trim_vwire m2 [expr {$x + 0.22}] $y [expr {$yp + 1.8}] 0.26
 
     # unused gate pads grown to the minimum metal1 area
-    trim_rect m1 [expr {$x - 0.145}] [expr {$y - 0.67}] [expr {$x + 0.145}] [expr {$y - 0.37}]
-    trim_rect m1 [expr {$x - 0.145}] [expr {$yp + 0.625}] [expr {$x + 0.145}] [expr {$yp + 0.925}]
-    trim_via m2 m3 [expr {$x + 0.22}] [expr {$yp + 1.8}] 0.5
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.67}] [expr {$x + 0.145}] [expr {$y - 0.37}]
+    rect m1 [expr {$x - 0.145}] [expr {$yp + 0.625}] [expr {$x + 0.145}] [expr {$yp + 0.925}]
+    via_at m2 m3 [expr {$x + 0.22}] [expr {$yp + 1.8}] 0.5
 }
 
 proc draw_bpcore_trim {} {
@@ -388,7 +384,7 @@ proc draw_bpcore_trim {} {
     foreach {bit nn wn np wp gn gp} $trim_slots {
         set width [expr {max(1.8 + $np * 0.64 + 1.31, 5.0) + 0.6}]
         dict set slot_x $bit $xs
-        set xs [trim_r [expr {$xs + $width}]]
+        set xs [grid [expr {$xs + $width}]]
     }
     set xe $xs
 
@@ -470,10 +466,10 @@ proc draw_bpcore_trim {} {
         if {$top eq "SIG"} {
             set net [dict get $trim_signal $a]
             trim_vwire m1 $x [expr {$ypad_top + 1}] [dict get $ytop $net] 0.25
-            trim_via m1 m3 $x [dict get $ytop $net] 0.5
+            via_at m1 m3 $x [dict get $ytop $net] 0.5
         } else {
             trim_vwire m1 $x [expr {$ypad_top + 1}] [dict get $ytop $a.$top] 0.25
-            trim_via m1 m2 $x [dict get $ytop $a.$top] 0.5
+            via_at m1 m2 $x [dict get $ytop $a.$top] 0.5
         }
         if {$bottom in $trim_local} {
             if {[string index $role 1] in {1 3}} {
@@ -481,7 +477,7 @@ proc draw_bpcore_trim {} {
             }
         } else {
             trim_vwire m1 $x [expr {$ypad_bot - 1}] [dict get $ybottom $a.$bottom] 0.25
-            trim_via m1 m2 $x [dict get $ybottom $a.$bottom] 0.5
+            via_at m1 m2 $x [dict get $ybottom $a.$bottom] 0.5
         }
     }
 
@@ -503,8 +499,8 @@ proc draw_bpcore_trim {} {
             set x [expr {$xside0 + 0.8 * $i}]
             set y0 [dict get $ytop $a.$net]
             set y1 [dict get $ybottom $a.$net]
-            trim_via m2 m3 $x $y0 0.5
-            trim_via m2 m3 $x $y1 0.5
+            via_at m2 m3 $x $y0 0.5
+            via_at m2 m3 $x $y1 0.5
             trim_vwire m3 $x $y0 $y1 0.3
             incr i
         }
@@ -519,7 +515,7 @@ proc draw_bpcore_trim {} {
         set x [dict get $pads $net]
         set y [dict get $ytop $net]
         trim_hwire m3 $y [expr {$x - 0.25}] $xlimit 0.3
-        trim_via m3 m4 $x $y 0.6
+        via_at m3 m4 $x $y 0.6
         trim_vwire m4 $x $y [expr {$ypad + 2.7}] 0.4
         trim_hwire m4 [expr {$ypad + 2.7}] 3.0 [expr {$x + 0.2}] 0.6
         trim_pin $net 0 $ypad 3 [expr {$ypad + 3}]
@@ -562,12 +558,12 @@ proc draw_bpcore_trim {} {
             # node column up to the channel, or for G3P up to the G3N bar
             set node [expr {$bit eq "B" ? "NB" : "N$bit"}]
             set xd [expr {$xs + 2.05 + 0.8 * $k}]
-            trim_via m2 m3 $xd $ynode 0.5
+            via_at m2 m3 $xd $ynode 0.5
             if {$row eq "G3P"} {
                 trim_vwire m3 $xd $ynode [dict get $bars G3N.$bit] 0.3
             } else {
                 set yt [dict get $ybottom $a.$node]
-                trim_via m2 m3 $xd $yt 0.5
+                via_at m2 m3 $xd $yt 0.5
                 trim_vwire m3 $xd $ynode $yt 0.3
             }
         }
@@ -576,16 +572,16 @@ proc draw_bpcore_trim {} {
         set ylow [expr {$yb - ($pmos ? 0.22 : 0.2)}]
         set xw [expr {$common eq "VCM" ? $xvcm : $xtin}]
         trim_hwire m2 $ylow [expr {$xw - 0.25}] $xe 0.3
-        trim_via m2 m3 $xw $ylow 0.5
+        via_at m2 m3 $xw $ylow 0.5
 
         # guard rings joined along their lower edge
-        vias li m1 [trim_r $xs0] [trim_r $yb] [trim_r [expr {$pmos ? $xvdd + 2 : $xvss + 2}]] \
-            [trim_r [expr {$yb + 0.34}]]
+        vias li m1 [grid $xs0] [grid $yb] [grid [expr {$pmos ? $xvdd + 2 : $xvss + 2}]] \
+            [grid [expr {$yb + 0.34}]]
         if {$pmos} {
-            trim_via m1 m4 [expr {$xvdd + 1.0}] [expr {$yb + 0.17}] 2.0
-            trim_rect nwell $xs0 [expr {$yb - 0.47}] $xe [expr {$yb + $wmax + 2.29}]
+            via_at m1 m4 [expr {$xvdd + 1.0}] [expr {$yb + 0.17}] 2.0
+            rect nwell $xs0 [expr {$yb - 0.47}] $xe [expr {$yb + $wmax + 2.29}]
         } else {
-            trim_via m1 m4 [expr {$xvss + 1.0}] [expr {$yb + 0.17}] 2.0
+            via_at m1 m4 [expr {$xvss + 1.0}] [expr {$yb + 0.17}] 2.0
         }
     }
 
@@ -594,7 +590,7 @@ proc draw_bpcore_trim {} {
         lassign $spec x ytopg
         set yb [dict get $ybus $net]
         trim_vwire m3 $x $yb $ytopg 0.3
-        trim_via m2 m3 $x $yb 0.5
+        via_at m2 m3 $x $yb 0.5
     }
 
     # VCM and TIN columns
@@ -602,11 +598,11 @@ proc draw_bpcore_trim {} {
     set yg2b [expr {[dict get $y_rows G2B] - 0.2}]
     set yvcm [expr {[dict get $y_rows G2A] + 3.0}]
     trim_vwire m3 $xvcm $yg2b $yg1 0.3
-    trim_via m3 m4 $xvcm $yvcm 0.6
+    via_at m3 m4 $xvcm $yvcm 0.6
     trim_hwire m4 $yvcm 3.0 [expr {$xvcm + 0.3}] 0.6
     trim_pin VCM 0 [expr {$yvcm - 1.5}] 3 [expr {$yvcm + 1.5}]
     trim_vwire m3 $xtin 1.5 [expr {[dict get $y_rows G3N] - 0.2}] 0.3
-    trim_via m3 m4 $xtin 1.5 1.5
+    via_at m3 m4 $xtin 1.5 1.5
     trim_pin TIN [expr {$xtin - 1.5}] 0 [expr {$xtin + 1.5}] 3
 
     # BUSES
@@ -617,8 +613,8 @@ proc draw_bpcore_trim {} {
         if {$net eq "VDD"} {set x1 [expr {$xvdd + 1.0}]}
         trim_hwire m2 $y $xs0 $x1 0.3
     }
-    trim_via m2 m4 [expr {$xvss + 1.0}] [dict get $ybus VSS] 1.5
-    trim_via m2 m4 [expr {$xvdd + 1.0}] [dict get $ybus VDD] 1.5
+    via_at m2 m4 [expr {$xvss + 1.0}] [dict get $ybus VSS] 1.5
+    via_at m2 m4 [expr {$xvdd + 1.0}] [dict get $ybus VDD] 1.5
 
     # TRIM INVERTERS
     # The first stage gives SB from T, the second gives S from SB.
@@ -631,43 +627,43 @@ proc draw_bpcore_trim {} {
 
         # T input from the pad below
         trim_vwire m1 $xa [expr {$yn - 1.7}] [expr {$yn - 0.37}] 0.29
-        trim_via m1 m3 $xa [expr {$yn - 1.7}] 0.5
+        via_at m1 m3 $xa [expr {$yn - 1.7}] 0.5
         trim_vwire m3 $xa 1.5 [expr {$yn - 1.7}] 0.3
-        trim_via m3 m4 $xa 1.5 1.5
+        via_at m3 m4 $xa 1.5 1.5
         trim_pin T$b [expr {$xa - 1.5}] 0 [expr {$xa + 1.5}] 3
 
         # SB to the second stage
         trim_hwire m1 $ymid [expr {$xb - 1.05}] $xb 0.3
-        trim_via m1 m2 [expr {$xb - 0.8}] $ymid 0.5
+        via_at m1 m2 [expr {$xb - 0.8}] $ymid 0.5
         trim_hwire m2 $ymid [expr {$xa + 0.22}] [expr {$xb - 0.8}] 0.3
 
         # outputs up to the buses
         foreach {xo net} [list [expr {$xa + 0.22}] SB$b [expr {$xb + 0.22}] S$b] {
             set y [dict get $ybus $net]
             trim_vwire m3 $xo [expr {$yp + 1.8}] $y 0.3
-            trim_via m2 m3 $xo $y 0.5
+            via_at m2 m3 $xo $y 0.5
         }
     }
-    trim_rect nwell [expr {$xd0 - 0.2}] [expr {$yp - 1.8}] $xd1 [expr {$yp + 1.8}]
+    rect nwell [expr {$xd0 - 0.2}] [expr {$yp - 1.8}] $xd1 [expr {$yp + 1.8}]
     trim_hwire li [expr {$yn - 1.08}] [expr {$xd0 + 0.3}] [expr {$xd1 + 0.5}] 0.34
-    trim_via li m1 [expr {$xd1 + 0.5}] [expr {$yn - 1.08}] 0.5
+    via_at li m1 [expr {$xd1 + 0.5}] [expr {$yn - 1.08}] 0.5
     trim_hwire m1 [expr {$yn - 1.08}] [expr {$xd1 + 0.5}] [expr {$xvss + 1.0}] 0.3
-    trim_via m1 m4 [expr {$xvss + 1.0}] [expr {$yn - 1.08}] 2.0
-    vias li m1 [trim_r [expr {$xd0 + 0.3}]] [trim_r [expr {$yp + 1.165}]] \
-        [trim_r [expr {$xvdd + 2.0}]] [trim_r [expr {$yp + 1.5}]]
-    trim_via m1 m4 [expr {$xvdd + 1.0}] [expr {$yp + 1.33}] 2.0
+    via_at m1 m4 [expr {$xvss + 1.0}] [expr {$yn - 1.08}] 2.0
+    vias li m1 [grid [expr {$xd0 + 0.3}]] [grid [expr {$yp + 1.165}]] \
+        [grid [expr {$xvdd + 2.0}]] [grid [expr {$yp + 1.5}]]
+    via_at m1 m4 [expr {$xvdd + 1.0}] [expr {$yp + 1.33}] 2.0
 
     # SUPPLIES
     # The resistor guard ring ties to VSS through a metal1 strap at mid height.
     trim_hwire li $yres $ring_r [expr {$ring_r + 1.0}] 0.5
-    trim_via li m1 [expr {$ring_r + 1.0}] $yres 0.5
+    via_at li m1 [expr {$ring_r + 1.0}] $yres 0.5
     trim_hwire m1 $yres [expr {$ring_r + 1.0}] [expr {$xvss + 1.0}] 0.5
-    trim_via m1 m4 [expr {$xvss + 1.0}] $yres 2.0
-    trim_rect m4 $xvss 3.5 [expr {$xvss + 2.0}] [expr {$yres + 1.0}]
-    trim_rect m4 $xvdd 3.5 $xright [expr {[dict get $y_rows G3P] + 2.3}]
+    via_at m1 m4 [expr {$xvss + 1.0}] $yres 2.0
+    rect m4 $xvss 3.5 [expr {$xvss + 2.0}] [expr {$yres + 1.0}]
+    rect m4 $xvdd 3.5 $xright [expr {[dict get $y_rows G3P] + 2.3}]
     trim_pin VDD $xvdd 4.0 $xright 9.0
     set yvss [expr {[dict get $y_rows G2A]}]
-    trim_rect m4 $xvss $yvss $xright [expr {$yvss + 5.0}]
+    rect m4 $xvss $yvss $xright [expr {$yvss + 5.0}]
     trim_pin VSS $xvdd $yvss $xright [expr {$yvss + 5.0}]
 
     save bpcore_trim
@@ -706,10 +702,6 @@ proc mcfoa_mos {name gen x y w l nf} {
     return [expr {$x + 2 * $hw}]
 }
 
-proc mcfoa_via {from to x y} {
-    vias $from $to [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-}
-
 proc mcfoa_col {name k} {
     lassign $::mcfoa_geo($name) cx cy hw hh w pitch nf
     return [expr {$cx + ($k - $nf / 2.0) * $pitch}]
@@ -722,7 +714,7 @@ proc mcfoa_sd {pt name parity dy} {
     set xs {}
     for {set k $parity} {$k <= $nf} {incr k 2} {
         set x [mcfoa_col $name $k]
-        mcfoa_via m1 m2 $x $y
+        via_at m1 m2 $x $y 0.5
         lappend xs $x
     }
     rect m2 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.25}] \
@@ -737,7 +729,7 @@ proc mcfoa_gate {pt name side x} {
     set y1 [expr {$y0 + $side * 0.9}]
     set ym [expr {$y0 + $side * 0.65}]
     rect m1 [expr {$x - 0.25}] [expr {min($y0, $y1)}] [expr {$x + 0.25}] [expr {max($y0, $y1)}]
-    mcfoa_via m1 m2 $x $ym
+    via_at m1 m2 $x $ym 0.5
     set ::mcfoa_pt($pt) [list m2 $x $x $ym]
 }
 
@@ -841,7 +833,7 @@ proc mcfoa_chain {name s n} {
 
 proc mcfoa_rterm {pt name f side} {
     lassign [mcfoa_end $name $f $side] x y
-    mcfoa_via m1 m2 $x $y
+    via_at m1 m2 $x $y 0.5
     set ::mcfoa_pt($pt) [list m2 $x $x $y]
 }
 
@@ -851,7 +843,7 @@ proc mcfoa_rtie {pt name f side} {
     lassign [mcfoa_end $name $f $side] x y
     set yr [expr {$cy + $side * $hh}]
     rect m1 [expr {$x - 0.125}] [expr {min($y, $yr)}] [expr {$x + 0.125}] [expr {max($y, $yr)}]
-    mcfoa_via li m2 $x $yr
+    via_at li m2 $x $yr 0.5
     set ::mcfoa_pt($pt) [list m2 $x $x $yr]
 }
 
@@ -873,7 +865,7 @@ proc mcfoa_mim {name x y w top bottom} {
     if {$top ne ""} {
         set xt [expr {$cx + $top}]
         rect m4 [expr {$xt - 0.25}] [expr {$y - 2.05}] [expr {$xt + 0.25}] $cy
-        mcfoa_via m3 m4 $xt [expr {$y - 1.8}]
+        via_at m3 m4 $xt [expr {$y - 1.8}] 0.5
         set ::mcfoa_pt(${name}.top) [list m3 $xt $xt [expr {$y - 1.8}]]
     }
     set xb [expr {$cx + $bottom}]
@@ -899,13 +891,13 @@ proc mcfoa_net {net channel args} {
             error "$net: terminal {$pt} has no room at $dx"
         }
         if {$layer eq "m2"} {
-            mcfoa_via m2 m3 $x $y
+            via_at m2 m3 $x $y 0.5
         }
         if {$layer eq "m4"} {
-            mcfoa_via m3 m4 $x $y
+            via_at m3 m4 $x $y 0.5
         }
         rect m3 [expr {$x - 0.15}] [expr {min($y, $track)}] [expr {$x + 0.15}] [expr {max($y, $track)}]
-        mcfoa_via m3 m4 $x $track
+        via_at m3 m4 $x $track 0.5
         lappend xs $x
     }
     rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$track - 0.25}] \
@@ -971,7 +963,7 @@ proc draw_mcfoa {} {
     rect nsubdiff 5.0 61.2 50.0 61.9
     rect nsubdiffcont 5.13 61.33 49.87 61.77
     rect li 5.0 61.2 50.0 61.9
-    mcfoa_via li m2 48.0 61.55
+    via_at li m2 48.0 61.55 0.5
     set mcfoa_pt(iso.vdd) {m2 48.0 48.0 61.55}
 
     # ROW B: START-UP, SOURCE RESISTORS, XN6, BIAS SINKS
