@@ -97,7 +97,7 @@ def bench_thd(line, code):
     amplitude = chain.OUT_PEAK_V / gain
     stop = SETTLE_S + WINDOW_PERIODS / chain.TONE_HZ
     wave, figures = line.transient(
-        "thd", code, f"dc {chain.PHOTO_DC} sin({chain.PHOTO_DC} {amplitude:.6g} {chain.TONE_HZ:g})",
+        "thd", code, f"dc {line.photo_dc} sin({line.photo_dc} {amplitude:.6g} {chain.TONE_HZ:g})",
         stop, SETTLE_S, probes=[("tia_out", "v(xchip.tia_out)"), ("z", "v(xchip.xcore.z)")])
     distortion, fundamental = spectrum.thd(wave, chain.TONE_HZ, WINDOW_PERIODS)
     show("out_peak_v", fundamental)
@@ -109,7 +109,7 @@ def bench_thd(line, code):
 def bench_tone(line, code):
     stop = START_S + WINDOW_PERIODS / chain.TONE_HZ
     wave, figures = line.transient(
-        "tone", code, f"dc 0 sin({chain.PHOTO_DC} {TONE_PEAK_A:g} {chain.TONE_HZ:g})",
+        "tone", code, f"dc 0 sin({line.photo_dc} {TONE_PEAK_A:g} {chain.TONE_HZ:g})",
         stop, START_S, ramp=True)
     amplitude = abs(spectrum.harmonic(wave, chain.TONE_HZ, WINDOW_PERIODS))
     show("vcm_start_us", figures["vcm_start_us"])

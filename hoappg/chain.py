@@ -16,7 +16,7 @@ AC_START = 10e3
 AC_STOP = 1e6
 TONE_HZ = 100e3
 OUT_PEAK_V = 0.2     # 0.4 Vpp at OUT
-PHOTO_DC = 1e-6
+PHOTO_DC = 1e-6     # A, unless the corner's header sets .param photo_dc
 START_CODE = 16
 START_S = 0.3e-3
 VCM_TOLERANCE = 0.025
@@ -109,6 +109,12 @@ def read_last_voltages(path):
             if kind == "voltage" and "#" not in name and name != "time"}
 
 
+def header_param(header, name, default):
+    """A .param of the corner's header, as a DC sweep of signoff sets it."""
+    match = re.search(rf"(?im)^\.param\s+{name}\s*=\s*(\S+)\s*$", header)
+    return float(match.group(1)) if match else default
+
+
 CORE_NODES = ["x", "y", "z", "w"]
 
 
@@ -151,6 +157,7 @@ class Chain:
         self.corner_header.write_text(header)
         self.search_header = self.folder / "search_header.spice"
         self.search_header.write_text(trim.search_header(header))
+        self.photo_dc = header_param(header, "photo_dc", PHOTO_DC)
         self._starts = {}
 
     def start(self, search=False):
@@ -172,7 +179,7 @@ class Chain:
         deck = _head(f"hoappg chain start from a supply ramp, {key} header", header, self.netlist,
                      START_CODE, fixtures=self.fixtures)
         deck += f"""Vdd VDD 0 pwl(0 0 20u {{vdd}})
-Iph IN 0 dc {PHOTO_DC}
+Iph IN 0 dc {self.photo_dc}
 .control
 tran 2u {START_S} {START_S - 4e-6} uic
 set filetype=ascii
@@ -209,7 +216,7 @@ echo "run_done = 1"
         deck = _head(f"hoappg chain AC, code {code}", header, self.netlist, code, self.start(search),
                      fixtures=self.fixtures)
         deck += f"""Vdd VDD 0 {{vdd}}
-Iph IN 0 dc {PHOTO_DC} ac 1
+Iph IN 0 dc {self.photo_dc} ac 1
 .control
 {_operating_point_lines()}{unload}ac dec {AC_POINTS_PER_DECADE} {AC_START} {AC_STOP}
 let h = {quantity}
@@ -253,7 +260,7 @@ echo "run_done = 1"
         name = f"noise_{code}"
         deck = _head(f"hoappg chain noise, code {code}", self.corner_header, self.netlist, code,
                      self.start(), fixtures=self.fixtures)
-        deck += f"Vdd VDD 0 {{vdd}}\nIph IN 0 dc {PHOTO_DC} ac 1\n" + INJECTION_LINES
+        deck += f"Vdd VDD 0 {{vdd}}\nIph IN 0 dc {self.photo_dc} ac 1\n" + INJECTION_LINES
         deck += f"""
 .control
 {_operating_point_lines()}noise v(OUT,VCM) Iph dec 20 10k 1meg 1
