@@ -11,7 +11,7 @@ CROSSING_CORNERS := ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_hot,slow_cold
 FIGURE_LINE := '^[[:space:]]*[A-Za-z_][A-Za-z0-9_]*[[:space:]]*=[[:space:]]*[-+0-9.eE]+([[:space:]]|$$)'
 comma := ,
 
-.PHONY: all chain test check crossings layout layout-plot
+.PHONY: all chain test check crossings layout layout-plot model trim-map yield f0-temperature plots
 
 all: chain
 
@@ -20,15 +20,67 @@ chain:
 		signoff sim signoff/hoappg.toml $$bench --corner tt || exit 1; \
 	done
 
-test:
+test: model
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-check: test layout
+check: test layout model
 	@for config in $(CONFIGS); do \
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# MODEL
+model: build/model/hoappg_channel.osdi
+
+build/model/hoappg_channel.osdi: model/hoappg_channel.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# RECORDS ON THE MODEL
+# Too long for CI. Each runs the model bench where it needs fits, then the
+# model itself. signoff sim exits 1 when a row is missed, which a record
+# still reads; a run that printed no figures fails the record, which is
+# written all the same.
+RECORDS := build/records
+ALL_CORNERS := tt,slow_cold,slow_hot,fast
+MISMATCH_SAMPLES := 50
+
+define record_sim
+	@mkdir -p $(RECORDS)
+	@echo "signoff sim signoff/hoappg.toml $(1) --out $(RECORDS)/$(2)"
+	@status=0; signoff sim signoff/hoappg.toml $(1) -j $(JOBS) --out $(RECORDS)/$(2) >$(RECORDS)/$(2).log 2>&1 || status=$$?; \
+	[ $$status -le 1 ] || { tail -5 $(RECORDS)/$(2).log; echo "$(2): signoff sim failed"; exit 1; }
+endef
+
+trim-map: model
+	$(call record_sim,model --corner $(ALL_CORNERS) --samples 0,fits)
+	$(call record_sim,trim_map --corner $(ALL_CORNERS) --samples 0,maps)
+	$(PYTHON) -m hoappg.records trim-map --command "make trim-map" --jobs $(JOBS)
+
+yield: model
+	$(call record_sim,model --corner $(ALL_CORNERS) --samples 0,fits)
+	$(call record_sim,model --corner slow_cold$(comma)fast --at vdd=1.8 --at temp=27 --samples 0,search)
+	$(call record_sim,model --corner slow_hot --samples $(MISMATCH_SAMPLES),mismatch)
+	$(PYTHON) -m hoappg.records yield --command "make yield" --jobs $(JOBS)
+
+f0-temperature: model
+	$(call record_sim,model --corner slow_cold$(comma)fast --at vdd=1.8 --at temp=27 --samples 0,search)
+	$(call record_sim,model --corner tt$(comma)slow_cold$(comma)fast --at temp=0$(comma)27$(comma)70 --samples 0,temps)
+	$(PYTHON) -m hoappg.records temperature --command "make f0-temperature" --jobs $(JOBS)
+
+# PLOTS
+# The datasheet curves come from fresh runs of trim and noise at every
+# corner, and the trim map from doc/trim_map.csv (make trim-map).
+# matplotlib goes into a venv under build/.
+PLOT_PYTHON := build/venv/bin/python
+
+plots:
+	@test -f doc/trim_map.csv || { echo "plots: doc/trim_map.csv is missing; run make trim-map"; exit 1; }
+	@test -x $(PLOT_PYTHON) || python3 -m venv build/venv
+	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || $(PLOT_PYTHON) -m pip install matplotlib numpy
+	$(call record_sim,trim noise --corner $(ALL_CORNERS) --samples 0,plots)
+	$(PLOT_PYTHON) -m hoappg.plots $(RECORDS)/plots doc --trim-map doc/trim_map.csv
 
 # LAYOUT
 # Magic writes its cells into the folder it runs in, so it runs in build/layout.

@@ -8,7 +8,7 @@ import math
 import sys
 import tomllib
 
-from . import biquad, chain, noise, simulate, spectrum, trim
+from . import biquad, chain, model, noise, simulate, spectrum, trim
 
 LIMITS = simulate.ROOT / "signoff" / "hoappg.limits.toml"
 TONE_PEAK_A = 0.5e-6
@@ -158,9 +158,39 @@ def bench_trim_map(fixtures=()):
     show("step_pct", max(100 * abs(b - a) / nominal for a, b in zip(f0, f0[1:])))
 
 
+def bench_model(fixtures=()):
+    """The model fitted at the corner from block runs, against the transistors.
+
+    The fit is made at the nominal code. Both are then measured at that code
+    and at the code that the trim search picks on the transistors.
+    """
+    line = signed_off_chain(fixtures)
+    params, nominal, held = model.fit(line)
+    for name in model.PARAMETERS:
+        show(model.figure_name(name), params[name] * model.SCALES[name][1])
+    for name, current in held.items():
+        show(f"held_{name}_ua", current * 1e6)
+
+    code, _ = line.trim()
+    show("code", code)
+    measured = {trim.NOMINAL_CODE: nominal, code: line.bandpass(code)}
+    codes = sorted(measured)
+    predicted = dict(zip(codes, model.bandpasses(line.folder, "model_codes", [(params, c) for c in codes])))
+    for c in codes:
+        suffix = "" if c == code else "_nominal"
+        show(f"transistor_f0_khz{suffix}", measured[c].f0 / 1e3)
+        show(f"model_f0_khz{suffix}", predicted[c].f0 / 1e3)
+        show(f"transistor_q{suffix}", measured[c].q)
+        show(f"model_q{suffix}", predicted[c].q)
+        show(f"transistor_gain_dbohm{suffix}", measured[c].gain_db)
+        show(f"model_gain_dbohm{suffix}", predicted[c].gain_db)
+        show(f"f0_error_pct{suffix}", 100 * (predicted[c].f0 / measured[c].f0 - 1))
+        show(f"q_error_pct{suffix}", 100 * (predicted[c].q / measured[c].q - 1))
+
+
 BENCHES = {"trim": bench_trim, "mismatch": bench_mismatch, "noise": bench_noise,
            "thd": bench_thd, "tone": bench_tone}
-UNTRIMMED = {"trim_map": bench_trim_map, "core_ac": bench_core_ac}
+UNTRIMMED = {"trim_map": bench_trim_map, "core_ac": bench_core_ac, "model": bench_model}
 
 
 def main(argv=None):

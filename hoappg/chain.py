@@ -126,8 +126,8 @@ class NoiseResult(NamedTuple):
 
 
 def _operating_point_lines():
-    lines = "op\nlet vcm_op = v(VCM)\nlet out_op = v(OUT)\n"
-    lines += 'echo "vcm_v = $&vcm_op"\necho "out_v = $&out_op"\n'
+    lines = "op\nlet vcm_op = v(VCM)\nlet out_op = v(OUT)\nlet tia_out_op = v(xchip.tia_out)\n"
+    lines += 'echo "vcm_v = $&vcm_op"\necho "out_v = $&out_op"\necho "tia_out_v = $&tia_out_op"\n'
     for node in CORE_NODES:
         lines += f'let {node}_op = v(xchip.xcore.{node})\necho "core_{node}_v = $&{node}_op"\n'
     return lines
@@ -195,6 +195,11 @@ echo "run_done = 1"
         path.write_text("* state after the supply ramp, written by hoappg.chain\n" + "\n".join(lines) + "\n")
         self._starts[key] = path
         return path
+
+    def head(self, title, code, search=False):
+        """The start of a deck of this chain at the code, from its ramp state."""
+        header = self.search_header if search else self.corner_header
+        return _head(title, header, self.netlist, code, self.start(search), fixtures=self.fixtures)
 
     def response(self, code, search=False):
         """Transimpedance OUT/photocurrent as [(Hz, complex ohm)]."""

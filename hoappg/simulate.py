@@ -29,15 +29,19 @@ def _recovered(lines, number):
     return any(RECOVERED.search(line) for line in lines[number + 1:])
 
 
-def run(deck, folder, name):
+def run(deck, folder, name, osdi=()):
     """Run one deck in folder; return its figures printed as name = number.
 
-    Any error line, a non-zero exit or a missing end of run fails the run,
-    so a half-finished simulation never returns figures.
+    osdi lists compiled Verilog-A models that the deck uses. Any error
+    line, a non-zero exit or a missing end of run fails the run, so a
+    half-finished simulation never returns figures.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    for path in osdi:
+        if not Path(path).is_file():
+            raise SimulationError(f"{path} is missing; build it with make model")
+    (folder / ".spiceinit").write_text(SPICEINIT + "".join(f"osdi {path}\n" for path in osdi))
     (folder / f"{name}.sp").write_text(deck)
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,

@@ -1,0 +1,345 @@
+"""Records made on the model from its fits: the trim map, the yield and f0 over temperature."""
+
+import argparse
+import math
+import os
+import random
+import re
+import sys
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import model, simulate, trim
+
+ROOT = simulate.ROOT
+LIMITS = ROOT / "signoff" / "hoappg.limits.toml"
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast"]
+# The search runs at 1.8 V and 27 C on the corner's process, which for tt
+# is the corner itself.
+SEARCH_RUNS = {"tt": "tt", "slow_cold": "slow_cold_temp_27.0_vdd_1.8",
+               "slow_hot": "slow_cold_temp_27.0_vdd_1.8", "fast": "fast_temp_27.0_vdd_1.8"}
+TEMPERATURES = [0, 27, 70]
+TEMPERATURE_CORNERS = ["tt", "slow_cold", "fast"]
+YIELD_SAMPLES = 500
+YIELD_SEED = 20261225
+YIELD_BATCH = 10
+# Set, not fitted, so no mismatch is drawn for them
+FIXED = {"cpd", "a0"}
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+# FITS
+
+def read_figures(path):
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = simulate.FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def read_fit(folder):
+    """The model's parameters and the bench's other figures from one model run."""
+    figures = read_figures(folder / "command.log")
+    params = {}
+    for name in model.PARAMETERS:
+        key = model.figure_name(name)
+        if key not in figures:
+            raise RecordError(f"{folder}: no {key} printed")
+        params[name] = figures[key] / model.SCALES[name][1]
+    return params, figures
+
+
+def run_folder(out, run):
+    return Path(out) / "spec" / "model" / run
+
+
+def row_limits(names):
+    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
+    return {name: (rows[name].get("min", -math.inf), rows[name].get("max", math.inf)) for name in names}
+
+
+# KIT RESISTOR TEMPERATURE LAW
+
+def xhigh_po_coefficients(header):
+    """tc1, tc2 and tnom of res_xhigh_po's body at the run's res corner.
+
+    The card gives tc1 as a function of the sheet resistance, which the
+    corner's parameter file sets.
+    """
+    includes = re.findall(r"(?im)^\.include\s+(\S+)", header)
+    cards = [Path(path) for path in includes if path.endswith("models_resistors.spice")]
+    sheets = [Path(path) for path in includes if re.search(r"parameters_res_\w+\.spice$", path)]
+    if len(cards) != 1 or len(sheets) != 1:
+        raise RecordError("the run's header does not name one resistor card and one res corner")
+    number = r"([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)"
+    card = re.search(r"(?is)subckt\s+sky130_fd_pr__res_xhigh_po\s.*?\.model\s+resbody\s+r\s+"
+                     rf"tc1\s*=\s*\{{{number}\s*([-+])\s*{number}\s*\*\s*sw_sky130_fd_pr__res_xhigh_po_rs\}}\s+"
+                     rf"tc2\s*=\s*{number}\s+tnom\s*=\s*{number}", cards[0].read_text())
+    sheet = re.search(rf"(?im)^\.param\s+sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*"
+                      rf"\{{{number}\s*\+\s*corner_factor\s*\*\s*{number}\}}", sheets[0].read_text())
+    factor = re.search(rf"(?im)^\.param\s+corner_factor\s*=\s*{number}", header)
+    if not card or not sheet or not factor:
+        raise RecordError("res_xhigh_po's temperature law could not be read from the kit")
+    rs = float(sheet.group(1)) + float(factor.group(1)) * float(sheet.group(2))
+    slope = float(card.group(3)) * (-1 if card.group(2) == "-" else 1)
+    return float(card.group(1)) + slope * rs, float(card.group(4)), float(card.group(5))
+
+
+# MODEL RUNS
+
+def _map(task):
+    folder, name, instances, temp = task
+    return [(bandpass.f0, bandpass.q, bandpass.gain_db)
+            for bandpass in model.bandpasses(Path(folder), name, instances, temp)]
+
+
+def run_batches(folder, tasks, jobs):
+    """Model decks in parallel, one run folder a worker, in the order given."""
+    folder = Path(folder)
+    work = [(folder / f"worker{index % jobs}", name, instances, temp)
+            for index, (name, instances, temp) in enumerate(tasks)]
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(_map, work))
+
+
+def trimmed_code(f0_by_code):
+    code, _ = trim.search(lambda c: f0_by_code[c])
+    return code
+
+
+# TRIM MAP
+
+def trim_map(fits, maps, folder, jobs):
+    """The model's f0 at every code at each corner, beside the transistors'."""
+    tasks, transistors = [], {}
+    for corner in CORNERS:
+        params, _ = read_fit(run_folder(fits, corner))
+        tasks.append((f"map_{corner}", [(params, code) for code in trim.CODES], 27))
+        figures = read_figures(Path(maps) / "spec" / "trim_map" / corner / "command.log")
+        try:
+            transistors[corner] = [figures[f"f0_khz_code{code}"] for code in trim.CODES]
+        except KeyError as error:
+            raise RecordError(f"trim_map at {corner}: no {error} printed") from error
+    results = dict(zip(CORNERS, run_batches(folder, tasks, jobs)))
+    return {corner: [(code, results[corner][code][0] / 1e3, transistors[corner][code]) for code in trim.CODES]
+            for corner in CORNERS}
+
+
+def write_trim_map(table, command, markdown, csv):
+    lines = ["corner,code,model_f0_khz,transistor_f0_khz"]
+    for corner, rows in table.items():
+        lines += [f"{corner},{code},{model_f0:.4f},{transistor_f0:.4f}" for code, model_f0, transistor_f0 in rows]
+    csv.write_text("\n".join(lines) + "\n")
+
+    text = ["# Trim map on the model", "",
+            f"Made by `{command}`. The model is fitted at each corner from the transistor chain, with the core "
+            "from its extraction and the TIA, references and bias from their schematics, at the nominal code. "
+            "It is then run at all 32 codes and set beside the transistors' own map (the trim_map bench at the "
+            "same corner). Every f0 is before trim at that corner. The figures are also in trim_map.csv.", "",
+            "| corner | f0 code 0 (kHz) | f0 code 13 | f0 code 31 | span low | span high | largest step | worst model error |",
+            "|---|---|---|---|---|---|---|---|"]
+    for corner, rows in table.items():
+        f0 = [row[1] for row in rows]
+        nominal = f0[trim.NOMINAL_CODE]
+        step = max(100 * abs(b - a) / nominal for a, b in zip(f0, f0[1:]))
+        error = max((100 * (row[1] / row[2] - 1) for row in rows), key=abs)
+        text.append(f"| {corner} | {f0[0]:.2f} | {nominal:.2f} | {f0[-1]:.2f} | {100 * (f0[0] / nominal - 1):+.1f} % "
+                    f"| {100 * (f0[-1] / nominal - 1):+.1f} % | {step:.2f} % | {error:+.2f} % |")
+    text += ["", "## Every code", "",
+             "| code | " + " | ".join(f"{corner} model | {corner} transistors" for corner in table) + " |",
+             "|---" * (1 + 2 * len(table)) + "|"]
+    for code in trim.CODES:
+        cells = " | ".join(f"{table[corner][code][1]:.2f} | {table[corner][code][2]:.2f}" for corner in table)
+        text.append(f"| {code} | {cells} |")
+    markdown.write_text("\n".join(text) + "\n")
+
+
+# YIELD
+
+def mismatch_deviations(out, corner):
+    """Each transistor sample's fitted parameters, relative to the samples' mean."""
+    folders = sorted(run_folder(out, "").glob(f"{corner}_sample_*"),
+                     key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if len(folders) < 2:
+        raise RecordError(f"{out}: fewer than two mismatch samples at {corner}")
+    samples = [read_fit(folder)[0] for folder in folders]
+    names = [name for name in model.PARAMETERS if name not in FIXED]
+    mean = {name: sum(sample[name] for sample in samples) / len(samples) for name in names}
+    return [{name: sample[name] / mean[name] - 1 for name in names} for sample in samples]
+
+
+def draw(deviations, rng):
+    """One relative deviation with the samples' covariance: a normal mix of them."""
+    weights = [rng.gauss(0, 1) for _ in deviations]
+    scale = 1 / math.sqrt(len(deviations) - 1)
+    names = deviations[0].keys()
+    return {name: scale * sum(w * d[name] for w, d in zip(weights, deviations)) for name in names}
+
+
+def apply(params, deviation):
+    return {name: value * (1 + deviation.get(name, 0)) for name, value in params.items()}
+
+
+def estimate_yield(fits, search, mismatch, folder, jobs):
+    limits = row_limits(["f0", "q", "gain"])
+    deviations = mismatch_deviations(mismatch, "slow_hot")
+    rng = random.Random(YIELD_SEED)
+    drawn = [draw(deviations, rng) for _ in range(YIELD_SAMPLES)]
+    spreads = {name: math.sqrt(sum(d[name] ** 2 for d in deviations) / (len(deviations) - 1))
+               for name in deviations[0]}
+
+    results = {}
+    for corner in CORNERS:
+        corner_params, _ = read_fit(run_folder(fits, corner))
+        search_folder = run_folder(fits if SEARCH_RUNS[corner] == corner else search, SEARCH_RUNS[corner])
+        search_params, _ = read_fit(search_folder)
+        tasks = []
+        for start in range(0, YIELD_SAMPLES, YIELD_BATCH):
+            instances = []
+            for deviation in drawn[start:start + YIELD_BATCH]:
+                instances += [(apply(search_params, deviation), code) for code in trim.CODES]
+                instances += [(apply(corner_params, deviation), code) for code in trim.CODES]
+            tasks.append((f"yield_{corner}_{start}", instances, 27))
+        outcomes = [point for batch in run_batches(folder, tasks, jobs) for point in batch]
+        samples = []
+        for index in range(YIELD_SAMPLES):
+            block = outcomes[index * 64:(index + 1) * 64]
+            code = trimmed_code({c: block[c][0] for c in trim.CODES})
+            f0, q, gain = block[32 + code]
+            figures = {"f0": f0 / 1e3, "q": q, "gain": gain}
+            met = all(low <= figures[name] <= high for name, (low, high) in limits.items())
+            samples.append((code, figures, met))
+        results[corner] = samples
+    return results, spreads, len(deviations), limits
+
+
+def write_yield(results, spreads, transistor_samples, limits, command, markdown):
+    text = ["# Yield on the model", "",
+            f"Made by `{command}`. Each corner's model is fitted from the transistor chain (core from its "
+            "extraction, TIA, references and bias from their schematics) at the nominal code, once at the "
+            "corner and once at the trim conditions (1.8 V, 27 C, the corner's process). The mismatch of every "
+            f"fitted parameter comes from {transistor_samples} transistor mismatch samples at slow_hot, each "
+            f"fitted by the same bench, and {YIELD_SAMPLES} samples are drawn with the same covariance (seed "
+            f"{YIELD_SEED}). Each sample is trimmed by the production search on its model at the trim "
+            "conditions, and its f0, Q and gain at the corner, after trim, are held to the rows f0, q and gain. "
+            "The kit's temperature coefficient of res_xhigh_po is left out, as in the transistor runs.", "",
+            "| corner | met | f0 min (kHz) | f0 max | Q min | Q max | gain min (dBohm) | gain max | codes |",
+            "|---|---|---|---|---|---|---|---|---|"]
+    failures = []
+    for corner, samples in results.items():
+        met = sum(1 for _, _, ok in samples if ok)
+        column = {name: [figures[name] for _, figures, _ in samples] for name in ("f0", "q", "gain")}
+        codes = sorted({code for code, _, _ in samples})
+        text.append(f"| {corner} | {met} of {len(samples)} | {min(column['f0']):.2f} | {max(column['f0']):.2f} "
+                    f"| {min(column['q']):.3f} | {max(column['q']):.3f} | {min(column['gain']):.2f} "
+                    f"| {max(column['gain']):.2f} | {codes[0]} to {codes[-1]} |")
+        failures += [(corner, index, code, figures) for index, (code, figures, ok) in enumerate(samples) if not ok]
+    text += ["", "Limits: " + ", ".join(f"{name} {low:g} to {high:g}" for name, (low, high) in limits.items()) + ".",
+             "", "## Missed samples", ""]
+    if failures:
+        text += ["| corner | sample | code | f0 (kHz) | Q | gain (dBohm) |", "|---|---|---|---|---|---|"]
+        text += [f"| {corner} | {index} | {code} | {figures['f0']:.2f} | {figures['q']:.3f} | {figures['gain']:.2f} |"
+                 for corner, index, code, figures in failures]
+    else:
+        text.append("None.")
+    text += ["", "## Mismatch of the fitted parameters", "",
+             "Relative standard deviation over the transistor samples at slow_hot.", "",
+             "| parameter | sigma |", "|---|---|"]
+    text += [f"| {name} | {100 * sigma:.3f} % |" for name, sigma in spreads.items()]
+    markdown.write_text("\n".join(text) + "\n")
+
+
+# F0 OVER TEMPERATURE
+
+def temperature_run(search, temps, folder, jobs):
+    """f0 from 0 to 70 C with the kit's coefficient, the code held from the trim at 27 C."""
+    rows = {}
+    for corner in TEMPERATURE_CORNERS:
+        search_folder = run_folder(search, SEARCH_RUNS[corner])
+        if corner == "tt":
+            search_folder = run_folder(temps, "tt_temp_27.0")
+        search_params, _ = read_fit(search_folder)
+        header = (search_folder / "header.spice").read_text()
+        tc1, tc2, tnom = xhigh_po_coefficients(header)
+        law = {"tc1": tc1, "tc2": tc2, "tnom_res": tnom}
+        tasks = [(f"temp_{corner}_search", [({**search_params, **law}, code) for code in trim.CODES], trim.SEARCH_TEMP)]
+        fits = {temp: read_fit(run_folder(temps, f"{corner}_temp_{float(temp)}"))[0] for temp in TEMPERATURES}
+        for temp in TEMPERATURES:
+            tasks.append((f"temp_{corner}_{temp}",
+                          [({**fits[temp], **law}, code) for code in trim.CODES] +
+                          [(fits[temp], code) for code in trim.CODES], temp))
+        results = run_batches(folder / corner, tasks, jobs)
+        code = trimmed_code({c: results[0][c][0] for c in trim.CODES})
+        rows[corner] = {"tc1": tc1, "tc2": tc2, "tnom": tnom, "code": code,
+                        "points": [(temp, result[code][0] / 1e3, result[32 + code][0] / 1e3,
+                                    result[code][1], result[code][2])
+                                   for temp, result in zip(TEMPERATURES, results[1:])]}
+    return rows
+
+
+def write_temperature(rows, command, markdown):
+    low, high = row_limits(["f0"])["f0"]
+    text = ["# f0 over temperature with the kit's resistor coefficient", "",
+            f"Made by `{command}`. ngspice drops the temperature coefficients of res_xhigh_po, so no transistor "
+            "row sees them. Here the model is fitted from the transistor chain (core from its extraction) at "
+            "each temperature at the corner's supply and process, and then run with the kit's tc1 and tc2 on "
+            "Rf, G1, G2 and G3. The code is trimmed on the same model at 1.8 V and 27 C and held. Figures are "
+            "after trim, from the model.", "",
+            "| corner | tc1 (1/K) | tc2 (1/K2) | code | temperature (C) | f0 with the coefficient (kHz) "
+            "| f0 without (kHz) | Q | gain (dBohm) | f0 row |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, row in rows.items():
+        for temp, with_tc, without_tc, q, gain in row["points"]:
+            verdict = "met" if low <= with_tc <= high else "missed"
+            text.append(f"| {corner} | {row['tc1']:.3e} | {row['tc2']:.2e} | {row['code']} | {temp} | {with_tc:.2f} "
+                        f"| {without_tc:.2f} | {q:.3f} | {gain:.2f} | {verdict} |")
+    text += ["", f"The f0 row holds from {low:g} to {high:g} kHz. The card's tnom is "
+             f"{next(iter(rows.values()))['tnom']:g} C, where ngspice's value holds."]
+    markdown.write_text("\n".join(text) + "\n")
+
+
+# COMMAND
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hoappg.records")
+    parser.add_argument("record", choices=["trim-map", "yield", "temperature"])
+    parser.add_argument("--fits", default="build/records/fits", help="model runs at the four corners")
+    parser.add_argument("--search", default="build/records/search", help="model runs at the trim conditions")
+    parser.add_argument("--mismatch", default="build/records/mismatch", help="model runs of mismatch samples")
+    parser.add_argument("--temps", default="build/records/temps", help="model runs from 0 to 70 C")
+    parser.add_argument("--maps", default="build/records/maps", help="the transistors' trim_map runs")
+    parser.add_argument("--command", required=True, help="the make command, for the record")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    arguments = parser.parse_args(argv)
+    folder = ROOT / "build" / "records" / f"model_{arguments.record}"
+    doc = ROOT / "doc"
+    markdown = doc / {"trim-map": "trim_map.md", "yield": "yield.md", "temperature": "f0_temperature.md"}[arguments.record]
+    try:
+        if arguments.record == "trim-map":
+            table = trim_map(arguments.fits, arguments.maps, folder, arguments.jobs)
+            write_trim_map(table, arguments.command, markdown, doc / "trim_map.csv")
+        elif arguments.record == "yield":
+            results = estimate_yield(arguments.fits, arguments.search, arguments.mismatch, folder, arguments.jobs)
+            write_yield(*results, arguments.command, markdown)
+        else:
+            rows = temperature_run(arguments.search, arguments.temps, folder, arguments.jobs)
+            write_temperature(rows, arguments.command, markdown)
+    except (RecordError, simulate.SimulationError, ValueError) as error:
+        # A failed record is kept as well, with what stopped it.
+        markdown.write_text(f"# {arguments.record} on the model\n\nMade by `{arguments.command}`, which failed:\n\n"
+                            f"    {error}\n\nNo figures were recorded by this run.\n")
+        print(f"records: {arguments.record}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

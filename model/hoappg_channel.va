@@ -1,0 +1,94 @@
+// Small-signal model of the hoappg channel, photocurrent at in to OUT against VCM.
+`include "constants.vams"
+`include "disciplines.vams"
+
+module hoappg_channel(in, tia_out, x, y, z, w, out);
+    inout in, tia_out, x, y, z, w, out;
+    electrical in, tia_out, x, y, z, w, out;
+    electrical opamp, lag_x, lag_w;
+
+    // TIA
+    parameter real rf = 100e3;              // feedback resistor, ohm
+    parameter real cf = 1e-12;              // feedback capacitor, F
+    parameter real cpd = 10e-12;            // photodiode, F
+    parameter real a0 = 1e4;                // op-amp DC gain
+    parameter real wt = 1.5e8;              // op-amp unity-gain frequency, rad/s
+
+    // FILTER PASSIVES
+    parameter real c1 = 63.6e-12;           // Y to VCM
+    parameter real c2 = 31.8e-12;           // Z to VCM
+    parameter real cx = 5e-12;              // X to VCM, lead capacitor and wiring
+    parameter real cw = 2.5e-12;            // W to VCM
+    parameter real g1nom = 20e-6;           // W to VCM at the nominal code, S
+    parameter real g2nom = 40e-6;           // X to VCM
+    parameter real g3nom = 20e-6;           // TIA_OUT to Z
+    (* type="instance" *) parameter integer code = 13 from [0:31];
+
+    // MCFOA TRACKING
+    parameter real alpha1 = 1;              // Z current over X current
+    parameter real alpha2 = 1;              // Y current over W current, inverted
+    parameter real beta1 = 1;               // X voltage over Y voltage
+    parameter real beta2 = 1;               // W voltage over Z voltage
+    parameter real beta_out = 1;            // OUT voltage over Z voltage
+    parameter real rx = 0;                  // X port resistance, ohm
+    parameter real lx = 0;                  // X port inductance, H
+    parameter real rw = 0;                  // W port resistance, ohm
+    parameter real lw = 0;                  // W port inductance, H
+    parameter real tau1 = 0;                // lag of the Z copy, s
+    parameter real tau2 = 0;                // lag of the Y copy, s
+    parameter real gy = 0;                  // Y port conductance, S
+    parameter real gz = 0;                  // Z port conductance, S
+
+    // RESISTOR TEMPERATURE LAW
+    // ngspice drops the res_xhigh_po coefficients and gives the card's value
+    // at its tnom, so the fitted values hold at every temperature unless tc1
+    // and tc2 are given.
+    parameter real tc1 = 0;                 // 1/K
+    parameter real tc2 = 0;                 // 1/K^2
+    parameter real tnom_res = 25;           // C, the card's tnom
+
+    branch (x) port_x, load_x;
+    branch (w) port_w, load_w;
+    branch (y) port_y, load_y;
+    branch (z) port_z, load_z;
+
+    real dt, res_scale, law, g1, g2, g3, rf_t;
+
+    analog begin
+        dt = $temperature - `P_CELSIUS0 - tnom_res;
+        res_scale = 1 + tc1 * dt + tc2 * dt * dt;
+
+        // G(code) = (29 + code) Gnom / 42
+        law = (29.0 + code) / 42.0;
+        g1 = law * g1nom / res_scale;
+        g2 = law * g2nom / res_scale;
+        g3 = law * g3nom / res_scale;
+        rf_t = rf * res_scale;
+
+        // PHOTODIODE AND TIA
+        I(in) <+ cpd * ddt(V(in));
+        I(in, tia_out) <+ V(in, tia_out) / rf_t + cf * ddt(V(in, tia_out));
+        I(opamp) <+ V(opamp) + a0 / wt * ddt(V(opamp)) + a0 * V(in);
+        V(tia_out) <+ V(opamp);
+
+        // FIVE PASSIVES, BP3 INPUT FROM TIA_OUT
+        I(load_y) <+ c1 * ddt(V(y)) + gy * V(y);
+        I(load_z) <+ c2 * ddt(V(z)) + gz * V(z);
+        I(load_x) <+ g2 * V(x) + cx * ddt(V(x));
+        I(load_w) <+ g1 * V(w) + cw * ddt(V(w));
+        I(tia_out, z) <+ g3 * V(tia_out, z);
+
+        // MCFOA: vX = beta1 vY, vW = beta2 vZ, iZ = alpha1 iX, iY = -alpha2 iW
+        // Each follower's output impedance rises with frequency as its loop
+        // gain falls, so it is a resistance and an inductance.
+        V(port_x) <+ beta1 * V(y) + rx * I(port_x) + lx * ddt(I(port_x));
+        V(port_w) <+ beta2 * V(z) + rw * I(port_w) + lw * ddt(I(port_w));
+        I(lag_x) <+ V(lag_x) - I(port_x) + tau1 * ddt(V(lag_x));
+        I(lag_w) <+ V(lag_w) - I(port_w) + tau2 * ddt(V(lag_w));
+        I(port_z) <+ alpha1 * V(lag_x);
+        I(port_y) <+ -alpha2 * V(lag_w);
+
+        // OUTPUT FOLLOWER ON Z
+        V(out) <+ beta_out * V(z);
+    end
+endmodule

@@ -1,0 +1,108 @@
+import cmath
+import math
+import os
+import tempfile
+import unittest
+from pathlib import Path
+
+from hoappg import model, records
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def follower_runs(alpha, beta, port, load):
+    """What the held-core runs read from a follower of output impedance port
+    driving load, whose copy gives alpha times its output current."""
+    driven_v = beta / (1 + port * load)
+    injected_v = port / (1 + port * load)
+    return driven_v, alpha * driven_v * load, injected_v, alpha * (injected_v * load - 1)
+
+
+class Conveyor(unittest.TestCase):
+    def test_recovers_every_part(self):
+        omega = 2 * math.pi * 100e3
+        alpha = 0.997 * cmath.exp(-0.09j)
+        load = 40e-6 + 1j * omega * 5.6e-12
+        port = 286 + 1j * omega * 0.95e-3
+        found = model.conveyor(*follower_runs(alpha, 0.987, port, load))
+        for value, expected in zip(found, (alpha, load, port, 0.987)):
+            self.assertAlmostEqual(abs(value / expected - 1), 0, places=9)
+
+    def test_loaded_gain_is_not_beta(self):
+        driven_v, *_ = follower_runs(1.0, 0.987, 300, 40e-6)
+        self.assertLess(abs(driven_v), 0.987 * 0.99)
+
+    def test_copy_lag_becomes_tau(self):
+        omega = 2 * math.pi * model.FIT_HZ
+        alpha, tau = model._tracking(0.998 / (1 + 1j * omega * 150e-9), 0.99)
+        self.assertAlmostEqual(alpha, 0.998, places=9)
+        self.assertAlmostEqual(tau * 1e9, 150, places=6)
+
+
+class Tia(unittest.TestCase):
+    def test_recovers_rf_cf_and_wt(self):
+        rf, cf, cpd, wt = 100e3, 1.03e-12, 10e-12, 1.5e8
+        rows = []
+        for frequency in (10e3, 1e6):
+            s = 2j * math.pi * frequency
+            inverse = 1 / rf + s * cf + s * (1 / rf + s * (cf + cpd)) / wt
+            rows.append((frequency, 1 / inverse))
+        found = model._tia(rows, cpd)
+        for value, expected in zip(found, (rf, cf, wt)):
+            self.assertAlmostEqual(value / expected, 1, places=6)
+
+
+class Law(unittest.TestCase):
+    def test_nominal_and_ends(self):
+        self.assertEqual(model.law(13), 1)
+        self.assertAlmostEqual(model.law(0), 29 / 42)
+        self.assertAlmostEqual(model.law(31), 60 / 42)
+
+    def test_spice_numbers(self):
+        self.assertAlmostEqual(model.spice_number("10p"), 10e-12)
+        self.assertAlmostEqual(model.spice_number("1.5meg"), 1.5e6)
+        self.assertAlmostEqual(model.spice_number("2.7e-6"), 2.7e-6)
+        with self.assertRaises(Exception):
+            model.spice_number("ten")
+
+
+class KitCoefficient(unittest.TestCase):
+    def test_res_high_card(self):
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        header = (CASES / "sample_header.spice").read_text().replace("PDK_ROOT_DIR", pdk)
+        tc1, tc2, tnom = records.xhigh_po_coefficients(header)
+        self.assertAlmostEqual(tc1, -1.47e-3 - 5e-7 * 2300)
+        self.assertAlmostEqual(tc2, 2.7e-6)
+        self.assertEqual(tnom, 25)
+
+    def test_header_without_card_fails(self):
+        with self.assertRaises(records.RecordError):
+            records.xhigh_po_coefficients(".temp 27\n")
+
+
+class VerilogA(unittest.TestCase):
+    """The compiled model with ideal tracking against its own equations."""
+
+    def test_ideal_band_pass(self):
+        # a feedback capacitor of 0.1 fF puts the TIA's pole far above the band
+        params = {"rf": 100e3, "cf": 1e-16, "cpd": 10e-12, "a0": 1e6, "wt": 1e12, "c1": 63.66e-12,
+                  "c2": 31.83e-12, "cx": 0, "cw": 0, "g1nom": 20e-6, "g2nom": 40e-6, "g3nom": 20e-6}
+        with tempfile.TemporaryDirectory() as folder:
+            nominal, top = model.bandpasses(Path(folder), "ideal", [(params, 13), (params, 31)])
+        f0 = math.sqrt(40e-6 * 20e-6 / (63.66e-12 * 31.83e-12)) / (2 * math.pi)
+        self.assertAlmostEqual(nominal.f0 / f0, 1, delta=2e-3)
+        self.assertAlmostEqual(top.f0 / (f0 * 60 / 42), 1, delta=2e-3)
+        self.assertAlmostEqual(nominal.q, 1, delta=5e-3)
+        self.assertAlmostEqual(nominal.gain_db, 100, delta=0.01)
+        self.assertGreater(nominal.gain, 0)
+
+    def test_tracking_errors_move_f0_by_half_their_product(self):
+        params = {"cf": 1e-16, "c1": 63.66e-12, "c2": 31.83e-12, "cx": 0, "cw": 0, "a0": 1e6, "wt": 1e12}
+        slow = {**params, "alpha1": 0.98, "beta2": 0.98}
+        with tempfile.TemporaryDirectory() as folder:
+            ideal, tracked = model.bandpasses(Path(folder), "tracking", [(params, 13), (slow, 13)])
+        self.assertAlmostEqual(tracked.f0 / ideal.f0, 0.98, delta=1e-3)
+
+
+if __name__ == "__main__":
+    unittest.main()
