@@ -14,6 +14,7 @@ FIXTURE = ROOT / "benches" / "chain_fixture.sp"
 AC_POINTS_PER_DECADE = 100
 AC_START = 10e3
 AC_STOP = 1e6
+NOISE_POINTS_PER_DECADE = 20
 TONE_HZ = 100e3
 OUT_PEAK_V = 0.2     # 0.4 Vpp at OUT
 PHOTO_DC = 1e-6     # A, unless the corner's header sets .param photo_dc
@@ -123,6 +124,29 @@ class NoiseResult(NamedTuple):
     parts: dict        # body part: (G, transfer against the photocurrent)
     bodies: dict       # body part: A/rtHz at IN
     devices: dict      # instance: A/rtHz at IN, from .noise
+
+
+def read_input_noise(path, points):
+    """ngspice's input-referred density at each point of a noise1 plot file,
+    as [(Hz, A/rtHz)]."""
+    header, rows = acdata.read_rows(path, "frequency", simulate.SimulationError)
+    if "inoise_spectrum" not in header:
+        raise simulate.SimulationError(f"{path}: no inoise_spectrum column")
+    column = header.index("inoise_spectrum")
+    data = []
+    for number, fields in enumerate(rows, start=2):
+        if len(fields) != len(header):
+            raise simulate.SimulationError(f"{path}:{number}: {len(fields)} columns for {len(header)} names")
+        try:
+            point = (float(fields[0]), float(fields[column]))
+        except ValueError as error:
+            raise simulate.SimulationError(f"{path}:{number}: {error}") from error
+        if not all(math.isfinite(value) for value in point):
+            raise simulate.SimulationError(f"{path}:{number}: value is not finite")
+        data.append(point)
+    if len(data) != points:
+        raise simulate.SimulationError(f"{path}: {len(data)} points, expected {points}")
+    return data
 
 
 def _operating_point_lines():
@@ -251,6 +275,9 @@ echo "run_done = 1"
         4kT G is injected across it in AC runs at the same operating point,
         with G read from a copy of the part biased at the same code. The
         other devices' shares come from ngspice's own device noise.
+
+        The injections are also swept over the .noise grid, and the spectrum
+        with the bodies added at every point goes to noise_CODE_spectrum.txt.
         """
         probe = f"noise_probe_{code}"
         deck = f"* hoappg noise, conductance of Rf and the arrays at code {code}\n"
@@ -268,7 +295,7 @@ echo "run_done = 1"
         deck += f"Vdd VDD 0 {{vdd}}\nIph IN 0 dc {self.photo_dc} ac 1\n" + INJECTION_LINES
         deck += f"""
 .control
-{_operating_point_lines()}noise v(OUT,VCM) Iph dec 20 10k 1meg 1
+{_operating_point_lines()}noise v(OUT,VCM) Iph dec {NOISE_POINTS_PER_DECADE} {AC_START} {AC_STOP} 1
 setplot noise1
 set wr_singlescale
 set wr_vecnames
@@ -289,17 +316,40 @@ echo "input_noise = $&input_noise"
             deck += "".join(f"alter @{other}[acmag]={1 if other == source else 0}\n" for other in sources)
             deck += f"ac lin 1 {frequency} {frequency}\nlet z = mag(v(OUT) - v(VCM))\n"
             deck += f"echo \"z_{source.lower()} = $&z\"\n"
+        for source in sources:
+            deck += "".join(f"alter @{other}[acmag]={1 if other == source else 0}\n" for other in sources)
+            deck += f"ac dec {NOISE_POINTS_PER_DECADE} {AC_START} {AC_STOP}\nlet h = v(OUT) - v(VCM)\n"
+            deck += f"wrdata {name}_{source.lower()}.txt h\n"
         deck += 'echo "run_done = 1"\n.endc\n.end\n'
         figures = simulate.run(deck, self.folder, name)
         _check_operating_point(figures, name)
         parts = {part: (conductance[f"g_{part}"], figures[f"z_iinj_{part}"] / figures["z_iph"])
                  for part in BODY_PARTS}
         temperature = self.temperature()
+        self._write_spectrum(name, sources, conductance, temperature)
         return NoiseResult(
             total=noise.with_body_noise(figures["input_noise"], temperature, parts),
             parts=parts,
             bodies=noise.body_shares(temperature, parts),
             devices=noise.device_shares(self.folder / f"{name}_devices.txt", frequency, figures["z_iph"]))
+
+    def _write_spectrum(self, name, sources, conductance, temperature):
+        points = round(math.log10(AC_STOP / AC_START) * NOISE_POINTS_PER_DECADE) + 1
+        transfers = {source: acdata.read_wrdata(self.folder / f"{name}_{source.lower()}.txt", points,
+                                                AC_START, AC_STOP)
+                     for source in sources}
+        lines = ["# input-referred noise of the chain with the resistor bodies, written by hoappg.chain",
+                 "frequency total_a_rthz devices_a_rthz"]
+        for index, (hertz, devices) in enumerate(read_input_noise(self.folder / f"{name}_devices.txt", points)):
+            gains = {source: data[index] for source, data in transfers.items()}
+            if not all(math.isclose(point, hertz, rel_tol=1e-6) for point, _ in gains.values()):
+                raise simulate.SimulationError(f"{name}: AC and noise points differ at {hertz:g} Hz")
+            photo = abs(gains["Iph"][1])
+            parts = {part: (conductance[f"g_{part}"], abs(gains[f"Iinj_{part}"][1]) / photo)
+                     for part in BODY_PARTS}
+            total = noise.with_body_noise(devices, temperature, parts)
+            lines.append(f"{hertz:.10e} {total:.10e} {devices:.10e}")
+        (self.folder / f"{name}_spectrum.txt").write_text("\n".join(lines) + "\n")
 
     def temperature(self):
         match = re.search(r"(?im)^\.temp\s+(\S+)", self.corner_header.read_text())
