@@ -11,7 +11,7 @@ CROSSING_CORNERS := ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_hot,slow_cold
 FIGURE_LINE := '^[[:space:]]*[A-Za-z_][A-Za-z0-9_]*[[:space:]]*=[[:space:]]*[-+0-9.eE]+([[:space:]]|$$)'
 comma := ,
 
-.PHONY: all chain test check crossings layout layout-plot model trim-map yield f0-temperature plots
+.PHONY: all chain test check crossings layout layout-plot model trim-map yield f0-temperature plots dc-range
 
 all: chain
 
@@ -68,6 +68,20 @@ f0-temperature: model
 	$(call record_sim,model --corner slow_cold$(comma)fast --at vdd=1.8 --at temp=27 --samples 0,search)
 	$(call record_sim,model --corner tt$(comma)slow_cold$(comma)fast --at temp=0$(comma)27$(comma)70 --samples 0,temps)
 	$(PYTHON) -m hoappg.records temperature --command "make f0-temperature" --jobs $(JOBS)
+
+# DC RANGE
+# The trim and thd benches at slow_cold and slow_hot over the DC
+# photocurrent. Past the range's edges rows are missed, which is what the
+# sweep looks for, so only a failed run stops the target; hoappg.dcrange
+# then fails on any run that printed no figures.
+DC_RANGE_LIST := 0e-6,0.25e-6,0.5e-6,1e-6,1.25e-6,1.5e-6,1.75e-6,2e-6
+
+dc-range:
+	@mkdir -p build
+	@signoff sim signoff/hoappg.toml trim thd --corner slow_cold,slow_hot \
+		--at photo_dc=$(DC_RANGE_LIST) -j 3 --out build/dc_range; \
+	status=$$?; [ $$status -le 1 ] || exit $$status; \
+	$(PYTHON) -m hoappg.dcrange build/dc_range
 
 # PLOTS
 # The datasheet curves come from fresh runs of trim and noise at every
