@@ -34,12 +34,7 @@ def read_rows():
 
 
 def read_figures(log):
-    figures = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = simulate.FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return simulate.figures_in(log.read_text(errors="replace"))
 
 
 def last_words(log):

@@ -37,12 +37,7 @@ class RecordError(RuntimeError):
 def read_figures(path):
     if not path.is_file():
         raise RecordError(f"{path} is missing")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = simulate.FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return simulate.figures_in(path.read_text(errors="replace"))
 
 
 def read_fit(folder):

@@ -53,13 +53,19 @@ def run(deck, folder, name, osdi=()):
     if result.returncode != 0 or bad:
         detail = bad[0] if bad else f"exit {result.returncode}"
         raise SimulationError(f"{folder / name}.sp: {detail}")
+    figures = figures_in(text)
+    if figures.get("run_done") != 1:
+        raise SimulationError(f"{folder / name}.sp: the run did not reach its end")
+    return figures
+
+
+def figures_in(text):
+    """Every line of text printed as name = number; a later one of a name wins."""
     figures = {}
-    for line in lines:
+    for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    if figures.get("run_done") != 1:
-        raise SimulationError(f"{folder / name}.sp: the run did not reach its end")
     return figures
 
 
