@@ -27,7 +27,8 @@ Findings of the first review
      - M1 of every follower and the VREF replica sit in deep n-well with the
        body on the source.
      - q row; fitted beta1 and beta2 of the model bench
-     - q row yes, model no
+     - yes; beta1 0.987 to 0.988 and beta2 0.987 over the corners (model
+       bench, extraction, unloaded gains)
    * - R2
      - X sits 0.115 V below VCM and W at VCM, each with 0.2 V of swing, so
        one follower window cannot hold both at slow_hot.
@@ -89,7 +90,9 @@ Findings of the first review
      - None inside the specification. The datasheet states it as a limit of
        the resistor; a compensated array is the first variant.
      - model_f0; model run with the kit's coefficients
-     - no, the model is not built
+     - yes; model_f0 -0.21 to -0.32 % at the four corners, and
+       doc/f0_temperature.md (f0 moves +10.1 to +11.5 % at 70 C and -6.0 to -6.6 % at
+       0 C from its value at 27 C, with the code held)
    * - R10
      - The unit resistor was written as 8 / Glsb.
      - minor

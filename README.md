@@ -6,6 +6,9 @@ and a band-pass biquad built around one modified current-feedback op-amp
 (MCFOA) shapes it. The channel gives 100 dBohm at a 100 kHz centre with a Q
 of 1, and a 5-bit code trims the centre frequency in production. It is
 built on SKY130 1.8 V devices and runs from 1.62 to 1.98 V over 0 to 70 C.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives its pins,
+operating conditions, every figure with the run that made it, its curves
+and the limits of the kit.
 
 ```
              IN               TIA_OUT                                   OUT
@@ -99,6 +102,8 @@ one gives the worst corner of the schematic run made before the layout
 | Mismatch yield, 50 samples | | 50 of 50 at slow_hot | 0.96 | 50 of 50 | mismatch, each sample trimmed | extraction |
 | VCM during the tone | 0.551 V | 0.529 V at slow_cold, 0.577 V at slow_hot | own rows, by temperature | the same | tone, after trim | extraction |
 | VCM settled within 25 mV of that level after the ramp | 387 us | 443 us, slow_hot | own row, 1500 us | 443 us, slow_hot | tone, after trim | extraction |
+| Model against transistors on f0 | -0.27 % (code 14) | -0.32 %, slow_hot | 2 % | not built | model, after trim | model and extraction |
+| MCFOA tracking, alpha1, alpha2, beta1, beta2 | 0.9995, 0.9975, 0.9873, 0.9870 | 0.9946 (alpha2, slow_cold) to 0.9865 (beta2, fast) | own rows, 0.98 to 1.02 | not built | model, before trim (code 13) | fitted on the extraction |
 
 (1) The trim bench, which gives the f0, q and gain rows, lists only the
 core as its cell and takes the TIA, the bias and the references from their
@@ -120,35 +125,45 @@ extraction.
 
 The blocks' shortest benches were also run at the crossings of process
 against passives (`make crossings`), on the schematic before the layout;
-doc/crossings.md records them. The parts not built yet (the Verilog-A model
-and its agreement row, the datasheet, and the circuit fault that comes with
-the model) are listed in signoff/pending; doc/design_notes.md records the
-design failures met and the attempts on each missed row.
+doc/crossings.md records them. The records too long for CI are made on the
+model (`make trim-map`, `make yield`, `make f0-temperature`) or on the chain
+(`make dc-range`) and kept in doc/ with the command that made them.
+doc/design_notes.md records the design failures met and the attempts on
+each missed row.
 
 ## Using the repository
 
-The project needs ngspice 45, Magic 8.3, the SKY130 kit under `$PDK_ROOT`,
-Python 3.11 or newer, and `signoff`, the project's sign-off tool; the
-layout plot needs KLayout's Python module (`$PYTHON_EXE`). Only a `signoff run`
+The project needs ngspice 45, Magic 8.3, OpenVAF, the SKY130 kit under
+`$PDK_ROOT`, Python 3.11 or newer, and `signoff`, the project's sign-off
+tool; the layout plot needs KLayout's Python module (`$PYTHON_EXE`), and the
+datasheet's curves matplotlib, which `make plots` installs from PyPI into a
+venv under build/. Only a `signoff run`
 whose last line is `SIGNOFF PASS` is signed off. Items not met yet are
 listed in `signoff/pending` with their reasons and best figures.
 
 | Command | What it does |
 |---|---|
 | `make` | simulates the chain at the typical corner and prints its figures |
-| `make test` | runs the tests of the trim and measurement code |
+| `make test` | compiles the model and runs the tests of the trim, measurement and model code |
+| `make model` | compiles model/hoappg_channel.va with OpenVAF into build/model |
 | `make layout` | draws the core from layout/bpcore.tcl into build/layout/bpcore.gds |
 | `make layout-plot` | draws the layout again and redraws doc/bpcore_layout.png from it |
 | `make check` | the tests, the layout, then `signoff run` on every configuration in signoff/ (this is what CI runs) |
 | `make crossings` | runs the short benches once at the crossings of process against the passives, outside CI, and writes every run's figures to build/crossings.log |
+| `make trim-map` | fits the model at the four corners, runs its 32-code trim map beside the transistors', and writes doc/trim_map.md and doc/trim_map.csv |
+| `make yield` | fits the model at the corners, at the trim conditions and on 50 transistor mismatch samples, and writes the 500-sample yield to doc/yield.md |
+| `make f0-temperature` | fits the model from 0 to 70 C and runs it with the kit's res_xhigh_po coefficient, into doc/f0_temperature.md |
+| `make dc-range` | sweeps the DC photocurrent at the slow corners through the trim and thd benches, into doc/dc_range.md |
+| `make plots` | runs trim and noise at every corner and draws the datasheet's curves into doc/ |
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, hand-written; hoappg.sp is the top cell |
 | layout/ | the Magic script that draws the core, and the script of its plot |
+| model/ | the Verilog-A model of the channel |
 | benches/ | ngspice testbenches and the chain fixture |
-| hoappg/ | trim procedure and measurement code (Python) |
+| hoappg/ | trim procedure, measurement code, the model's fit and records, and the plots (Python) |
 | tests/ | tests of that code; tests/cases holds their inputs, tests/faults the planted faults |
 | signoff/ | sign-off configurations (hoappg.toml for the chain, bpcore.toml for the drawn core), locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, which reuses the benches of signoff/hoappg.toml |
-| doc/ | design review, design notes, the record of the crossings and the layout plot |
+| doc/ | the datasheet and its curves, design review, design notes, and the records of the crossings, trim map, yield, f0 over temperature and DC range |

@@ -358,3 +358,75 @@ bench, and all come from the extraction unless said otherwise.
   capacitance from the extraction (140 to 153 fF on each M1 drain, 187 to
   383 fF on each shunt gate, 349 fF on X and 252 fF on W). The worst margin
   at tt stays at 72.4 deg.
+
+## Model
+
+model/hoappg_channel.va is the channel in small signal: the photodiode
+capacitance, Rf and Cf around an op-amp of one pole, the five passives with
+G1, G2 and G3 on the trim law (29 + code) Gnom / 42, the lead and wiring
+capacitance on X and W, and the MCFOA with the tracking errors of
+"Voltage-Mode Universal Filters Employing Single Modified Current Feedback
+Operational Amplifier (MCFOA)" (section 3), vX = beta1 vY, vW = beta2 vZ,
+iZ = alpha1 iX and iY = -alpha2 iW. Each follower also has its output
+impedance (a resistance and an inductance, because its loop gain falls with
+frequency), each copy a first-order lag, and Y and Z their port
+conductances. OUT is beta_out times Z. `make model` compiles it with
+OpenVAF into build/model.
+
+The model bench fits it at the corner of the run, at the nominal code,
+from block runs of the chain (core from its extraction):
+
+- The chain's own AC run gives the TIA's response, from which Rf, Cf and
+  the op-amp's unity-gain frequency follow (10 kHz and 1 MHz), with the
+  photodiode taken from the fixture. The op-amp's DC gain is set at 80 dB,
+  because the fit cannot resolve it.
+- A second deck holds VCM, TIA_OUT, Y and Z by sources at their operating
+  levels and runs five AC analyses at 100 kHz: Y driven, a current into X,
+  Z driven, a current into W, and TIA_OUT driven. Driving one follower's
+  input gives its loaded gain and its copy's current over the terminal
+  voltage. The injected current gives alpha alone, and with it the load on
+  the terminal (G and the lead capacitance) and the follower's own output
+  impedance. The held sources' currents give C1, C2 and the Y and Z
+  conductances, and TIA_OUT driven gives G3 in the circuit.
+
+- On `signoff run signoff/hoappg.toml` at b273c30 the model's f0 is
+  -0.21 to -0.32 % from the transistors' at the trimmed code and -0.10 to
+  -0.37 % at code 13 over the four corners, with Q within 0.31 %. Over all
+  32 codes the worst is -0.71 % at fast (`make trim-map`), and over 20
+  mismatch samples at slow_hot, each fitted again, -0.46 to -0.12 %.
+- The first fit took beta as the follower's gain under its load, which came
+  out at 0.976 to 0.979 at every corner (model bench, extraction), under
+  the plan's 0.98. Most of that loss is the follower's output impedance
+  against G2: 287 ohm and 0.95 mH at tt, 663 ohm at 100 kHz, against 25
+  kohm of G2. The fit now separates the two, beta1 unloaded is 0.987 at tt,
+  and the port impedance is part of the model, so that the loading follows
+  the code. Note that the X port's 663 ohm at 100 kHz is over the 500 ohm
+  of the plan's budget (no row holds it).
+- A [[spec]] row with samples runs its samples at every corner that
+  `signoff sim --corner` names, so the first record runs made 20 samples
+  at each of four corners. The record targets pass --samples 0 except for
+  the mismatch run.
+- The second planted circuit fault was first a Miller capacitor of the
+  TIA drawn at twice its side. It moved the fitted op-amp frequency from
+  148 to 44 Mrad/s at tt, but tia_bw still read 0.98 MHz at slow_hot and
+  1.21 MHz at tt (tia_loop, schematic), too close to the row to rely on.
+  The fault is now Cf sized at half the MIM density.
+
+## DC photocurrent range
+
+- A sweep of the DC photocurrent from 0 to 2 uA (`make dc-range`,
+  doc/dc_range.md, schematic TIA and references with the extracted core,
+  after trim) holds f0, Q and gain at every point at slow_cold and
+  slow_hot. THD limits the range to 0 to 1.5 uA at both corners.
+- The upper edge is the top of TIA_OUT. Its peak reaches 1.43 V at 1.5 uA
+  (-44.8 dBc at slow_cold) and 1.46 V at 1.75 uA (-39.3 dBc), while Z stays
+  within 0.86 to 1.28 V. A first sweep to 3 uA found no operating point at
+  code 27 at either corner, with OUT 0.36 to 0.43 V above VCM, so 3 uA left
+  the list.
+- THD also worsens below 1 uA, to -41.4 dBc at 0 uA at slow_hot, with the
+  TIA_OUT trough at 0.88 V. The sweep does not isolate that cause.
+- The THD tone's peak (1.64 to 1.70 uA) is above the DC over the whole
+  range, so a photodiode could not deliver the 0.4 Vpp tone inside it, and
+  at 1.75 uA and above, where it could, THD misses -40 dBc. Holding THD
+  with a real source needs more room at the top of TIA_OUT, or a lower
+  VREF. This is open.

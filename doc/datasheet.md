@@ -1,0 +1,273 @@
+# hoappg datasheet
+
+hoappg is the receive channel of a wrist-worn pulse oximeter, delivered as a
+hard analog macro on SKY130 1.8 V devices. A transimpedance amplifier (TIA)
+holds the photodiode at a fixed bias and converts its current, and a
+band-pass biquad around one modified current-feedback op-amp (MCFOA) selects
+the 100 kHz modulation. The channel gives 100 dBohm at its centre with a Q
+of 1. A 5-bit code trims the centre frequency in production, and the code
+is held over supply and temperature.
+
+- 100 dBohm at f0, Q of 1, f0 trimmed to within 0.7 % of 100 kHz at every corner
+- 1.55 pA/rtHz input noise at 100 kHz (1.62 V, slow, 70 C)
+- -51 dBc THD at 0.4 Vpp output
+- 207 uW from 1.8 V
+- 1.62 to 1.98 V, 0 to 70 C
+- drawn core 198,830 um2
+
+## Block diagram
+
+```
+             IN               TIA_OUT                                   OUT
+ photodiode --+--[ TIA ]-------+--[ G3 ]--+ Z           +--[ O follower ]--+
+  10 pF, 1 uA |  Rf 100k       |          |             |
+              |  Cf 1.0 pF     |        [C2]   MCFOA    +-- W --[ G1 ]-- VCM
+            VREF             VCM          |     Y --[C1]-- VCM
+                                         VCM    X --[ G2 ]-- VCM
+ IREF --[ bias ]-- every block           TRIM[4:0] --> G1, G2, G3 ganged
+ [ refs ]-- VCM, VREF
+```
+
+The filter is the five-passive universal topology of "Voltage-Mode
+Universal Filters Employing Single Modified Current Feedback Operational
+Amplifier (MCFOA)" (section 3), driven at its BP3 input. With the tracking
+errors of the MCFOA,
+
+    w0 = sqrt(alpha1 alpha2 beta1 beta2 G1 G2 / (C1 C2)),  Q = sqrt(alpha1 alpha2 beta1 beta2 C2 G1 G2 / C1) / G3
+
+and the gain at f0 is close to one, so the transimpedance is set by Rf. G1,
+G2 and G3 are ganged res_xhigh_po arrays, G(code) = (29 + code) Gnom / 42,
+so the code moves f0 and leaves Q and the gain where they are. OUT is a
+follower on Z whose current is copied nowhere, so the load on OUT stays out
+of the filter loop.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| IN | analog input | photodiode cathode, held at VREF (about 1.05 V); anode on VSS |
+| OUT | analog output | band-pass output, read against VCM, for 2 pF |
+| VCM | analog output | filter reference, 0.53 V at 0 C, 0.55 V at 27 C, 0.58 V at 70 C; the next stage may add up to 10 pF and push or pull up to 2 uA |
+| IREF | analog input | 5 uA bias current into the macro |
+| TRIM[4:0] | digital input | static trim code, 1.8 V CMOS; 13 is nominal |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | 0 to 70 C |
+| Photodiode | 10 pF, 1 uA DC (see "DC photocurrent" for the range) |
+| IREF | 5 uA from a source of 10 Mohm and 1 pF |
+| OUT load | 2 pF to VSS |
+| VCM load | 0 to 10 pF, -2 to +2 uA |
+| Trim | code found at 1.8 V and 27 C on the part's process, then held |
+
+The corners are tt (1.8 V, 27 C), slow_cold and slow_hot (ss with resistors
+and capacitors high, 1.62 V, 0 and 70 C) and fast (ff with resistors and
+capacitors low, 1.98 V, 0 C).
+
+## Electrical characteristics
+
+Every figure below comes from `signoff run signoff/hoappg.toml` on commit
+b273c30, except core Q (also `signoff run signoff/bpcore.toml`) and the
+records named in their own sections. The View column says what was
+simulated: "extraction" is the drawn core alone from its extraction with
+the TIA, bias and references as schematic fixtures; "chain" is the whole
+channel with the core from its extraction and the TIA, bias and references
+from their schematics; "schematic" has no extracted part. Rf, which sets
+the gain, is always the TIA's schematic resistor. "After trim" means the
+code found by the trim search at 1.8 V and 27 C and held at the corner.
+
+| Parameter | Limit | Typical (tt) | Worst (corner) | View | Trim | Bench |
+|---|---|---|---|---|---|---|
+| f0 | 92 to 108 kHz | 100.6 kHz (code 14) | 99.4 kHz (slow_hot, code 26) | extraction | after | trim |
+| Q | 0.88 to 1.12 | 1.018 | 0.999 (fast) to 1.042 (slow_hot) | extraction | after | trim |
+| Transimpedance at f0 | 97 to 103 dBohm | 100.17 dBohm | 98.56 (fast) to 101.62 dBohm (slow_hot) | extraction | after | trim |
+| Transimpedance of a tone, from a supply ramp | 97 to 103 dBohm | 100.17 dBohm | 98.56 dBohm (fast) | chain | after | tone |
+| Trim span, code 0 | -30 % or lower | -30.9 % | -30.7 % (fast) | chain | before | trim_map |
+| Trim span, code 31 | +30 % or higher | +41.8 % | +40.7 % (fast) | chain | before | trim_map |
+| Trim step | 2.5 % or less | 2.45 % | 2.45 % (slow_cold) | chain | before | trim_map |
+| Input noise at 100 kHz | 2.0 pA/rtHz at slow_hot (stretch 1.2) | 1.87 pA/rtHz | 1.55 pA/rtHz (slow_hot) | chain | after | noise |
+| THD at 0.4 Vpp out | -40 dBc at slow_cold and slow_hot (stretch -50) | | -54.5 (slow_cold), -51.2 dBc (slow_hot) | chain | after | thd |
+| Yield, 50 mismatch samples at slow_hot | 0.96 | | 50 of 50 | chain | after | mismatch |
+| Power, 1 uA photocurrent | 250 uW at tt | 207.0 uW | | chain | before (code 13) | power |
+| TIA phase margin, codes 0 and 31 | 50 deg at slow_cold and slow_hot | | 67.8 deg (slow_hot) | schematic | none | tia_loop |
+| TIA closed-loop bandwidth | 1 MHz | 2.02 MHz | 1.57 MHz (slow_hot) | schematic | none | tia_loop |
+| Follower and VCM loop phase margin | 45 deg | 72.6 deg | 72.2 deg (slow_cold) | schematic with extracted node capacitance | before (code 13) | follower_loop |
+| Model against transistors on f0 | 2 % | -0.27 % | -0.32 % (slow_hot) | model and chain | after | model |
+| Core Q, driven by the TIA, 2 pF on OUT | 0.88 to 1.12 | 1.010 | 0.960 (slow_cold) to 1.066 (fast) | chain | before (code 13) | core_ac |
+| Core Q with OUT open | 0.88 to 1.12 | 1.011 | 0.961 to 1.067 | chain | before (code 13) | core_ac |
+| Change of core Q with 2 pF on OUT | -3 to 3 % | -0.09 % | -0.11 % (fast) | chain | before (code 13) | core_ac |
+| OUT against VCM, DC | -100 to 100 mV | 8.3 mV | 8.4 mV (slow_hot) | chain | before (code 13) | core_ac |
+| VCM during the tone | 0.51 to 0.56 V at 0 C, 0.53 to 0.57 V at 27 C, 0.555 to 0.60 V at 70 C | 0.551 V | 0.529 V (slow_cold), 0.577 V (slow_hot) | chain | after | tone |
+| VCM settled within 25 mV after the supply ramp | 1500 us | 387 us | 443 us (slow_hot) | chain | after | tone |
+| alpha1, Z over X current | 0.98 to 1.02 | 0.9995 | 0.9984 (slow_hot) | chain, fitted | before (code 13) | model |
+| alpha2, Y over W current, inverted | 0.98 to 1.02 | 0.9975 | 0.9946 (slow_cold) | chain, fitted | before (code 13) | model |
+| beta1, X over Y voltage, unloaded | 0.98 to 1.02 | 0.9873 | 0.9868 (fast) | chain, fitted | before (code 13) | model |
+| beta2, W over Z voltage, unloaded | 0.98 to 1.02 | 0.9870 | 0.9865 (fast) | chain, fitted | before (code 13) | model |
+| Model against transistors on f0, 20 mismatch samples at slow_hot | -2 to 2 % | | -0.46 to -0.12 % | model and chain | after | model |
+
+The limits are the specification's, and the rows from "Core Q" down are
+the project's own. The stretch goals are a noise of 1.2 pA/rtHz, which is
+missed (1.55), and a THD of -50 dBc, which is met.
+
+## Typical curves
+
+![Transimpedance after trim at each corner](transimpedance.png)
+
+Transimpedance OUT/IN after trim at each corner (trim bench of `make plots`,
+chain with the core from its extraction). The peak sits within 0.7 % of
+100 kHz at every corner, and the gain spread follows Rf.
+
+![Input noise after trim at each corner](noise.png)
+
+Input-referred current noise after trim (noise bench of `make plots`,
+chain). ngspice's device noise is shown with the thermal noise of the
+res_xhigh_po bodies of Rf, G1, G2 and G3 added at every frequency, because
+ngspice's .noise leaves them silent.
+
+![f0 against trim code](trim_map.png)
+
+f0 at every code before trim (`make trim-map`): the model as lines, the
+transistors as markers. The model's worst error over all 32 codes and four
+corners is -0.71 % (fast).
+
+![Layout of bpcore](bpcore_layout.png)
+
+The drawn core, bpcore, from layout/bpcore.tcl (`make layout-plot`): the
+trim block, the capacitor array and the MCFOA from west to east.
+
+## Noise at every corner
+
+The noise row of the specification judges slow_hot only. The referral of a
+current noise at Z to IN scales with 1 / (R C) of the corner, so fast is the
+noisiest corner and slow the quietest.
+
+| Corner | Code | Input noise at 100 kHz |
+|---|---|---|
+| tt | 14 | 1.87 pA/rtHz |
+| slow_cold | 26 | 1.40 pA/rtHz |
+| slow_hot | 26 | 1.55 pA/rtHz |
+| fast | 3 | 2.40 pA/rtHz |
+
+These are from the chain after trim (noise bench, `signoff run` on
+b273c30). The own stretch row that holds 2.0 pA/rtHz at every corner is
+missed at fast.
+
+## Trim
+
+The tester measures f0 at 1.8 V and 27 C, binary-searches the code to the
+one nearest 100 kHz, and writes it to TRIM[4:0]. The trimmed codes are 14
+at tt, 26 at slow_cold and slow_hot, and 3 at fast. A step is 2.45 % of the
+nominal code's f0, so f0 after trim is within about 1.2 % of 100 kHz before
+supply and temperature move it.
+
+On the model, 500 mismatch samples at each corner, each trimmed by the same
+search, all meet the f0, Q and gain rows (`make yield`, doc/yield.md). Their
+f0 spans 98.5 to 101.7 kHz, Q 0.96 to 1.09 and the gain 97.95 to
+102.15 dBohm over the four corners, and the codes used run from 2 to 29.
+
+## DC photocurrent
+
+The rows are judged with 1 uA of DC photocurrent. A sweep at slow_cold and
+slow_hot (`make dc-range`, doc/dc_range.md, chain, after trim) holds f0, Q
+and gain from 0 to 2 uA (f0 99.2 to 99.6 kHz, Q 1.02 to 1.05, gain 101.4 to
+101.7 dBohm) and THD from 0 to 1.5 uA. Above 1.5 uA the top of TIA_OUT
+clips (-39.3 dBc at 1.75 uA at slow_cold).
+
+The THD bench's tone is 1.64 to 1.70 uA peak for 0.4 Vpp at OUT, which is
+more than the DC over the whole range where THD holds. The bench's current
+source then swings below zero, which a photodiode cannot do. With a real
+photodiode, a 0.4 Vpp output therefore needs at least 1.7 uA of DC, where
+the channel misses the THD limit. At 1 uA of DC the largest tone a
+photodiode can deliver is 1 uA peak, about 0.23 Vpp at OUT.
+
+## f0 over temperature
+
+ngspice drops the temperature coefficient of res_xhigh_po, so every
+transistor row above is blind to it. The kit gives tc1 = -1.47e-3 - 5e-7
+times the sheet resistance (-2.47e-3 per K at the typical sheet) and tc2 =
+2.7e-6 per K2, about tnom = 25 C. The model was fitted at 0, 27 and 70 C at
+each corner's supply and process and run with those coefficients on Rf, G1,
+G2 and G3, with the code trimmed at 27 C and held (`make f0-temperature`,
+doc/f0_temperature.md, model, after trim):
+
+| Corner | Code | f0 at 0 C | f0 at 27 C | f0 at 70 C |
+|---|---|---|---|---|
+| tt | 14 | 94.5 kHz | 100.9 kHz | 111.8 kHz |
+| ss, 1.62 V | 26 | 93.2 kHz | 99.7 kHz | 111.2 kHz |
+| ff, 1.98 V | 3 | 93.9 kHz | 99.8 kHz | 110.0 kHz |
+
+This is a limit of the resistor, not of the circuit. From its value at
+27 C, f0 moves +10.1 to +11.5 % at 70 C and -6.0 to -6.6 % at 0 C, and at
+70 C it leaves the 92 to 108 kHz window of the specification at every
+process corner. The specification fixes
+res_xhigh_po for G1 to G3, so the design keeps it. A temperature-compensated
+array (res_xhigh_po in series with res_high_po) is the first variant beyond
+the specification. The transimpedance moves with Rf by about -0.5 dB at
+70 C and +0.35 dB at 0 C.
+
+## Model
+
+model/hoappg_channel.va is a Verilog-A model of the channel for OpenVAF. It
+holds the photodiode capacitance, Rf, Cf and a one-pole op-amp, C1, C2, the
+lead capacitance on X and W, G1, G2 and G3 on the trim law, and the MCFOA's
+tracking errors alpha1, alpha2, beta1 and beta2, with each follower's output
+impedance and each copy's lag. The model bench fits it at each corner from
+runs of the chain with the core held at its operating point, at code 13,
+then runs the model and the transistors at the trimmed code:
+
+| Parameter | tt | slow_cold | slow_hot | fast |
+|---|---|---|---|---|
+| Rf (kohm) | 99.56 | 114.57 | 114.47 | 84.59 |
+| Cf (pF) | 1.030 | 1.134 | 1.137 | 0.940 |
+| op-amp unity gain (Mrad/s) | 147.8 | 143.9 | 120.5 | 172.7 |
+| C1, C2 (pF) | 63.10, 32.12 | 70.71, 35.94 | 70.71, 35.94 | 55.91, 28.51 |
+| X, W lead capacitance (pF) | 5.59, 2.47 | 6.19, 2.78 | 6.20, 2.78 | 5.01, 2.18 |
+| G1, G2, G3 at code 13 (uS) | 20.02, 39.99, 19.97 | 17.41, 34.76, 17.38 | 17.41, 34.74, 17.37 | 23.56, 47.06, 23.52 |
+| alpha1, alpha2 | 0.9995, 0.9975 | 0.9985, 0.9946 | 0.9984, 0.9946 | 0.9993, 0.9985 |
+| beta1, beta2 | 0.9873, 0.9870 | 0.9874, 0.9873 | 0.9876, 0.9874 | 0.9868, 0.9865 |
+| X port (ohm, mH) | 287, 0.95 | 306, 0.95 | 344, 1.14 | 252, 0.82 |
+| W port (ohm, mH) | 323, 1.06 | 338, 1.04 | 385, 1.26 | 284, 0.92 |
+| code | 14 | 26 | 26 | 3 |
+| f0 transistors, model (kHz) | 100.65, 100.37 | 99.57, 99.30 | 99.40, 99.07 | 99.62, 99.41 |
+| Q transistors, model | 1.018, 1.018 | 1.017, 1.017 | 1.042, 1.041 | 0.999, 0.996 |
+
+The X and W port impedances are 663 and 740 ohm at 100 kHz at tt, above the
+500 ohm of the design plan, which no row holds.
+
+## Area and power
+
+| Item | Value |
+|---|---|
+| bpcore (MCFOA, C1, C2, lead capacitors, trim arrays, switches, drivers) | 198,830 um2 (`signoff run signoff/bpcore.toml`) |
+| TIA, bias, references | not drawn |
+| Power at 1.8 V, tt, 1 uA of photocurrent | 207.0 uW (power bench, chain) |
+
+## Not run
+
+- The TIA, the bias and the references are not drawn, so every chain
+  figure holds them as schematics, and Rf is the schematic resistor.
+- The follower loops are judged on their schematics with the extracted
+  node capacitances, because a loop cannot be broken inside an extraction.
+- The crossings of process against the passives (doc/crossings.md) were run
+  on the schematic before the layout and not again.
+- Mismatch was run at slow_hot only (50 samples for the yield row, 20 for
+  the model's own row, 50 for the model's yield record). The model's yield
+  draws the mismatch of slow_hot at every corner.
+- No transient noise and no start-up over supply ramps slower than 20 us.
+- f0 over temperature with the resistor's coefficient comes from the model
+  alone.
+
+## Limits of the kit
+
+- res_xhigh_po's temperature coefficient is dropped by ngspice, so f0 drifts
+  in silicon by +10 to +11.5 % at 70 C and -6 to -6.6 % at 0 C with the
+  code held from 27 C, and leaves the f0 window at 70 C. See "f0 over temperature".
+- The kit's MIM generator stops at 30 um a side, so C1 and C2 are arrays of
+  24.65 um units.
+- The fitted C1 and C2 moved by less than 0.01 % over the 50 mismatch
+  samples (doc/yield.md), so the kit's mismatch of the MIM units hardly
+  enters the yield, which rests on the resistors and transistors.
