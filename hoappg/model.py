@@ -6,13 +6,9 @@ import re
 
 from . import acdata, biquad, chain, simulate, trim
 
-ROOT = simulate.ROOT
-SOURCE = ROOT / "model" / "hoappg_channel.va"
-OSDI = ROOT / "build" / "model" / "hoappg_channel.osdi"
+OSDI = simulate.ROOT / "build" / "model" / "hoappg_channel.osdi"
 
 FIT_HZ = 100e3
-TIA_LOW_HZ = chain.AC_START
-TIA_HIGH_HZ = chain.AC_STOP
 # The op-amp's DC gain moves the TIA's response by less than the fit
 # resolves, so it is set, not fitted.
 OPAMP_GAIN = 1e4
@@ -24,7 +20,7 @@ SCALES = {"rf": ("kohm", 1e-3), "cf": ("pf", 1e12), "cpd": ("pf", 1e12), "a0": (
           "cw": ("pf", 1e12), "g1nom": ("us", 1e6), "g2nom": ("us", 1e6), "g3nom": ("us", 1e6),
           "alpha1": ("", 1), "alpha2": ("", 1), "beta1": ("", 1), "beta2": ("", 1), "beta_out": ("", 1),
           "rx": ("ohm", 1), "lx": ("uh", 1e6), "rw": ("ohm", 1), "lw": ("uh", 1e6),
-          "tau1": ("ns", 1e9), "tau2": ("ns", 1e9), "gy": ("ns", 1e9), "gz": ("ns", 1e9)}
+          "tau1": ("ns", 1e9), "tau2": ("ns", 1e9), "gy": ("us", 1e6), "gz": ("us", 1e6)}
 
 SPICE_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -108,7 +104,7 @@ def _forced_run(line, code, levels):
     sources.update({key: f"Iinject_{key}" for key in INJECTED})
     deck += ".control\nop\n"
     for key in FORCED:
-        deck += f"let dc_{key} = i(Vforce_{key})\necho \"held_{key}_ua = $&dc_{key}\"\n"
+        deck += f"let dc_{key} = i(Vforce_{key})\necho \"held_{key}_a = $&dc_{key}\"\n"
     for stimulus in STIMULI:
         deck += "".join(f"alter @{source}[acmag]={1 if key == stimulus else 0}\n"
                         for key, source in sources.items())
@@ -122,7 +118,7 @@ def _forced_run(line, code, levels):
     def value(stimulus, probe):
         return complex(figures[f"{stimulus}_{probe}_re"], figures[f"{stimulus}_{probe}_im"])
 
-    return value, {key: figures[f"held_{key}_ua"] for key in FORCED}
+    return value, {key: figures[f"held_{key}_a"] for key in FORCED}
 
 
 def conveyor(driven_v, driven_i, injected_v, injected_i):
@@ -153,7 +149,8 @@ def _tracking(gain, voltage_gain):
 
 
 def _tia(tia, diode):
-    """Rf, Cf and the op-amp's unity-gain frequency from the TIA's response.
+    """Rf, Cf and the op-amp's unity-gain frequency from the TIA's response,
+    at the first and last points of the sweep.
 
     With an integrating op-amp, 1/H = 1/Rf + jw Cf + jw (1/Rf + jw (Cf + Cpd)) / wt,
     so the real part falls with w squared over wt and the imaginary part over w
