@@ -6,14 +6,13 @@ import os
 import random
 import re
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import model, simulate, trim
+from .bench import row_limits
 
 ROOT = simulate.ROOT
-LIMITS = ROOT / "signoff" / "hoappg.limits.toml"
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast"]
 # The search runs at 1.8 V and 27 C on the corner's process, which for tt
 # is the corner itself.
@@ -54,11 +53,6 @@ def read_fit(folder):
 
 def run_folder(out, run):
     return Path(out) / "spec" / "model" / run
-
-
-def row_limits(names):
-    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
-    return {name: (rows[name].get("min", -math.inf), rows[name].get("max", math.inf)) for name in names}
 
 
 # KIT RESISTOR TEMPERATURE LAW
