@@ -129,7 +129,7 @@ def bench_core_ac(fixtures=()):
     line = signed_off_chain(fixtures)
     results = {}
     for load, suffix in ((True, ""), (False, "_open")):
-        data, level = line.ac_run(trim.NOMINAL_CODE, core=True, load=load)
+        data, level, _ = line.ac_run(trim.NOMINAL_CODE, core=True, load=load)
         show(f"core_out_offset_mv{suffix}", 1e3 * (level["out_v"] - level["vcm_v"]))
         try:
             bandpass = biquad.measure_bandpass(data)

@@ -149,7 +149,7 @@ def read_input_noise(path, points):
     return data
 
 
-def _operating_point_lines():
+def operating_point_lines():
     lines = "op\nlet vcm_op = v(VCM)\nlet out_op = v(OUT)\nlet tia_out_op = v(xchip.tia_out)\n"
     lines += 'echo "vcm_v = $&vcm_op"\necho "out_v = $&out_op"\necho "tia_out_v = $&tia_out_op"\n'
     for node in CORE_NODES:
@@ -157,7 +157,7 @@ def _operating_point_lines():
     return lines
 
 
-def _check_operating_point(figures, where):
+def check_operating_point(figures, where):
     """The solver can settle on a false point, with core nodes beyond the
     rails, that no supply ramp reaches; such a run has no figures."""
     vcm, out = figures.get("vcm_v"), figures.get("out_v")
@@ -227,12 +227,13 @@ echo "run_done = 1"
 
     def response(self, code, search=False):
         """Transimpedance OUT/photocurrent as [(Hz, complex ohm)]."""
-        data, figures = self.ac_run(code, search)
-        _check_operating_point(figures, f"AC at code {code}")
+        data, figures, _ = self.ac_run(code, search)
+        check_operating_point(figures, f"AC at code {code}")
         return data
 
-    def ac_run(self, code, search=False, core=False, load=True):
-        """One AC run and the operating point it printed, unchecked.
+    def ac_run(self, code, search=False, core=False, load=True, tia=False):
+        """One AC run, the operating point it printed, unchecked, and with
+        tia the TIA's own response, TIA_OUT/photocurrent (else None).
 
         With core, the response is the band-pass core's own, OUT/TIA_OUT,
         both against VCM, as the TIA drives it and the references bias it.
@@ -242,23 +243,26 @@ echo "run_done = 1"
         name = f"ac_{'search' if search else 'corner'}_{code}{'_core' if core else ''}{'' if load else '_open'}"
         quantity = "(v(OUT) - v(VCM)) / (v(xchip.tia_out) - v(VCM))" if core else "v(OUT) - v(VCM)"
         unload = "" if load else "alter cload 1e-18\n"
+        tia_lines = f"let t = v(xchip.tia_out)\nwrdata {name}_tia_out.txt t\n" if tia else ""
         deck = _head(f"hoappg chain AC, code {code}", header, self.netlist, code, self.start(search),
                      fixtures=self.fixtures)
         deck += f"""Vdd VDD 0 {{vdd}}
 Iph IN 0 dc {self.photo_dc} ac 1
 .control
-{_operating_point_lines()}{unload}ac dec {AC_POINTS_PER_DECADE} {AC_START} {AC_STOP}
+{operating_point_lines()}{unload}ac dec {AC_POINTS_PER_DECADE} {AC_START} {AC_STOP}
 let h = {quantity}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt h
-echo "run_done = 1"
+{tia_lines}echo "run_done = 1"
 .endc
 .end
 """
         figures = simulate.run(deck, self.folder, name)
         points = round(math.log10(AC_STOP / AC_START) * AC_POINTS_PER_DECADE) + 1
-        return acdata.read_wrdata(self.folder / f"{name}.txt", points, AC_START, AC_STOP), figures
+        data = acdata.read_wrdata(self.folder / f"{name}.txt", points, AC_START, AC_STOP)
+        tia_data = acdata.read_wrdata(self.folder / f"{name}_tia_out.txt", points, AC_START, AC_STOP) if tia else None
+        return data, figures, tia_data
 
     def bandpass(self, code, search=False):
         return biquad.measure_bandpass(self.response(code, search))
@@ -295,7 +299,7 @@ echo "run_done = 1"
         deck += f"Vdd VDD 0 {{vdd}}\nIph IN 0 dc {self.photo_dc} ac 1\n" + INJECTION_LINES
         deck += f"""
 .control
-{_operating_point_lines()}noise v(OUT,VCM) Iph dec {NOISE_POINTS_PER_DECADE} {AC_START} {AC_STOP} 1
+{operating_point_lines()}noise v(OUT,VCM) Iph dec {NOISE_POINTS_PER_DECADE} {AC_START} {AC_STOP} 1
 setplot noise1
 set wr_singlescale
 set wr_vecnames
@@ -322,7 +326,7 @@ echo "input_noise = $&input_noise"
             deck += f"wrdata {name}_{source.lower()}.txt h\n"
         deck += 'echo "run_done = 1"\n.endc\n.end\n'
         figures = simulate.run(deck, self.folder, name)
-        _check_operating_point(figures, name)
+        check_operating_point(figures, name)
         parts = {part: (conductance[f"g_{part}"], figures[f"z_iinj_{part}"] / figures["z_iph"])
                  for part in BODY_PARTS}
         temperature = self.temperature()

@@ -60,32 +60,6 @@ PROBES = {"x": "v(xchip.xcore.x)", "w": "v(xchip.xcore.w)", "out": "v(OUT)",
 STIMULI = ["y", "x", "z", "w", "tia"]
 
 
-def _chain_run(line, code):
-    """The transistor chain at the code: OUT and TIA_OUT against photocurrent."""
-    name = f"model_chain_{code}"
-    deck = line.head(f"hoappg chain AC for the model fit, code {code}", code)
-    deck += f"""Vdd VDD 0 {{vdd}}
-Iph IN 0 dc {line.photo_dc} ac 1
-.control
-{chain._operating_point_lines()}ac dec {chain.AC_POINTS_PER_DECADE} {chain.AC_START} {chain.AC_STOP}
-let h = v(OUT) - v(VCM)
-let t = v(xchip.tia_out)
-set wr_singlescale
-set wr_vecnames
-wrdata {name}_out.txt h
-wrdata {name}_tia.txt t
-echo "run_done = 1"
-.endc
-.end
-"""
-    figures = simulate.run(deck, line.folder, name)
-    chain._check_operating_point(figures, name)
-    points = round(math.log10(chain.AC_STOP / chain.AC_START) * chain.AC_POINTS_PER_DECADE) + 1
-    out, tia = (acdata.read_wrdata(line.folder / f"{name}_{part}.txt", points, chain.AC_START, chain.AC_STOP)
-                for part in ("out", "tia"))
-    return out, tia, figures
-
-
 def _forced_run(line, code, levels):
     """The core with VCM, TIA_OUT, Y and Z held at their operating levels.
 
@@ -169,7 +143,8 @@ def _tia(tia, diode):
 
 def fit(line, code=trim.NOMINAL_CODE):
     """The model's parameters at the chain's corner, and the transistors' band-pass at the code."""
-    out, tia, levels = _chain_run(line, code)
+    out, levels, tia = line.ac_run(code, tia=True)
+    chain.check_operating_point(levels, f"AC at code {code} for the fit")
     held = {"vcm": levels["vcm_v"], "tia": levels["tia_out_v"], "y": levels["core_y_v"], "z": levels["core_z_v"]}
     value, currents = _forced_run(line, code, held)
     omega = 2 * math.pi * FIT_HZ
@@ -184,11 +159,12 @@ def fit(line, code=trim.NOMINAL_CODE):
     alpha2, load_w, port_w, beta2 = conveyor(value("z", "w"), -value("z", "iy"), value("w", "w"), -value("w", "iy"))
 
     g3 = value("tia", "iz")
-    rf, cf, wt = _tia(tia, photodiode_capacitance())
+    diode = photodiode_capacitance()
+    rf, cf, wt = _tia(tia, diode)
     alpha1_dc, tau1 = _tracking(alpha1, beta1)
     alpha2_dc, tau2 = _tracking(alpha2, beta2)
     params = {
-        "rf": rf, "cf": cf, "cpd": photodiode_capacitance(), "a0": OPAMP_GAIN, "wt": wt,
+        "rf": rf, "cf": cf, "cpd": diode, "a0": OPAMP_GAIN, "wt": wt,
         "c1": load_y.imag / omega, "c2": load_z.imag / omega, "cx": load_x.imag / omega, "cw": load_w.imag / omega,
         "g1nom": load_w.real / law(code), "g2nom": load_x.real / law(code), "g3nom": g3.real / law(code),
         "alpha1": alpha1_dc, "alpha2": alpha2_dc, "beta1": abs(beta1), "beta2": abs(beta2),
