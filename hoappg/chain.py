@@ -110,6 +110,11 @@ def read_last_voltages(path):
             if kind == "voltage" and "#" not in name and name != "time"}
 
 
+def sweep_points(per_decade):
+    """Points of a decade sweep from AC_START to AC_STOP."""
+    return round(math.log10(AC_STOP / AC_START) * per_decade) + 1
+
+
 def header_param(header, name, default):
     """A .param of the corner's header, as a DC sweep of signoff sets it."""
     match = re.search(rf"(?im)^\.param\s+{name}\s*=\s*(\S+)\s*$", header)
@@ -259,7 +264,7 @@ wrdata {name}.txt h
 .end
 """
         figures = simulate.run(deck, self.folder, name)
-        points = round(math.log10(AC_STOP / AC_START) * AC_POINTS_PER_DECADE) + 1
+        points = sweep_points(AC_POINTS_PER_DECADE)
         data = acdata.read_wrdata(self.folder / f"{name}.txt", points, AC_START, AC_STOP)
         tia_data = acdata.read_wrdata(self.folder / f"{name}_tia_out.txt", points, AC_START, AC_STOP) if tia else None
         return data, figures, tia_data
@@ -338,7 +343,7 @@ echo "input_noise = $&input_noise"
             devices=noise.device_shares(self.folder / f"{name}_devices.txt", frequency, figures["z_iph"]))
 
     def _write_spectrum(self, name, sources, conductance, temperature):
-        points = round(math.log10(AC_STOP / AC_START) * NOISE_POINTS_PER_DECADE) + 1
+        points = sweep_points(NOISE_POINTS_PER_DECADE)
         transfers = {source: acdata.read_wrdata(self.folder / f"{name}_{source.lower()}.txt", points,
                                                 AC_START, AC_STOP)
                      for source in sources}

@@ -200,7 +200,7 @@ def responses(folder, name, instances, temp=27):
         deck.append(f"wrdata {name}_{index}.txt v(out{index})")
     deck += ['echo "run_done = 1"', ".endc", ".end", ""]
     simulate.run("\n".join(deck), folder, name, osdi=[OSDI])
-    points = round(math.log10(chain.AC_STOP / chain.AC_START) * chain.AC_POINTS_PER_DECADE) + 1
+    points = chain.sweep_points(chain.AC_POINTS_PER_DECADE)
     return [acdata.read_wrdata(folder / f"{name}_{index}.txt", points, chain.AC_START, chain.AC_STOP)
             for index in range(len(instances))]
 

@@ -32,10 +32,6 @@ class PlotError(RuntimeError):
     pass
 
 
-def sweep_points(per_decade):
-    return round(math.log10(chain.AC_STOP / chain.AC_START) * per_decade) + 1
-
-
 def _read(path):
     try:
         return path.read_text()
@@ -72,7 +68,7 @@ def read_spectrum(path):
         if len(row) != 3 or not all(math.isfinite(value) and value > 0 for value in row):
             raise PlotError(f"{path}:{number}: not three positive numbers")
         data.append(row)
-    points = sweep_points(chain.NOISE_POINTS_PER_DECADE)
+    points = chain.sweep_points(chain.NOISE_POINTS_PER_DECADE)
     if len(data) != points:
         raise PlotError(f"{path}: {len(data)} points, expected {points}")
     if not (math.isclose(data[0][0], chain.AC_START, rel_tol=1e-6)
@@ -150,7 +146,7 @@ def _save(figure, path):
 def transimpedance_curves(runs):
     """{corner: (code, [(Hz, complex ohm)])} from the trim bench's AC run at the trimmed code."""
     curves = {}
-    points = sweep_points(chain.AC_POINTS_PER_DECADE)
+    points = chain.sweep_points(chain.AC_POINTS_PER_DECADE)
     for corner in CORNERS:
         folder, code = run_folder(runs, "trim", corner)
         data = acdata.read_wrdata(folder / f"ac_corner_{code}.txt", points, chain.AC_START, chain.AC_STOP)
