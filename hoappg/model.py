@@ -177,9 +177,8 @@ def fit(line, code=trim.NOMINAL_CODE):
 
 # MODEL RUNS
 
-def model_card(name, params, **extra):
-    values = {**params, **extra}
-    return f".model {name} hoappg_channel " + " ".join(f"{key}={values[key]:.10g}" for key in values)
+def model_card(name, params):
+    return f".model {name} hoappg_channel " + " ".join(f"{key}={value:.10g}" for key, value in params.items())
 
 
 def responses(folder, name, instances, temp=27):
