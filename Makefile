@@ -23,7 +23,7 @@ chain:
 test: model
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-check: test layout model
+check: test layout
 	@for config in $(CONFIGS); do \
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done
