@@ -164,12 +164,9 @@ proc draw_bpcore_caps {} {
         vias m4 m5 $tx $low [expr {$tx + $track}] $high
         lappend bus_start($net) $tx
     }
-    # The X, Z and W buses run through to the west edge, where the trim
-    # block joins them.
     foreach net {Y X Z W} {
         lassign [dict get $buses $net] low high side
-        set left [expr {$net eq "Y" ? [tcl::mathfunc::min {*}$bus_start($net)] : 0.0}]
-        rect m4 $left $low $right $high
+        rect m4 [tcl::mathfunc::min {*}$bus_start($net)] $low $right $high
     }
 
     # PINS
@@ -188,15 +185,19 @@ proc draw_bpcore_caps {} {
 }
 
 # TRIM BLOCK OF BPCORE
-# Resistor arrays G1, G2A, G2B and G3 in one common-centroid row, their
-# switches in five rows below, and the trim inverters at the south edge.
+# Resistor arrays G1, G2A, G2B and G3 in one common-centroid row of
+# horizontal units, their switches in five rows at the south-east, and the
+# trim inverters at the south edge. Each unit is a res_xhigh_po piece at the
+# west end of its line in series with a res_high_po piece east of it. The
+# capacitor array lies over the row, so the row and the channel below it
+# use li, m1 and m2 only, and an m3 sheet on VCM covers the row.
 
 # UNIT MAP
-# West half of the resistor row, from the west dummy to the centre. The east
-# half is its mirror image, where s1 s2 z1 z2 o1 become s4 s3 z4 z3 o2 and the
-# odd units swap (B for 2, 2 for B), so every array's centroid is the centre.
-# Roles: b and B base units, s1..s4 base string, 4 3 2 bit units, o1 o2 bit-1 string,
-# z1..z4 bit-0 string.
+# North half of the resistor row, from the north dummy to the centre. The
+# south half is its mirror image, where s1 s2 z1 z2 o1 become s4 s3 z4 z3 o2
+# and the odd units swap (B for 2, 2 for B), so every array's centroid is the
+# centre. Roles: b and B base units, s1..s4 base string, 4 3 2 bit units, o1
+# o2 bit-1 string, z1..z4 bit-0 string.
 set trim_map {
     G1.b  G2A.b  G2B.b  G3.b
     G1.s1 G1.s2  G2A.s1 G2A.s2 G2B.s1 G2B.s2 G3.s1 G3.s2
@@ -211,20 +212,18 @@ set trim_map {
 }
 set trim_mirror {s1 s4 s2 s3 z1 z4 z2 z3 o1 o2 B 2 2 B b b 4 4 3 3}
 
-# Unit ends: the net at the top, the net at the bottom. A net in the second
-# list of trim_local joins its unit to the neighbour at the bottom pad.
+# Unit ends: the net at the xhigh piece, the net at the high_po piece.
+# garray_tg has its xhigh pieces on the switch side, so G3 takes each pair
+# the other way round.
 set trim_ends {
-    b {SIG NB} B {SIG NB} s1 {SIG NB1} s2 {NB2 NB1} s3 {NB2 NB3} s4 {NB NB3}
-    4 {SIG N4} 3 {SIG N3} 2 {SIG N2} o1 {SIG N11} o2 {N1 N11}
-    z1 {SIG N01} z2 {N02 N01} z3 {N02 N03} z4 {N0 N03}
+    b {SIG NB} B {SIG NB} s1 {SIG NB1} s2 {NB1 NB2} s3 {NB2 NB3} s4 {NB3 NB}
+    4 {SIG N4} 3 {SIG N3} 2 {SIG N2} o1 {SIG N11} o2 {N11 N1}
+    z1 {SIG N01} z2 {N01 N02} z3 {N02 N03} z4 {N03 N0}
 }
-set trim_local {NB1 NB3 N01 N03}
 
 set trim_arrays {G1 G2A G2B G3}
 set trim_signal {G1 W G2A X G2B X G3 Z}
-set trim_top_nets {NB2 N02 NB N0 N1}
-set trim_bottom_nets {NB N4 N3 N2 N1 N0 N11}
-set trim_side_nets {NB N0 N1}
+set trim_switch_nets {NB N4 N3 N2 N1 N0}
 
 # SWITCH SLOTS
 # Bit, NMOS fingers and finger width, PMOS fingers and finger width, gate of
@@ -247,9 +246,9 @@ proc trim_v1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-proc trim_pin {name x0 y0 x1 y1} {
+proc trim_pin {name layer x0 y0 x1 y1} {
     global trim_ports
-    pin $name m4 [grid $x0] [grid $y0] [grid $x1] [grid $y1] [dict get $trim_ports $name]
+    pin $name $layer [grid $x0] [grid $y0] [grid $x1] [grid $y1] [dict get $trim_ports $name]
 }
 
 proc trim_vwire {layer x y0 y1 w} {
@@ -265,10 +264,17 @@ proc trim_hwire {layer y x0 x1 w} {
 }
 
 # Generated devices are symmetric about their own origin, so the instance is
-# moved until its bounding box is centred on the point asked for.
+# turned a quarter clockwise when the first argument is "turn", then moved
+# until its bounding box is centred on the point asked for.
 proc trim_place {gen name x y args} {
+    set turn [expr {[lindex $args 0] eq "turn"}]
+    if {$turn} {set args [lrange $args 1 end]}
     device $gen $name 0 0 {*}$args
     select cell $name
+    if {$turn} {
+        clockwise 90
+        select cell $name
+    }
     set b [box values]
     set dx [expr {round($x * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]
     set dy [expr {round($y * 200) - ([lindex $b 1] + [lindex $b 3]) / 2}]
@@ -359,8 +365,8 @@ proc trim_inverter {name x y yp} {
 }
 
 proc draw_bpcore_trim {} {
-    global trim_map trim_mirror trim_ends trim_local trim_arrays trim_signal
-    global trim_top_nets trim_bottom_nets trim_side_nets trim_slots trim_buses
+    global trim_map trim_mirror trim_ends trim_arrays trim_signal trim_switch_nets
+    global trim_slots trim_buses
 
     load bpcore_trim
     box 0 0 0 0
@@ -372,8 +378,10 @@ proc draw_bpcore_trim {} {
     set ymid 8.0
     set ybus0 13.0
     set y_rows {G3P 25.2 G3N 35.6 G2B 46.0 G2A 56.4 G1 66.8}   ;# lower ring edges
-    set ybot0 77.0
+    set ych0 77.0
     set pitch 0.83
+    set track 0.7           ;# channel tracks
+    set side 0.6            ;# side tracks, whose vias are staggered by the unit pitch
     set xtin 6.5
     set xvcm 7.5
 
@@ -387,140 +395,155 @@ proc draw_bpcore_trim {} {
         set xs [grid [expr {$xs + $width}]]
     }
     set xe $xs
-
-    # The inverters sit east of the switch slots, because their outputs rise
-    # to the buses where the gate columns come down.
-    set xd0 [expr {$xe + 1.0}]
-    set xd1 [expr {$xd0 + 6.4 * 5}]
-
-    # The string ends come down east of the resistor row, which is wider
-    # than the switch slots.
-    set cxres [expr {$xs0 + 48.5 * $pitch + 0.825}]
-    set ring_l [expr {$cxres - 48.5 * $pitch - 0.825}]
-    set ring_r [expr {$cxres + 48.5 * $pitch + 0.825}]
-    set xedge [expr {max($xe, $ring_r)}]
-    set xside0 [expr {$xedge + 0.5}]
-    set xvss [expr {$xedge + 10.5}]
-    set xvdd [expr {$xedge + 13.5}]
-    set xright [expr {$xvdd + 5.0}]
-
     set ybus {}
     set i 0
     foreach net $trim_buses {
         dict set ybus $net [expr {$ybus0 + ($net eq "VDD" ? 0 : 1.2 + 0.8 * $i)}]
         incr i
     }
-    set ybottom {}
-    set i 0
-    foreach a $trim_arrays {
-        foreach net $trim_bottom_nets {
-            dict set ybottom $a.$net [expr {$ybot0 + 0.7 * $i}]
-            incr i
-        }
-    }
-    set yres [expr {$ybot0 + 0.7 * ($i - 1) + 1.0 + 38.33}]
-    # The signal tracks sit next to the pads, which keeps their stubs short.
-    set ytop {}
-    set y [expr {$yres + 38.33 + 0.9}]
-    foreach net {W X Z} {
-        dict set ytop $net $y
-        set y [expr {$y + 1.0}]
-    }
-    foreach a $trim_arrays {
-        foreach net $trim_top_nets {
-            dict set ytop $a.$net $y
-            set y [expr {$y + 0.7}]
-        }
-    }
 
-    # RESISTOR ROW
-    # One generated row of 98 units, a dummy at each end.
+    # The inverters sit east of the switch slots, because their outputs rise
+    # to the buses where the gate columns come down.
+    set xd0 [expr {$xe + 1.0}]
+    set xd1 [expr {$xd0 + 6.4 * 5}]
+
+    # UNIT NETS
+    # One generated row of 98 units, a dummy at each end, numbered from the
+    # north. The nets at the west (xhigh) and east (high_po) ends of the units
+    # each get a track on their side of the row.
     set units {}
     foreach tok $trim_map {
         lappend units [split $tok .]
     }
-    set east {}
+    set south {}
     foreach u $units {
-        set east [linsert $east 0 [list [lindex $u 0] [dict get $trim_mirror [lindex $u 1]]]]
+        set south [linsert $south 0 [list [lindex $u 0] [dict get $trim_mirror [lindex $u 1]]]]
     }
-    set units [concat [list {D D}] $units $east [list {D D}]]
-    trim_place sky130_fd_pr__res_xhigh_po_0p35 trim_res $cxres $yres \
-        w 0.35 l 71.2 nx [llength $units]
-
-    set ypad_top [expr {$yres + 36.6}]
-    set ypad_bot [expr {$yres - 36.6}]
+    set units [concat [list {D D}] $units $south [list {D D}]]
+    set west_pads {}
+    set east_pads {}
     set n 0
     foreach u $units {
         lassign $u a role
-        set x [expr {$cxres + ($n - 48.5) * $pitch}]
+        if {$a ne "D"} {
+            set ends [dict get $trim_ends $role]
+            if {$a eq "G3"} {set ends [lreverse $ends]}
+            foreach net $ends pads {west_pads east_pads} {
+                set key [expr {$net eq "SIG" ? [dict get $trim_signal $a] : "$a.$net"}]
+                dict lappend $pads $key $n
+            }
+        }
         incr n
-        if {$a eq "D"} {
+    }
+
+    # TRACKS
+    # A net with pads at both ends, or pads and a switch, joins them on an m1
+    # track of the channel below the row. G3's Z drops at the west side to
+    # the array's bus, W drops and X rises there too.
+    set channel {Z}
+    foreach a $trim_arrays {
+        foreach net $trim_switch_nets {
+            lappend channel $a.$net
+        }
+    }
+    foreach key [dict keys $west_pads] {
+        if {[dict exists $east_pads $key]} {lappend channel $key}
+    }
+    set ych {}
+    set i 0
+    foreach key $channel {
+        dict set ych $key [expr {$ych0 + $track * $i}]
+        incr i
+    }
+    set ring_b [expr {$ych0 + $track * ($i - 1) + 0.8}]   ;# lower guard ring edge
+    set yrow [expr {$ring_b + 48.5 * $pitch + 0.74}]
+    set ring_t [expr {2 * $yrow - $ring_b}]
+
+    # East tracks run over the inverters, clear of the switches' node
+    # columns, and the last one ties the row's guard ring to VSS.
+    set xvss [expr {$xd1 - 0.1}]
+    set xvdd [expr {$xvss + 3.0}]
+    set xright [expr {$xvdd + 5.0}]
+    set xh0 [expr {$xvss + 1.0 - $side * [dict size $east_pads]}]
+    set east_x {}
+    set i 0
+    foreach key [concat [dict keys $east_pads] VSS] {
+        dict set east_x $key [expr {$xh0 + $side * $i}]
+        incr i
+    }
+
+    # The xhigh piece shares the high_po piece's west guard ring edge.
+    set cxh [expr {$xh0 - 147.8}]
+    set cxx [expr {$cxh - 165.94}]
+    set xw0 [expr {$cxx - 19.2}]
+    set west_x {}
+    set i 0
+    foreach key [dict keys $west_pads] {
+        if {$key in {W X}} continue
+        dict set west_x $key [expr {$xw0 - $side * $i}]
+        incr i
+    }
+    set x [expr {$xw0 - $side * ($i - 1)}]
+    foreach key {X Z W} {
+        set x [expr {$x - 1.2}]
+        dict set west_x $key $x
+    }
+
+    # RESISTOR ROW
+    # Each unit's two pieces join on m1 across the guard ring edge they share.
+    trim_place sky130_fd_pr__res_xhigh_po_0p35 trim_resx $cxx $yrow turn \
+        w 0.35 l 32.05 nx [llength $units]
+    trim_place sky130_fd_pr__res_high_po_0p35 trim_resh $cxh $yrow turn \
+        w 0.35 l 289.25 nx [llength $units]
+    rect m3 [expr {$cxx - 18.75}] $ring_b [expr {$cxh + 147.35}] $ring_t
+
+    set n 0
+    foreach u $units {
+        set y [expr {$yrow + (48.5 - $n) * $pitch}]
+        incr n
+        if {[lindex $u 0] eq "D"} {
             # dummy ends to the guard ring
-            set xr [expr {$x < $cxres ? $ring_l : $ring_r}]
-            foreach yp_ [list $ypad_top $ypad_bot] {
-                trim_hwire li $yp_ $x $xr 0.3
+            set yr [expr {$y > $yrow ? $ring_t : $ring_b}]
+            foreach x [list [expr {$cxx - 17.0}] [expr {$cxx + 17.0}] \
+                    [expr {$cxh - 145.6}] [expr {$cxh + 145.6}]] {
+                trim_vwire li $x $y $yr 0.3
             }
             continue
         }
-        lassign [dict get $trim_ends $role] top bottom
-        if {$top eq "SIG"} {
-            set net [dict get $trim_signal $a]
-            trim_vwire m1 $x [expr {$ypad_top + 1}] [dict get $ytop $net] 0.25
-            via_at m1 m3 $x [dict get $ytop $net] 0.5
-        } else {
-            trim_vwire m1 $x [expr {$ypad_top + 1}] [dict get $ytop $a.$top] 0.25
-            via_at m1 m2 $x [dict get $ytop $a.$top] 0.5
-        }
-        if {$bottom in $trim_local} {
-            if {[string index $role 1] in {1 3}} {
-                trim_hwire m1 [expr {$yres - 37.5}] $x [expr {$x + $pitch}] 0.3
+        trim_hwire m1 $y [expr {$cxx + 17.0}] [expr {$cxh - 145.6}] 0.25
+    }
+    foreach end {west east} dir {-1 1} cx [list $cxx $cxh] reach {17.0 145.6} {
+        dict for {key list} [set ${end}_pads] {
+            set x [dict get [set ${end}_x] $key]
+            set ys {}
+            foreach n $list {
+                set y [expr {$yrow + (48.5 - $n) * $pitch}]
+                trim_hwire m1 $y [expr {$cx + $dir * $reach}] $x 0.25
+                via_at m1 m2 $x $y 0.5
+                lappend ys $y
             }
-        } else {
-            trim_vwire m1 $x [expr {$ypad_bot - 1}] [dict get $ybottom $a.$bottom] 0.25
-            via_at m1 m2 $x [dict get $ybottom $a.$bottom] 0.5
+            if {[dict exists $ych $key]} {
+                lappend ys [dict get $ych $key]
+                via_at m1 m2 $x [dict get $ych $key] 0.5
+            }
+            trim_vwire m2 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
         }
     }
 
-    # CHANNEL TRACKS
-    set xtrack0 [expr {$xs0 - 0.3}]
-    set xtrack1 [expr {$xside0 + 0.8 * 11 + 0.3}]
-    dict for {key y} $ybottom {
-        trim_hwire m2 $y $xtrack0 $xtrack1 0.3
+    # West pins: W and Z drop to the south edge, X rises to the north edge.
+    set x [dict get $west_x Z]
+    via_at m1 m2 $x [dict get $ych Z] 0.5
+    trim_vwire m2 $x 0 [dict get $ych Z] 0.3
+    set yw [expr {$yrow + (48.5 - [lindex [dict get $west_pads W] end]) * $pitch}]
+    trim_vwire m2 [dict get $west_x W] 0 $yw 0.3
+    set yx [expr {$yrow + (48.5 - [lindex [dict get $west_pads X] 0]) * $pitch}]
+    trim_vwire m2 [dict get $west_x X] $yx [expr {$ring_t + 1.0}] 0.3
+    foreach key {W Z} {
+        set x [dict get $west_x $key]
+        trim_pin $key m2 [expr {$x - 0.4}] 0 [expr {$x + 0.4}] 1.0
     }
-    dict for {key y} $ytop {
-        if {$key in {W X Z}} continue
-        trim_hwire m2 $y $xtrack0 $xtrack1 0.3
-    }
-
-    # String ends come down beside the row on metal3.
-    set i 0
-    foreach a $trim_arrays {
-        foreach net $trim_side_nets {
-            set x [expr {$xside0 + 0.8 * $i}]
-            set y0 [dict get $ytop $a.$net]
-            set y1 [dict get $ybottom $a.$net]
-            via_at m2 m3 $x $y0 0.5
-            via_at m2 m3 $x $y1 0.5
-            trim_vwire m3 $x $y0 $y1 0.3
-            incr i
-        }
-    }
-
-    # SIGNAL TRACKS AND WEST PINS
-    # Each track rises to metal4 at its own x and drops to a pad on the edge.
-    set xlimit [expr {$ring_r - 0.5}]
-    set pads {Z 3.3 X 4.1 W 4.9}
-    set ypad [expr {$yres + 30.0}]
-    foreach net {Z X W} {
-        set x [dict get $pads $net]
-        set y [dict get $ytop $net]
-        trim_hwire m3 $y [expr {$x - 0.25}] $xlimit 0.3
-        via_at m3 m4 $x $y 0.6
-        trim_vwire m4 $x $y [expr {$ypad + 2.7}] 0.4
-        trim_hwire m4 [expr {$ypad + 2.7}] 3.0 [expr {$x + 0.2}] 0.6
-        trim_pin $net 0 $ypad 3 [expr {$ypad + 3}]
-        set ypad [expr {$ypad - 5.0}]
-    }
+    set x [dict get $west_x X]
+    trim_pin X m2 [expr {$x - 0.4}] $ring_t [expr {$x + 0.4}] [expr {$ring_t + 1.0}]
 
     # SWITCH ROWS
     set rows {G1 {sky130_fd_pr__nfet_01v8 VCM} G2A {sky130_fd_pr__nfet_01v8 VCM}
@@ -528,6 +551,7 @@ proc draw_bpcore_trim {} {
         G3P {sky130_fd_pr__pfet_01v8_lvt TIN}}
     set column {}
     set bars {}
+    set node_x {}
     set wmax 0.0
     foreach {bit nn wn np wp gn gp} $trim_slots {
         set wmax [expr {max($wmax, $wp)}]
@@ -562,9 +586,10 @@ proc draw_bpcore_trim {} {
             if {$row eq "G3P"} {
                 trim_vwire m3 $xd $ynode [dict get $bars G3N.$bit] 0.3
             } else {
-                set yt [dict get $ybottom $a.$node]
-                via_at m2 m3 $xd $yt 0.5
+                set yt [dict get $ych $a.$node]
+                via_at m1 m3 $xd $yt 0.5
                 trim_vwire m3 $xd $ynode $yt 0.3
+                dict set node_x $a.$node $xd
             }
         }
 
@@ -585,6 +610,15 @@ proc draw_bpcore_trim {} {
         }
     }
 
+    # CHANNEL
+    dict for {key y} $ych {
+        set xs {}
+        foreach d [list $west_x $east_x $node_x] {
+            if {[dict exists $d $key]} {lappend xs [dict get $d $key]}
+        }
+        trim_hwire m1 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.3
+    }
+
     # gate columns run from the highest row down to the buses
     dict for {net spec} $column {
         lassign $spec x ytopg
@@ -593,17 +627,16 @@ proc draw_bpcore_trim {} {
         via_at m2 m3 $x $yb 0.5
     }
 
-    # VCM and TIN columns
-    set yg1 [expr {[dict get $y_rows G1] - 0.2}]
+    # VCM and TIN columns. VCM rises on to the row's sheet.
     set yg2b [expr {[dict get $y_rows G2B] - 0.2}]
     set yvcm [expr {[dict get $y_rows G2A] + 3.0}]
-    trim_vwire m3 $xvcm $yg2b $yg1 0.3
+    trim_vwire m3 $xvcm $yg2b [expr {$ring_b + 0.5}] 0.3
     via_at m3 m4 $xvcm $yvcm 0.6
     trim_hwire m4 $yvcm 3.0 [expr {$xvcm + 0.3}] 0.6
-    trim_pin VCM 0 [expr {$yvcm - 1.5}] 3 [expr {$yvcm + 1.5}]
+    trim_pin VCM m4 0 [expr {$yvcm - 1.5}] 3 [expr {$yvcm + 1.5}]
     trim_vwire m3 $xtin 1.5 [expr {[dict get $y_rows G3N] - 0.2}] 0.3
     via_at m3 m4 $xtin 1.5 1.5
-    trim_pin TIN [expr {$xtin - 1.5}] 0 [expr {$xtin + 1.5}] 3
+    trim_pin TIN m4 [expr {$xtin - 1.5}] 0 [expr {$xtin + 1.5}] 3
 
     # BUSES
     foreach net $trim_buses {
@@ -630,7 +663,7 @@ proc draw_bpcore_trim {} {
         via_at m1 m3 $xa [expr {$yn - 1.7}] 0.5
         trim_vwire m3 $xa 1.5 [expr {$yn - 1.7}] 0.3
         via_at m3 m4 $xa 1.5 1.5
-        trim_pin T$b [expr {$xa - 1.5}] 0 [expr {$xa + 1.5}] 3
+        trim_pin T$b m4 [expr {$xa - 1.5}] 0 [expr {$xa + 1.5}] 3
 
         # SB to the second stage
         trim_hwire m1 $ymid [expr {$xb - 1.05}] $xb 0.3
@@ -654,17 +687,19 @@ proc draw_bpcore_trim {} {
     via_at m1 m4 [expr {$xvdd + 1.0}] [expr {$yp + 1.33}] 2.0
 
     # SUPPLIES
-    # The resistor guard ring ties to VSS through a metal1 strap at mid height.
-    trim_hwire li $yres $ring_r [expr {$ring_r + 1.0}] 0.5
-    via_at li m1 [expr {$ring_r + 1.0}] $yres 0.5
-    trim_hwire m1 $yres [expr {$ring_r + 1.0}] [expr {$xvss + 1.0}] 0.5
-    via_at m1 m4 [expr {$xvss + 1.0}] $yres 2.0
-    rect m4 $xvss 3.5 [expr {$xvss + 2.0}] [expr {$yres + 1.0}]
+    # The resistor guard ring ties to VSS on the last east track.
+    set x [expr {$xvss + 1.0}]
+    via_at li m1 [expr {$cxh + 146.0}] $ring_b 0.5
+    trim_hwire m1 $ring_b [expr {$cxh + 146.0}] $x 0.3
+    via_at m1 m2 $x $ring_b 0.5
+    trim_vwire m2 $x [expr {$ych0 - 1.0}] $ring_b 0.3
+    via_at m2 m4 $x [expr {$ych0 - 1.0}] 0.8
+    rect m4 $xvss 3.5 [expr {$xvss + 2.0}] [expr {$ych0 - 0.5}]
     rect m4 $xvdd 3.5 $xright [expr {[dict get $y_rows G3P] + 2.3}]
-    trim_pin VDD $xvdd 4.0 $xright 9.0
+    trim_pin VDD m4 $xvdd 4.0 $xright 9.0
     set yvss [expr {[dict get $y_rows G2A]}]
     rect m4 $xvss $yvss $xright [expr {$yvss + 5.0}]
-    trim_pin VSS $xvdd $yvss $xright [expr {$yvss + 5.0}]
+    trim_pin VSS m4 $xvdd $yvss $xright [expr {$yvss + 5.0}]
 
     save bpcore_trim
 }
@@ -1206,11 +1241,13 @@ proc draw_mcfoa {} {
 }
 
 # TOP LEVEL
-# From west to east: the trim block (mirrored, so that its filter pins face
-# the array), the capacitor array and the MCFOA. X, Y, Z and W run on metal5
-# tracks in the two channels, joined through the array's own metal4 buses;
-# VCM reaches the array's bottom-plate sheet directly. The supplies climb on
-# metal5 straps at both sides to two metal4 buses along the north edge.
+# From west to east: the trim block (mirrored, so that its supply pins face
+# the west straps), the capacitor array over the trim block's resistor row,
+# and the MCFOA. The trim block's W, Z and X tracks climb to the array's own
+# metal4 buses at its east end, and the trim block's VCM sheet over the row
+# meets the array's bottom plate. X, Y, Z and W run on metal5 tracks in the
+# east channel. The supplies climb on metal5 straps at both sides to two
+# metal4 buses along the north edge.
 
 proc block_pin {cell name} {
     load $cell
@@ -1291,12 +1328,12 @@ proc draw_bpcore {} {
     set mcfoa_pins [block_pins mcfoa {X Y Z W O IB VDD VSS}]
 
     # FLOORPLAN
+    # The array's east edge meets the trim block's, where its W, Z and X
+    # tracks end.
     set width {pins {lassign [dict get $pins box] x0 y0 x1 y1; expr {$x1 - $x0}}}
     set height {pins {lassign [dict get $pins box] x0 y0 x1 y1; expr {$y1 - $y0}}}
     set trim_x 13.0
-    set west_x [expr {$trim_x + [apply $width $trim_pins] + 2.5}]
-    set west_tracks [dict create W $west_x Z [expr {$west_x + 4.0}] X [expr {$west_x + 8.0}]]
-    set caps_x [expr {$west_x + 14.5}]
+    set caps_x [expr {$trim_x + [apply $width $trim_pins] - [apply $width $caps_pins]}]
     set east_x [expr {$caps_x + [apply $width $caps_pins] + 3.0}]
     set east_tracks [dict create X $east_x Y [expr {$east_x + 4.0}] Z [expr {$east_x + 8.0}] W [expr {$east_x + 12.0}]]
     set mcfoa_x [expr {$east_x + 17.0}]
@@ -1312,23 +1349,14 @@ proc draw_bpcore {} {
     set caps [place_block $caps_pins caps $caps_x 0 0]
     set mcfoa [place_block $mcfoa_pins mcfoa $mcfoa_x 0 0]
 
-    # WEST CHANNEL
-    # The array's X, Z and W buses run through to its west edge.
-    foreach net {X Z W} {
-        set track [dict get $west_tracks $net]
-        set spans [top_stub [placed_pin $net $trim] $track 2.0]
-        lassign [placed_pin $net $caps] px0 py0 px1 py1
-        lappend spans {*}[top_stub [list $caps_x $py0 [expr {$caps_x + 1.0}] $py1] $track 2.0]
-        top_track $track 2.0 $spans
+    # TRIM TRACKS TO THE ARRAY'S BUSES
+    # The via stacks keep their metal3 1.34 um from the MIM plates.
+    foreach net {W Z X} {
+        lassign [placed_pin $net $trim] x0 y0 x1 y1
+        lassign [placed_pin $net $caps] bx0 low bx1 high
+        rect m2 $x0 [expr {min($y0, $low)}] $x1 [expr {max($y1, $high)}]
+        vias m2 m4 $x0 $low $x1 [expr {$high - 0.6}]
     }
-
-    # VCM from the trim block onto the array's bottom-plate sheet, which is
-    # widened west of the array for the via.
-    lassign [placed_pin VCM $trim] px0 py0 px1 py1
-    set via_x [expr {$caps_x - 4.0}]
-    rect m3 $via_x [expr {$py0 - 0.5}] [expr {$caps_x + 0.5}] [expr {$py1 + 0.5}]
-    vias m3 m4 $via_x $py0 [expr {$via_x + 3.0}] $py1
-    rect m4 $px0 $py0 [expr {$via_x + 3.0}] $py1
 
     # EAST CHANNEL
     # The filter nets are labelled here as well, so that benches can probe
