@@ -187,10 +187,11 @@ proc draw_bpcore_caps {} {
 # TRIM BLOCK OF BPCORE
 # Resistor arrays G1, G2A, G2B and G3 in one common-centroid row of
 # horizontal units, their switches in five rows at the south-east (the core
-# mirrors the block), and the trim inverters at the south edge. Each unit is a res_xhigh_po piece at the
-# west end of its line in series with a res_high_po piece east of it. The
-# capacitor array lies over the row, so the row and the channel below it
-# use li, m1 and m2 only, and an m3 sheet on VCM covers the row.
+# mirrors the block), and the trim inverters at the south edge. Each unit is
+# a res_xhigh_po piece at the west end of its line in series with a
+# res_high_po piece east of it. The capacitor array lies over the row, so
+# the row and the channel below it use li, m1 and m2 only, and an m3 sheet
+# on VCM covers the row.
 
 # UNIT MAP
 # North half of the resistor row, from the north dummy to the centre. The
