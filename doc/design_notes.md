@@ -359,6 +359,80 @@ bench, and all come from the extraction unless said otherwise.
   383 fF on each shunt gate, 349 fF on X and 252 fF on W). The worst margin
   at tt stays at 72.4 deg.
 
+## Compensated array units
+
+ngspice drops the temperature coefficient of res_xhigh_po, and with the
+kit's own coefficient the trimmed f0 rose to 110 to 112 kHz at 70 C
+(`make f0-temperature` before this change, model). Every 525 kohm unit of
+G1, G2 and G3 is now a res_xhigh_po_0p35 piece in series with a
+res_high_po_0p35 piece, each its own instance, with x = 0.45 of the unit's
+resistance in xhigh_po. Rf stays a single res_xhigh_po.
+
+- The kit's body coefficients (xhigh_po tc1 = -1.47e-3 - 5e-7 rs, tc2 =
+  2.7e-6 about 25 C; high_po tc1 = +0.514e-3, tc2 = 1.22e-6 about 30 C)
+  give these f0 moves from 27 C with the code held, from the resistors
+  alone:
+
+  | x | 70 C, res low / typical / high | 0 C, res low / typical / high |
+  |---|---|---|
+  | 0.40 | +2.40 / +2.67 / +2.95 % | -1.78 / -1.94 / -2.10 % |
+  | 0.45 | +3.03 / +3.34 / +3.65 % | -2.16 / -2.33 / -2.51 % |
+  | 0.47 | +3.28 / +3.61 / +3.94 % | -2.30 / -2.49 / -2.67 % |
+
+  We took x = 0.45, which keeps 0.35 % of the +-4 % budget at res high
+  without counting on the transistors' own drift, for 3 % more poly than
+  x = 0.47. The unit's coefficient is then about -0.83e-3 per K at tt.
+- Lengths come from a DC run of single pieces on signoff's tt header, not
+  from the drawn width: res_xhigh_po_0p35 gives 7.376 kohm/um plus 0.80
+  kohm of heads, res_high_po_0p35 0.995 kohm/um plus 0.96 kohm. The first
+  cut, L = 31.92 and 289.25, read 523.97 kohm in series at 0.1 V, because
+  the xhigh piece's voltage coefficient differs at its smaller share of
+  the drop. L = 32.05 for the xhigh piece gives 524.93 kohm (236.2 +
+  288.7 kohm, x = 0.450), and the same series pair reads 531.9 kohm at
+  70 C, where ngspice applies only high_po's coefficient.
+
+## Trim block with compensated units
+
+Each high_po piece is one straight finger of about 295 um with its heads,
+longer than either side of the 259 x 265 um capacitor array, so the row of
+98 units turned horizontal. The xhigh pieces and the high_po pieces are two
+generated cells side by side, sharing one guard-ring edge, and each unit's
+two pieces join on metal1 across it. The unit map (trim_map, trim_mirror)
+is unchanged, so every array's centroid, and each even branch's, is still
+on the row's centre, and the two dummy lines are tied to the guard ring at
+all four ends. The capacitor array lies over the row's east part. Under it
+the row and its channel use only li, metal1 and metal2, and a metal3 sheet
+on VCM covers the whole row and merges with the array's bottom plate.
+
+- The core is 688.9 x 291.2 um, 200,599 um2 (bpcore.area_um2, `signoff
+  run signoff/bpcore.toml`), 0.9 % more than the 198,830 um2 of the single
+  xhigh units, for 4.4 times the poly. The trim block is 391.9 x 197.2 um
+  and the array and the MCFOA are unchanged. The row's west part, about
+  125 um, stands out beyond the array, with empty strips above and below
+  it; a vertical row would have made the core about 400 um tall.
+- In the single-piece row the string and bit-0 and bit-1 nodes joined
+  neighbouring units at one row of pads. With every xhigh piece on the
+  west side, each internal node now joins a west pad to an east pad, and
+  G3 has its switch nodes on the xhigh side. Every such net got a track at
+  each end it needs, joined through a metal1 channel of 53 tracks under
+  the row.
+- KLayout's capm.2b_a and Magic's capm.11 first flagged the metal3 of the
+  Z via stack on the array's south bus, 1.27 um from the south dummy
+  plates. The trim-to-bus via stacks now stop 0.6 um short of the bus edge
+  on the array side.
+- Narrowing the side tracks from 0.7 to 0.6 um pitch moved the VSS strap
+  onto the last trim inverter (a VDD to VSS short and metal1 to metal3
+  spacing errors), because the strap followed the track count. The strap is
+  now placed by the inverters and the east tracks are counted back from
+  it, which also saved about 8 um of width.
+- bpcore.toml then passed (SIGNOFF PASS: DRC clean in both decks, LVS
+  match, the layout fault caught), with core_q before trim 1.002 at tt,
+  0.959 at slow_cold, 0.970 at slow_hot and 1.052 at fast (extraction,
+  code 13). The trim bench at tt on that extraction gave code 14, f0 99.80
+  kHz, Q 1.005 and 100.0 dBohm (`signoff sim signoff/hoappg.toml trim
+  --corner tt`, after trim), against 100.6 kHz and 1.018 with the single
+  units.
+
 ## Model
 
 model/hoappg_channel.va is the channel in small signal: the photodiode
