@@ -40,30 +40,36 @@ module hoappg_channel(in, tia_out, x, y, z, w, out);
     parameter real gz = 0;                  // Z port conductance, S
 
     // RESISTOR TEMPERATURE LAW
-    // ngspice drops the res_xhigh_po coefficients and gives the card's value
-    // at its tnom, so the fitted values hold at every temperature unless tc1
-    // and tc2 are given.
+    // ngspice drops the body coefficients of res_xhigh_po and keeps those of
+    // res_high_po, so the fitted values already carry high_po's. tc1 and tc2
+    // are xhigh_po's and act on its share x_xhigh of each array unit, and on
+    // the whole of Rf. With none given the fitted values hold at every
+    // temperature.
     parameter real tc1 = 0;                 // 1/K
     parameter real tc2 = 0;                 // 1/K^2
     parameter real tnom_res = 25;           // C, the card's tnom
+    parameter real x_xhigh = 1 from [0:1];  // xhigh_po share of an array unit
 
     branch (x) port_x, load_x;
     branch (w) port_w, load_w;
     branch (y) port_y, load_y;
     branch (z) port_z, load_z;
 
-    real dt, res_scale, law, g1, g2, g3, rf_t;
+    real dt, s_xhigh, unit_scale, law, g1, g2, g3, rf_t;
 
     analog begin
         dt = $temperature - `P_CELSIUS0 - tnom_res;
-        res_scale = 1 + tc1 * dt + tc2 * dt * dt;
+        s_xhigh = 1 + tc1 * dt + tc2 * dt * dt;
+
+        // R(T) = R_fit (x s_xhigh(T) + 1 - x) for a unit, R_fit s_xhigh(T) for Rf
+        unit_scale = x_xhigh * s_xhigh + (1 - x_xhigh);
 
         // G(code) = (29 + code) Gnom / 42
         law = (29.0 + code) / 42.0;
-        g1 = law * g1nom / res_scale;
-        g2 = law * g2nom / res_scale;
-        g3 = law * g3nom / res_scale;
-        rf_t = rf * res_scale;
+        g1 = law * g1nom / unit_scale;
+        g2 = law * g2nom / unit_scale;
+        g3 = law * g3nom / unit_scale;
+        rf_t = rf * s_xhigh;
 
         // PHOTODIODE AND TIA
         I(in) <+ cpd * ddt(V(in));

@@ -103,6 +103,19 @@ class VerilogA(unittest.TestCase):
             ideal, tracked = model.bandpasses(Path(folder), "tracking", [(params, 13), (slow, 13)])
         self.assertAlmostEqual(tracked.f0 / ideal.f0, 0.98, delta=1e-3)
 
+    def test_xhigh_law_on_units_and_rf(self):
+        params = {"cf": 1e-16, "c1": 63.66e-12, "c2": 31.83e-12, "cx": 0, "cw": 0, "a0": 1e6, "wt": 1e12}
+        law = {"tc1": -2.5e-3, "tc2": 2.7e-6, "tnom_res": 25, "x_xhigh": 0.45}
+        with tempfile.TemporaryDirectory() as folder:
+            cold, = model.bandpasses(Path(folder), "cold", [(params, 13)], 25)
+            plain, = model.bandpasses(Path(folder), "plain", [(params, 13)], 70)
+            hot, = model.bandpasses(Path(folder), "hot", [({**params, **law}, 13)], 70)
+        s_xhigh = 1 - 2.5e-3 * 45 + 2.7e-6 * 45 ** 2
+        self.assertAlmostEqual(plain.f0 / cold.f0, 1, delta=1e-6)
+        self.assertAlmostEqual(hot.f0 / cold.f0, 1 / (0.45 * s_xhigh + 0.55), delta=1e-4)
+        self.assertAlmostEqual(hot.gain_db - cold.gain_db, 20 * math.log10(s_xhigh), delta=1e-3)
+
+
 
 if __name__ == "__main__":
     unittest.main()
