@@ -4,12 +4,11 @@ import argparse
 import math
 import os
 import random
-import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import model, simulate, trim
+from . import model, simulate, trim, units
 from .bench import row_limits
 
 ROOT = simulate.ROOT
@@ -53,33 +52,6 @@ def read_fit(folder):
 
 def run_folder(out, run):
     return Path(out) / "spec" / "model" / run
-
-
-# KIT RESISTOR TEMPERATURE LAW
-
-def xhigh_po_coefficients(header):
-    """tc1, tc2 and tnom of res_xhigh_po's body at the run's res corner.
-
-    The card gives tc1 as a function of the sheet resistance, which the
-    corner's parameter file sets.
-    """
-    includes = re.findall(r"(?im)^\.include\s+(\S+)", header)
-    cards = [Path(path) for path in includes if path.endswith("models_resistors.spice")]
-    sheets = [Path(path) for path in includes if re.search(r"parameters_res_\w+\.spice$", path)]
-    if len(cards) != 1 or len(sheets) != 1:
-        raise RecordError("the run's header does not name one resistor card and one res corner")
-    number = r"([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)"
-    card = re.search(r"(?is)subckt\s+sky130_fd_pr__res_xhigh_po\s.*?\.model\s+resbody\s+r\s+"
-                     rf"tc1\s*=\s*\{{{number}\s*([-+])\s*{number}\s*\*\s*sw_sky130_fd_pr__res_xhigh_po_rs\}}\s+"
-                     rf"tc2\s*=\s*{number}\s+tnom\s*=\s*{number}", cards[0].read_text())
-    sheet = re.search(rf"(?im)^\.param\s+sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*"
-                      rf"\{{{number}\s*\+\s*corner_factor\s*\*\s*{number}\}}", sheets[0].read_text())
-    factor = re.search(rf"(?im)^\.param\s+corner_factor\s*=\s*{number}", header)
-    if not card or not sheet or not factor:
-        raise RecordError("res_xhigh_po's temperature law could not be read from the kit")
-    rs = float(sheet.group(1)) + float(factor.group(1)) * float(sheet.group(2))
-    slope = float(card.group(3)) * (-1 if card.group(2) == "-" else 1)
-    return float(card.group(1)) + slope * rs, float(card.group(4)), float(card.group(5))
 
 
 # MODEL RUNS
@@ -257,7 +229,7 @@ def temperature_run(search, temps, folder, jobs):
             search_folder = run_folder(temps, "tt_temp_27.0")
         search_params, _ = read_fit(search_folder)
         header = (search_folder / "header.spice").read_text()
-        tc1, tc2, tnom = xhigh_po_coefficients(header)
+        tc1, tc2, tnom = units.xhigh_po_coefficients(header)
         law = {"tc1": tc1, "tc2": tc2, "tnom_res": tnom}
         tasks = [(f"temp_{corner}_search", [({**search_params, **law}, code) for code in trim.CODES], trim.SEARCH_TEMP)]
         fits = {temp: read_fit(run_folder(temps, f"{corner}_temp_{float(temp)}"))[0] for temp in TEMPERATURES}

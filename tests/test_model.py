@@ -1,11 +1,10 @@
 import cmath
 import math
-import os
 import tempfile
 import unittest
 from pathlib import Path
 
-from hoappg import model, records
+from hoappg import model
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -66,20 +65,6 @@ class Law(unittest.TestCase):
             model.spice_number("ten")
 
 
-class KitCoefficient(unittest.TestCase):
-    def test_res_high_card(self):
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        header = (CASES / "sample_header.spice").read_text().replace("PDK_ROOT_DIR", pdk)
-        tc1, tc2, tnom = records.xhigh_po_coefficients(header)
-        self.assertAlmostEqual(tc1, -1.47e-3 - 5e-7 * 2300)
-        self.assertAlmostEqual(tc2, 2.7e-6)
-        self.assertEqual(tnom, 25)
-
-    def test_header_without_card_fails(self):
-        with self.assertRaises(records.RecordError):
-            records.xhigh_po_coefficients(".temp 27\n")
-
-
 class VerilogA(unittest.TestCase):
     """The compiled model with ideal tracking against its own equations."""
 
@@ -114,7 +99,6 @@ class VerilogA(unittest.TestCase):
         self.assertAlmostEqual(plain.f0 / cold.f0, 1, delta=1e-6)
         self.assertAlmostEqual(hot.f0 / cold.f0, 1 / (0.45 * s_xhigh + 0.55), delta=1e-4)
         self.assertAlmostEqual(hot.gain_db - cold.gain_db, 20 * math.log10(s_xhigh), delta=1e-3)
-
 
 
 if __name__ == "__main__":
