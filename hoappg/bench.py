@@ -8,7 +8,7 @@ import math
 import sys
 import tomllib
 
-from . import biquad, chain, model, noise, simulate, spectrum, trim
+from . import biquad, chain, model, noise, simulate, spectrum, trim, units
 
 LIMITS = simulate.ROOT / "signoff" / "hoappg.limits.toml"
 TONE_PEAK_A = 0.5e-6
@@ -186,6 +186,48 @@ def bench_model(fixtures=()):
         show(f"model_gain_dbohm{suffix}", predicted[c].gain_db)
         show(f"f0_error_pct{suffix}", 100 * (predicted[c].f0 / measured[c].f0 - 1))
         show(f"q_error_pct{suffix}", 100 * (predicted[c].q / measured[c].q - 1))
+
+    kit_coefficients(line, params)
+
+
+def unit_share(line, search=False):
+    """The xhigh_po share of the array units that the run simulates."""
+    netlists = [line.netlist, *(simulate.ROOT / path for path in line.fixtures)]
+    header = line.search_header if search else line.corner_header
+    return units.measure(netlists, header, line.folder, f"unit_pieces_{'search' if search else 'corner'}")
+
+
+def kit_coefficients(line, params):
+    """f0 and gain on the model with res_xhigh_po's coefficients, which the
+    transistor runs lack, at the corner's temperature. The code is trimmed
+    on the model fitted at 1.8 V and 27 C on the corner's process and held.
+    """
+    share = unit_share(line)
+    show("units_compensated", share.count)
+    show("x_xhigh", share.mean)
+    show("x_xhigh_spread", share.high - share.low)
+    law = units.kit_law(line.corner_header.read_text(), share.mean)
+    show("xhigh_tc1_ppm", law["tc1"] * 1e6)
+
+    # trim on the model
+    if line.at_search_conditions():
+        search_params, search_share = params, share
+    else:
+        search_params, _, _ = model.fit(line, search=True)
+        search_share = unit_share(line, search=True)
+    search_law = units.kit_law(line.search_header.read_text(), search_share.mean)
+    codes = model.bandpasses(line.folder, "model_kit_search",
+                             [({**search_params, **search_law}, code) for code in trim.CODES], trim.SEARCH_TEMP)
+    code, _ = trim.search(lambda c: codes[c].f0)
+    show("code_kit_tc", code)
+
+    # held at the corner
+    (held,) = model.bandpasses(line.folder, "model_kit_corner", [({**params, **law}, code)], line.temperature())
+    show("f0_kit_tc_trim_khz", codes[code].f0 / 1e3)
+    show("f0_kit_tc_khz", held.f0 / 1e3)
+    show("f0_kit_tc_drift_pct", 100 * (held.f0 / codes[code].f0 - 1))
+    show("q_kit_tc", held.q)
+    show("gain_kit_tc_dbohm", held.gain_db)
 
 
 BENCHES = {"trim": bench_trim, "mismatch": bench_mismatch, "noise": bench_noise,

@@ -189,6 +189,9 @@ class Chain:
         self.photo_dc = header_param(header, "photo_dc", PHOTO_DC)
         self._starts = {}
 
+    def at_search_conditions(self):
+        return self.corner_header.read_text() == self.search_header.read_text()
+
     def start(self, search=False):
         """A .nodeset file of the state the chain reaches after a supply ramp.
 

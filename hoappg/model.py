@@ -60,15 +60,15 @@ PROBES = {"x": "v(xchip.xcore.x)", "w": "v(xchip.xcore.w)", "out": "v(OUT)",
 STIMULI = ["y", "x", "z", "w", "tia"]
 
 
-def _forced_run(line, code, levels):
+def _forced_run(line, code, levels, search=False):
     """The core with VCM, TIA_OUT, Y and Z held at their operating levels.
 
     Each AC run drives one of Y, Z and TIA_OUT, or injects a current into X
     or W, with the others held, so the followers, the copies and each
     node's load are read one at a time in the circuit's own bias.
     """
-    name = f"model_forced_{code}"
-    deck = line.head(f"hoappg core held at its operating point, code {code}", code)
+    name = f"model_forced_{'search_' if search else ''}{code}"
+    deck = line.head(f"hoappg core held at its operating point, code {code}", code, search)
     deck += f"Vdd VDD 0 {{vdd}}\nIph IN 0 dc {line.photo_dc}\n"
     for key, node in FORCED.items():
         deck += f"Vforce_{key} {node} 0 dc {levels[key]:.10g} ac 0\n"
@@ -141,12 +141,13 @@ def _tia(tia, diode):
     return 1 / conductance, feedback, wt
 
 
-def fit(line, code=trim.NOMINAL_CODE):
-    """The model's parameters at the chain's corner, and the transistors' band-pass at the code."""
-    out, levels, tia = line.ac_run(code, tia=True)
+def fit(line, code=trim.NOMINAL_CODE, search=False):
+    """The model's parameters at the chain's corner, or with search at its
+    trim conditions, and the transistors' band-pass at the code."""
+    out, levels, tia = line.ac_run(code, search, tia=True)
     chain.check_operating_point(levels, f"AC at code {code} for the fit")
     held = {"vcm": levels["vcm_v"], "tia": levels["tia_out_v"], "y": levels["core_y_v"], "z": levels["core_z_v"]}
-    value, currents = _forced_run(line, code, held)
+    value, currents = _forced_run(line, code, held, search)
     omega = 2 * math.pi * FIT_HZ
 
     # Y and X: Y driven, then a current into X
