@@ -54,6 +54,19 @@ def run_folder(out, run):
     return Path(out) / "spec" / "model" / run
 
 
+# KIT RESISTOR TEMPERATURE LAW
+
+def kit_law(folder, figures):
+    """res_xhigh_po's coefficients at a fit's corner, on the share of the units that its run found."""
+    header = folder / "header.spice"
+    if not header.is_file():
+        raise RecordError(f"{header} is missing")
+    for name in ("x_xhigh", "units_compensated"):
+        if name not in figures:
+            raise RecordError(f"{folder}: no {name} printed")
+    return units.kit_law(header.read_text(), figures["x_xhigh"])
+
+
 # MODEL RUNS
 
 def _map(task):
@@ -221,49 +234,74 @@ def write_yield(results, spreads, transistor_samples, limits, command, markdown)
 # F0 OVER TEMPERATURE
 
 def temperature_run(search, temps, folder, jobs):
-    """f0 from 0 to 70 C with the kit's coefficient, the code held from the trim at 27 C."""
+    """f0 from 0 to 70 C with the kit's coefficients, the code held from the trim at 27 C.
+
+    Every fit is run twice with the law: with the units that its run found
+    (new) and as single xhigh_po units (old, x = 1).
+    """
     rows = {}
     for corner in TEMPERATURE_CORNERS:
         search_folder = run_folder(search, SEARCH_RUNS[corner])
         if corner == "tt":
             search_folder = run_folder(temps, "tt_temp_27.0")
-        search_params, _ = read_fit(search_folder)
-        header = (search_folder / "header.spice").read_text()
-        tc1, tc2, tnom = units.xhigh_po_coefficients(header)
-        law = {"tc1": tc1, "tc2": tc2, "tnom_res": tnom}
-        tasks = [(f"temp_{corner}_search", [({**search_params, **law}, code) for code in trim.CODES], trim.SEARCH_TEMP)]
-        fits = {temp: read_fit(run_folder(temps, f"{corner}_temp_{float(temp)}"))[0] for temp in TEMPERATURES}
+        search_params, search_figures = read_fit(search_folder)
+        new = kit_law(search_folder, search_figures)
+        old = {**new, "x_xhigh": 1.0}
+        tasks = [(f"temp_{corner}_search", [({**search_params, **law}, code) for law in (new, old)
+                                             for code in trim.CODES], trim.SEARCH_TEMP)]
+        fits = {}
         for temp in TEMPERATURES:
+            fit_folder = run_folder(temps, f"{corner}_temp_{float(temp)}")
+            params, figures = read_fit(fit_folder)
+            law = kit_law(fit_folder, figures)
+            fits[temp] = (figures, law)
             tasks.append((f"temp_{corner}_{temp}",
-                          [({**fits[temp], **law}, code) for code in trim.CODES] +
-                          [(fits[temp], code) for code in trim.CODES], temp))
+                          [({**params, **law}, code) for code in trim.CODES] +
+                          [({**params, **law, "x_xhigh": 1.0}, code) for code in trim.CODES] +
+                          [(params, code) for code in trim.CODES], temp))
         results = run_batches(folder / corner, tasks, jobs)
-        code = trimmed_code({c: results[0][c][0] for c in trim.CODES})
-        rows[corner] = {"tc1": tc1, "tc2": tc2, "tnom": tnom, "code": code,
-                        "points": [(temp, result[code][0] / 1e3, result[32 + code][0] / 1e3,
-                                    result[code][1], result[code][2])
-                                   for temp, result in zip(TEMPERATURES, results[1:])]}
+        code_new = trimmed_code({c: results[0][c][0] for c in trim.CODES})
+        code_old = trimmed_code({c: results[0][32 + c][0] for c in trim.CODES})
+        points = []
+        for temp, result in zip(TEMPERATURES, results[1:]):
+            figures, law = fits[temp]
+            points.append({"temp": temp, "units": int(figures["units_compensated"]), "x": law["x_xhigh"],
+                           "f0_new": result[code_new][0] / 1e3, "f0_old": result[32 + code_old][0] / 1e3,
+                           "f0_without": result[64 + code_new][0] / 1e3, "q_new": result[code_new][1],
+                           "gain_new": result[code_new][2], "gain_old": result[32 + code_old][2]})
+        rows[corner] = {"tc1": new["tc1"], "tc2": new["tc2"], "tnom": new["tnom_res"],
+                        "code_new": code_new, "code_old": code_old, "points": points}
     return rows
 
 
 def write_temperature(rows, command, markdown):
     low, high = row_limits(["f0"])["f0"]
-    text = ["# f0 over temperature with the kit's resistor coefficient", "",
-            f"Made by `{command}`. ngspice drops the temperature coefficients of res_xhigh_po, so no transistor "
-            "row sees them. Here the model is fitted from the transistor chain (core from its extraction) at "
-            "each temperature at the corner's supply and process, and then run with the kit's tc1 and tc2 on "
-            "Rf, G1, G2 and G3. The code is trimmed on the same model at 1.8 V and 27 C and held. Figures are "
-            "after trim, from the model.", "",
-            "| corner | tc1 (1/K) | tc2 (1/K2) | code | temperature (C) | f0 with the coefficient (kHz) "
-            "| f0 without (kHz) | Q | gain (dBohm) | f0 row |",
-            "|---|---|---|---|---|---|---|---|---|---|"]
+    text = ["# f0 over temperature with the kit's resistor coefficients", "",
+            f"Made by `{command}`. ngspice drops the body coefficients of res_xhigh_po and keeps those of "
+            "res_high_po, so no transistor row sees the whole of the resistors' drift. Here the model is fitted "
+            "from the transistor chain at each temperature at the corner's supply and process, and then run with "
+            "xhigh_po's tc1 and tc2 on Rf and on the xhigh_po share x of every G1, G2 and G3 unit. The new units "
+            "are those of the netlist that the runs simulated, with x from ngspice's own pieces; the old ones "
+            "are single xhigh_po units (x = 1) on the same fits. The code is trimmed on the same model at 1.8 V "
+            "and 27 C and held, each kind of unit with its own code. Figures are after trim, from the model.", "",
+            "| corner | tc1 (1/K) | units found | code new | code old | temperature (C) | x | f0 new (kHz) "
+            "| f0 old (kHz) | f0 without coefficients (kHz) | Q new | gain new (dBohm) | gain old (dBohm) "
+            "| f0 row, new | f0 row, old |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+
+    def verdict(f0):
+        return "met" if low <= f0 <= high else "missed"
+
     for corner, row in rows.items():
-        for temp, with_tc, without_tc, q, gain in row["points"]:
-            verdict = "met" if low <= with_tc <= high else "missed"
-            text.append(f"| {corner} | {row['tc1']:.3e} | {row['tc2']:.2e} | {row['code']} | {temp} | {with_tc:.2f} "
-                        f"| {without_tc:.2f} | {q:.3f} | {gain:.2f} | {verdict} |")
-    text += ["", f"The f0 row holds from {low:g} to {high:g} kHz. The card's tnom is "
-             f"{next(iter(rows.values()))['tnom']:g} C, where ngspice's value holds."]
+        for point in row["points"]:
+            text.append(f"| {corner} | {row['tc1']:.3e} | {point['units']} | {row['code_new']} | {row['code_old']} "
+                        f"| {point['temp']} | {point['x']:.3f} | {point['f0_new']:.2f} | {point['f0_old']:.2f} "
+                        f"| {point['f0_without']:.2f} | {point['q_new']:.3f} | {point['gain_new']:.2f} "
+                        f"| {point['gain_old']:.2f} | {verdict(point['f0_new'])} | {verdict(point['f0_old'])} |")
+    first = next(iter(rows.values()))
+    text += ["", f"The f0 row holds from {low:g} to {high:g} kHz. xhigh_po's tc2 is {first['tc2']:.2e} per K2 about "
+             f"its card's tnom of {first['tnom']:g} C, where ngspice's value holds. With no units found, every unit "
+             "is a single xhigh_po piece and the new columns repeat the old."]
     markdown.write_text("\n".join(text) + "\n")
 
 
@@ -279,9 +317,10 @@ def main(argv=None):
     parser.add_argument("--maps", default="build/records/maps", help="the transistors' trim_map runs")
     parser.add_argument("--command", required=True, help="the make command, for the record")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--doc", default=ROOT / "doc", type=Path, help="folder the record is written to")
     arguments = parser.parse_args(argv)
     folder = ROOT / "build" / "records" / f"model_{arguments.record}"
-    doc = ROOT / "doc"
+    doc = arguments.doc
     markdown = doc / {"trim-map": "trim_map.md", "yield": "yield.md", "temperature": "f0_temperature.md"}[arguments.record]
     try:
         if arguments.record == "trim-map":
