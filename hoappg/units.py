@@ -5,6 +5,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from . import simulate
+from .chain import PROBE_V, PROBE_VCM
 
 XHIGH = re.compile(r"(?i)sky130_fd_pr__res_xhigh_po(_\w+)?$")
 HIGH = re.compile(r"(?i)sky130_fd_pr__res_high_po(_\w+)?$")
@@ -13,9 +14,6 @@ GLOBAL_NODES = {"0", "gnd"}
 # nodes before the model or value, by element letter
 NODE_COUNTS = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "d": 2, "f": 2, "h": 2, "w": 2,
                "j": 3, "q": 3, "m": 4, "e": 4, "g": 4, "s": 4}
-# G1 and G2 sit at VCM, so the pieces are read there
-PROBE_LEVEL = 0.55
-PROBE_V = 5e-3
 
 
 class NetlistError(simulate.SimulationError):
@@ -212,12 +210,13 @@ def piece_resistances(units, header, folder, name="unit_pieces"):
     distinct = sorted({_piece_key(piece) for pair in units.pairs for piece in pair[:2]})
     if not distinct:
         return {}
+    # read at VCM, where G1 and G2 sit
     deck = [f"* hoappg array unit pieces, {len(distinct)} distinct", f".include {header}"]
     for index, (model, parameters) in enumerate(distinct):
         values = " ".join(f"{key}={value}" for key, value in parameters)
         deck += [f"Xpiece{index} piece{index}_a piece{index}_b 0 {model} {values}",
-                 f"Vpiece{index}_a piece{index}_a 0 {PROBE_LEVEL + PROBE_V}",
-                 f"Vpiece{index}_b piece{index}_b 0 {PROBE_LEVEL}"]
+                 f"Vpiece{index}_a piece{index}_a 0 {PROBE_VCM + PROBE_V}",
+                 f"Vpiece{index}_b piece{index}_b 0 {PROBE_VCM}"]
     deck += [".control", "op"]
     for index in range(len(distinct)):
         deck += [f"let r_{index} = {PROBE_V} / abs(i(Vpiece{index}_a))", f'echo "r_{index} = $&r_{index}"']
