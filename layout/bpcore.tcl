@@ -226,6 +226,12 @@ set trim_arrays {G1 G2A G2B G3}
 set trim_signal {G1 W G2A X G2B X G3 Z}
 set trim_switch_nets {NB N4 N3 N2 N1 N0}
 
+# UNIT PIECES
+# Lengths of the xhigh_po and high_po pieces of a 525 kohm unit, x = 0.45
+# in xhigh_po, from the effective widths of the kit's cards. A piece's cell
+# reaches L/2 + 3.175 from its centre, its end pads L/2 + 0.975.
+set trim_unit_l {xhigh 32.05 high 289.25}
+
 # SWITCH SLOTS
 # Bit, NMOS fingers and finger width, PMOS fingers and finger width, gate of
 # the NMOS rows, gate of the PMOS row.
@@ -367,7 +373,7 @@ proc trim_inverter {name x y yp} {
 
 proc draw_bpcore_trim {} {
     global trim_map trim_mirror trim_ends trim_arrays trim_signal trim_switch_nets
-    global trim_slots trim_buses
+    global trim_slots trim_buses trim_unit_l
 
     load bpcore_trim
     box 0 0 0 0
@@ -474,9 +480,13 @@ proc draw_bpcore_trim {} {
     }
 
     # The xhigh piece shares the high_po piece's west guard ring edge.
-    set cxh [expr {$xh0 - 147.8}]
-    set cxx [expr {$cxh - 165.94}]
-    set xw0 [expr {$cxx - 19.2}]
+    set lx [dict get $trim_unit_l xhigh]
+    set lh [dict get $trim_unit_l high]
+    set cxh [expr {$xh0 - $lh / 2 - 3.175}]
+    set cxx [expr {$cxh - ($lh + $lx) / 2 - 5.29}]
+    set xw0 [expr {$cxx - $lx / 2 - 3.175}]
+    set reach_x [expr {$lx / 2 + 0.975}]
+    set reach_h [expr {$lh / 2 + 0.975}]
     set west_x {}
     set i 0
     foreach key [dict keys $west_pads] {
@@ -493,10 +503,10 @@ proc draw_bpcore_trim {} {
     # RESISTOR ROW
     # Each unit's two pieces join on m1 across the guard ring edge they share.
     trim_place sky130_fd_pr__res_xhigh_po_0p35 trim_resx $cxx $yrow turn \
-        w 0.35 l 32.05 nx [llength $units]
+        w 0.35 l $lx nx [llength $units]
     trim_place sky130_fd_pr__res_high_po_0p35 trim_resh $cxh $yrow turn \
-        w 0.35 l 289.25 nx [llength $units]
-    rect m3 [expr {$cxx - 18.75}] $ring_b [expr {$cxh + 147.35}] $ring_t
+        w 0.35 l $lh nx [llength $units]
+    rect m3 [expr {$cxx - $lx / 2 - 2.725}] $ring_b [expr {$cxh + $lh / 2 + 2.725}] $ring_t
 
     set n 0
     foreach u $units {
@@ -505,15 +515,15 @@ proc draw_bpcore_trim {} {
         if {[lindex $u 0] eq "D"} {
             # dummy ends to the guard ring
             set yr [expr {$y > $yrow ? $ring_t : $ring_b}]
-            foreach x [list [expr {$cxx - 17.0}] [expr {$cxx + 17.0}] \
-                    [expr {$cxh - 145.6}] [expr {$cxh + 145.6}]] {
+            foreach x [list [expr {$cxx - $reach_x}] [expr {$cxx + $reach_x}] \
+                    [expr {$cxh - $reach_h}] [expr {$cxh + $reach_h}]] {
                 trim_vwire li $x $y $yr 0.3
             }
             continue
         }
-        trim_hwire m1 $y [expr {$cxx + 17.0}] [expr {$cxh - 145.6}] 0.25
+        trim_hwire m1 $y [expr {$cxx + $reach_x}] [expr {$cxh - $reach_h}] 0.25
     }
-    foreach end {west east} dir {-1 1} cx [list $cxx $cxh] reach {17.0 145.6} {
+    foreach end {west east} dir {-1 1} cx [list $cxx $cxh] reach [list $reach_x $reach_h] {
         dict for {key list} [set ${end}_pads] {
             set x [dict get [set ${end}_x] $key]
             set ys {}
@@ -690,8 +700,8 @@ proc draw_bpcore_trim {} {
     # SUPPLIES
     # The resistor guard ring ties to VSS on the last east track.
     set x [expr {$xvss + 1.0}]
-    via_at li m1 [expr {$cxh + 146.0}] $ring_b 0.5
-    trim_hwire m1 $ring_b [expr {$cxh + 146.0}] $x 0.3
+    via_at li m1 [expr {$cxh + $lh / 2 + 1.375}] $ring_b 0.5
+    trim_hwire m1 $ring_b [expr {$cxh + $lh / 2 + 1.375}] $x 0.3
     via_at m1 m2 $x $ring_b 0.5
     trim_vwire m2 $x [expr {$ych0 - 1.0}] $ring_b 0.3
     via_at m2 m4 $x [expr {$ych0 - 1.0}] 0.8
