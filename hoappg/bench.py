@@ -20,6 +20,11 @@ WINDOW_PERIODS = 20
 START_S = 1.5e-3
 DEVICE_FLOOR_A = 0.05e-12
 SHARES_TOLERANCE = 0.02
+# The high_po pieces of the units must be as noisy in .noise as 4kT G of
+# their share, or the injection of the xhigh_po share alone counts too little.
+HIGH_PO_TOLERANCE = 0.2
+CORE_PATH = "xchip.xcore."
+ARRAY_PARTS = ("g1", "g2", "g3")
 
 
 def show(name, value):
@@ -71,12 +76,32 @@ def bench_mismatch(line, code):
 
 
 def bench_noise(line, code):
-    result = line.noise_at(code)
+    found, share = unit_share(line)
+    show("units_compensated", share.count)
+    show("x_xhigh", share.mean)
+    result = line.noise_at(code, share.mean)
     for part, (conductance, ratio) in result.parts.items():
         show(f"{part}_us", conductance * 1e6)
         show(f"{part}_transfer", ratio)
         show(f"{part}_pa", result.bodies[part] * 1e12)
     show("in_noise_pa", result.total * 1e12)
+
+    # high_po pieces of the units, from ngspice's own device noise
+    if found.pairs:
+        names = {high.name.lower() for _, high, _ in found.pairs}
+        pieces = [value for instance, value in result.devices.items()
+                  if instance.startswith(CORE_PATH) and instance.rsplit(".", 1)[-1] in names]
+        measured = math.sqrt(sum(value ** 2 for value in pieces))
+        expected = noise.body_shares(line.temperature(), {
+            part: (result.parts[part][0] * (1 - share.mean), result.parts[part][1]) for part in ARRAY_PARTS})
+        expected = math.sqrt(sum(value ** 2 for value in expected.values()))
+        show("high_po_pieces", len(pieces))
+        show("high_po_pa", measured * 1e12)
+        show("high_po_expected_pa", expected * 1e12)
+        if abs(measured / expected - 1) > HIGH_PO_TOLERANCE:
+            raise simulate.SimulationError(
+                f"the units' high_po pieces give {measured * 1e12:.4g} pA/rtHz in .noise "
+                f"against {expected * 1e12:.4g} from 4kT G")
 
     listed, rest = noise.ranked(result.devices, DEVICE_FLOOR_A)
     for instance, share in listed:
@@ -191,7 +216,7 @@ def bench_model(fixtures=()):
 
 
 def unit_share(line, search=False):
-    """The xhigh_po share of the array units that the run simulates."""
+    """The array units that the run simulates, and their xhigh_po share."""
     netlists = [line.netlist, *(simulate.ROOT / path for path in line.fixtures)]
     header = line.search_header if search else line.corner_header
     return units.measure(netlists, header, line.folder, f"unit_pieces_{'search' if search else 'corner'}")
@@ -202,7 +227,7 @@ def kit_coefficients(line, params):
     transistor runs lack, at the corner's temperature. The code is trimmed
     on the model fitted at 1.8 V and 27 C on the corner's process and held.
     """
-    share = unit_share(line)
+    _, share = unit_share(line)
     show("units_compensated", share.count)
     show("x_xhigh", share.mean)
     show("x_xhigh_spread", share.high - share.low)
@@ -214,7 +239,7 @@ def kit_coefficients(line, params):
         search_params, search_share = params, share
     else:
         search_params, _, _ = model.fit(line, search=True)
-        search_share = unit_share(line, search=True)
+        _, search_share = unit_share(line, search=True)
     search_law = units.kit_law(line.search_header.read_text(), search_share.mean)
     codes = model.bandpasses(line.folder, "model_kit_search",
                              [({**search_params, **search_law}, code) for code in trim.CODES], trim.SEARCH_TEMP)

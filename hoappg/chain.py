@@ -127,7 +127,7 @@ CORE_NODES = ["x", "y", "z", "w"]
 class NoiseResult(NamedTuple):
     total: float       # A/rtHz at IN
     parts: dict        # body part: (G, transfer against the photocurrent)
-    bodies: dict       # body part: A/rtHz at IN
+    bodies: dict       # body part: A/rtHz at IN of its res_xhigh_po bodies
     devices: dict      # instance: A/rtHz at IN, from .noise
 
 
@@ -278,15 +278,18 @@ wrdata {name}.txt h
     def trim(self):
         return trim.search(lambda c: self.bandpass(c, search=True).f0)
 
-    def noise_at(self, code, frequency=TONE_HZ):
+    def noise_at(self, code, xhigh_share, frequency=TONE_HZ):
         """Input-referred photocurrent noise in A/rtHz, with its shares.
 
         The body of res_xhigh_po is an expression-valued resistor, which
         ngspice's .noise treats as silent. Its thermal noise is therefore
         added here for Rf and the three arrays: each part's noise current
         4kT G is injected across it in AC runs at the same operating point,
-        with G read from a copy of the part biased at the same code. The
-        other devices' shares come from ngspice's own device noise.
+        with G read from a copy of the part biased at the same code. An
+        array unit holds xhigh_share of its resistance in res_xhigh_po and
+        the rest in res_high_po, whose body ngspice does make noisy, so the
+        arrays' injection is 4kT G xhigh_share. The other devices' shares
+        come from ngspice's own device noise.
 
         The injections are also swept over the .noise grid, and the spectrum
         with the bodies added at every point goes to noise_CODE_spectrum.txt.
@@ -335,17 +338,19 @@ echo "input_noise = $&input_noise"
         deck += 'echo "run_done = 1"\n.endc\n.end\n'
         figures = simulate.run(deck, self.folder, name)
         check_operating_point(figures, name)
+        silent = {part: conductance[f"g_{part}"] * (1 if part == "rf" else xhigh_share) for part in BODY_PARTS}
         parts = {part: (conductance[f"g_{part}"], figures[f"z_iinj_{part}"] / figures["z_iph"])
                  for part in BODY_PARTS}
+        injected = {part: (silent[part], ratio) for part, (_, ratio) in parts.items()}
         temperature = self.temperature()
-        self._write_spectrum(name, sources, conductance, temperature)
+        self._write_spectrum(name, sources, silent, temperature)
         return NoiseResult(
-            total=noise.with_body_noise(figures["input_noise"], temperature, parts),
+            total=noise.with_body_noise(figures["input_noise"], temperature, injected),
             parts=parts,
-            bodies=noise.body_shares(temperature, parts),
+            bodies=noise.body_shares(temperature, injected),
             devices=noise.device_shares(self.folder / f"{name}_devices.txt", frequency, figures["z_iph"]))
 
-    def _write_spectrum(self, name, sources, conductance, temperature):
+    def _write_spectrum(self, name, sources, silent, temperature):
         points = sweep_points(NOISE_POINTS_PER_DECADE)
         transfers = {source: acdata.read_wrdata(self.folder / f"{name}_{source.lower()}.txt", points,
                                                 AC_START, AC_STOP)
@@ -357,8 +362,7 @@ echo "input_noise = $&input_noise"
             if not all(math.isclose(point, hertz, rel_tol=1e-6) for point, _ in gains.values()):
                 raise simulate.SimulationError(f"{name}: AC and noise points differ at {hertz:g} Hz")
             photo = abs(gains["Iph"][1])
-            parts = {part: (conductance[f"g_{part}"], abs(gains[f"Iinj_{part}"][1]) / photo)
-                     for part in BODY_PARTS}
+            parts = {part: (silent[part], abs(gains[f"Iinj_{part}"][1]) / photo) for part in BODY_PARTS}
             total = noise.with_body_noise(devices, temperature, parts)
             lines.append(f"{hertz:.10e} {total:.10e} {devices:.10e}")
         (self.folder / f"{name}_spectrum.txt").write_text("\n".join(lines) + "\n")

@@ -248,8 +248,9 @@ def xhigh_share(units, resistances):
 
 
 def measure(paths, header, folder, name="unit_pieces"):
+    """The units of the files and their xhigh_po share."""
     units = find_units(paths)
-    return xhigh_share(units, piece_resistances(units, header, folder, name))
+    return units, xhigh_share(units, piece_resistances(units, header, folder, name))
 
 
 # KIT TEMPERATURE LAW

@@ -57,9 +57,10 @@ class Pieces(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "header.spice"
             path.write_text(header)
-            share = units.measure([CASES / "units_extracted.spice"], path, Path(folder))
+            found, share = units.measure([CASES / "units_extracted.spice"], path, Path(folder))
         # 7.37 kohm/um of xhigh_po against 1.0 kohm/um of high_po
         self.assertEqual(share.count, 1)
+        self.assertEqual(len(found.pairs), 1)
         self.assertAlmostEqual(share.mean, 0.45, delta=0.01)
 
 
