@@ -64,15 +64,10 @@ yield: model
 	$(call record_sim,model --corner slow_hot --samples $(MISMATCH_SAMPLES),mismatch)
 	$(PYTHON) -m hoappg.records yield --command "make yield" --jobs $(JOBS)
 
-# F0_TEMPERATURE_FLAGS=--schematic takes the core's units from its schematic
-# where the extraction still has the older ones.
-F0_TEMPERATURE_FLAGS ?=
-F0_TEMPERATURE_COMMAND := make f0-temperature$(if $(F0_TEMPERATURE_FLAGS), F0_TEMPERATURE_FLAGS=$(F0_TEMPERATURE_FLAGS))
-
 f0-temperature: model
-	$(call record_sim,model --corner slow_cold$(comma)fast --at vdd=1.8 --at temp=27 --samples 0 $(F0_TEMPERATURE_FLAGS),search)
-	$(call record_sim,model --corner tt$(comma)slow_cold$(comma)fast --at temp=0$(comma)27$(comma)70 --samples 0 $(F0_TEMPERATURE_FLAGS),temps)
-	$(PYTHON) -m hoappg.records temperature --command "$(F0_TEMPERATURE_COMMAND)" --jobs $(JOBS)
+	$(call record_sim,model --corner slow_cold$(comma)fast --at vdd=1.8 --at temp=27 --samples 0,search)
+	$(call record_sim,model --corner tt$(comma)slow_cold$(comma)fast --at temp=0$(comma)27$(comma)70 --samples 0,temps)
+	$(PYTHON) -m hoappg.records temperature --command "make f0-temperature" --jobs $(JOBS)
 
 # DC RANGE
 # The trim and thd benches at slow_cold and slow_hot over the DC

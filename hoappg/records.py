@@ -283,7 +283,10 @@ def write_temperature(rows, command, markdown):
             "xhigh_po's tc1 and tc2 on Rf and on the xhigh_po share x of every G1, G2 and G3 unit. The new units "
             "are those of the netlist that the runs simulated, with x from ngspice's own pieces; the old ones "
             "are single xhigh_po units (x = 1) on the same fits. The code is trimmed on the same model at 1.8 V "
-            "and 27 C and held, each kind of unit with its own code. Figures are after trim, from the model.", "",
+            "and 27 C and held, each kind of unit with its own code. Figures are after trim, from the model. "
+            "Note that the old columns reuse fits in which ngspice has already applied res_high_po's coefficient "
+            "to the high_po share of every unit, so at 70 C they read about 1.3 % lower, and at 0 C about 0.6 % "
+            "higher, than fits of single xhigh_po units would.", "",
             "| corner | tc1 (1/K) | units found | code new | code old | temperature (C) | x | f0 new (kHz) "
             "| f0 old (kHz) | f0 without coefficients (kHz) | Q new | gain new (dBohm) | gain old (dBohm) "
             "| f0 row, new | f0 row, old |",

@@ -1340,11 +1340,14 @@ proc draw_bpcore {} {
 
     # FLOORPLAN
     # The array's east edge meets the trim block's, where its W, Z and X
-    # tracks end.
+    # tracks end, unless a short resistor row would put the array over the
+    # switches and the TIN and VCM columns, which fill the block east of its
+    # origin and use metal3 and metal4.
     set width {pins {lassign [dict get $pins box] x0 y0 x1 y1; expr {$x1 - $x0}}}
     set height {pins {lassign [dict get $pins box] x0 y0 x1 y1; expr {$y1 - $y0}}}
     set trim_x 13.0
-    set caps_x [expr {$trim_x + [apply $width $trim_pins] - [apply $width $caps_pins]}]
+    set switches [expr {[lindex [dict get $trim_pins box] 2] + 2.0}]
+    set caps_x [expr {$trim_x + max([apply $width $trim_pins] - [apply $width $caps_pins], $switches)}]
     set east_x [expr {$caps_x + [apply $width $caps_pins] + 3.0}]
     set east_tracks [dict create X $east_x Y [expr {$east_x + 4.0}] Z [expr {$east_x + 8.0}] W [expr {$east_x + 12.0}]]
     set mcfoa_x [expr {$east_x + 17.0}]
