@@ -17,32 +17,47 @@ part of CI.
 
 ## Results
 
-All figures come from the schematic of the second revision, from one run
-of `make crossings` (7 minutes on two jobs). THD is after trim, at the code
-the trim procedure found at 1.8 V and 27 C on the corner's process and
-passives; the other benches run at the nominal code or, for tia_loop, at
-codes 0 and 31.
+All figures come from one run of `make crossings` on commit 4e9e563, with
+the compensated array units drawn (22 minutes on two jobs). The views
+differ by bench:
 
-| Bench, figure | ss_rc_low_cold | ss_rc_low_hot | ff_rc_high_hot | slow_cold | Row |
-|---|---|---|---|---|---|
-| thd, THD at 0.4 Vpp (dBc) | -53.6 (code 3) | -53.2 (code 3) | -49.7 (code 26) | -57.0 (code 26) | -40 |
-| thd, TIA_OUT peak (V) | 1.352 | 1.356 | 1.337 | 1.376 | |
-| thd, Z peak (V) | 1.265 | 1.274 | 1.232 | 1.265 | |
-| tia_loop, phase margin, worse code (deg) | 56.4 | 52.6 | 69.0 | 72.0 | 50 |
-| tia_loop, closed-loop bandwidth (MHz) | 2.63 | 2.52 | 1.52 | 1.57 | 1 |
-| core_ac, Q of the core at code 13 | 1.045 | 1.078 | 0.975 | 0.955 | 0.88 to 1.12 |
-| core_ac, OUT against VCM (mV) | -0.9 | -0.2 | 1.4 | -0.3 | -100 to 100 |
-| follower_loop, worst phase margin (deg) | 71.4 | 67.3 | 73.4 | 72.3 | 45 |
-| follower_loop, VCM (V) | 0.527 | 0.575 | 0.576 | 0.527 | |
-| follower_loop, VCM at 100 kHz (ohm) | 41 | 53 | 52 | 41 | |
-| power, supply power (uW) | 185.7 | 186.2 | 186.7 | 185.4 | |
+- thd, core_ac and power simulate the core from its extraction (Magic,
+  capacitance only), with the TIA, the references and the bias from their
+  schematics.
+- tia_loop runs the TIA's schematic with the G3 array's schematic as its
+  load, and follower_loop the followers' and the reference buffer's
+  schematics with each node's wiring capacitance from the extraction,
+  because a loop cannot be broken inside an extraction.
+
+THD is after trim, at the code the trim procedure found at 1.8 V and 27 C on
+the corner's process and passives; the other benches run at the nominal
+code or, for tia_loop, at codes 0 and 31. The last column gives the worst
+crossing of the previous run, on the schematic before the layout with
+single res_xhigh_po units.
+
+| Bench, figure | ss_rc_low_cold | ss_rc_low_hot | ff_rc_high_hot | slow_cold | Row | Before the layout |
+|---|---|---|---|---|---|---|
+| thd, THD at 0.4 Vpp (dBc) | -50.7 (code 3) | -51.5 (code 3) | -49.4 (code 27) | -54.1 (code 25) | -40 | -49.7 |
+| thd, TIA_OUT peak (V) | 1.354 | 1.358 | 1.338 | 1.377 | | 1.376 |
+| thd, Z peak (V) | 1.275 | 1.281 | 1.236 | 1.274 | | 1.274 |
+| tia_loop, phase margin, worse code (deg) | 56.4 | 52.6 | 68.8 | 71.9 | 50 | 52.6 |
+| tia_loop, closed-loop bandwidth (MHz) | 2.63 | 2.52 | 1.52 | 1.57 | 1 | 1.52 |
+| core_ac, Q of the core at code 13 | 1.055 | 1.082 | 0.969 | 0.959 | 0.88 to 1.12 | 0.955 to 1.078 |
+| core_ac, OUT against VCM (mV) | 4.7 | 5.2 | 9.7 | 7.8 | -100 to 100 | 1.4 |
+| follower_loop, worst phase margin (deg) | 71.4 | 67.3 | 72.7 | 72.1 | 45 | 67.3 |
+| follower_loop, VCM at 100 kHz (ohm) | 41 | 53 | 52 | 41 | | 53 |
+| power, VCM (V) | 0.527 | 0.575 | 0.569 | 0.519 | | |
+| power, supply power (uW) | 185.1 | 185.7 | 186.0 | 184.8 | | 186.7 |
 
 Every block works at every crossing and meets the rows that apply to it
 there, so no crossing needed a mend or an own row. The tightest cases are:
 
 - The W follower's top at ff_rc_high_hot, which review finding T4 named.
-  THD there is -49.7 dBc against -52.8 at slow_hot, and it misses only the
-  stretch goal of -50 dBc.
+  THD there is -49.4 dBc, and it misses only the stretch goal of -50 dBc.
+  With the extracted core THD is 0.3 to 3 dB worse than on the schematic
+  before the layout at every crossing (-50.7 against -53.6 dBc at
+  ss_rc_low_cold, -54.1 against -57.0 at slow_cold), still 9 dB or more
+  inside the row.
 - The TIA's margin at ss_rc_low_hot, 52.6 deg, where the low passives put
   the Rf Cf zero highest. The tia_pm row judges slow_cold and slow_hot
   only.
