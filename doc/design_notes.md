@@ -486,6 +486,68 @@ from block runs of the chain (core from its extraction):
   1.21 MHz at tt (tia_loop, schematic), too close to the row to rely on.
   The fault is now Cf sized at half the MIM density.
 
+## Resistor coefficients in the model
+
+The model carries res_xhigh_po's body tc1 and tc2 from the kit's card at
+the run's res corner on Rf and on the xhigh_po share x of every unit, so a
+unit's resistance at temperature is R_fit (x s(T) + 1 - x), where R_fit is
+what the fit read from the transistor runs and s(T) the xhigh_po law about
+the card's tnom of 25 C. Nothing is added for the high_po share, because
+ngspice already applied its coefficient in the runs the model is fitted
+from. The model bench finds the units in the netlist it simulates (each
+res_xhigh_po piece in series with one res_high_po piece through a node that
+only they touch), reads each piece's resistance from ngspice at the corner,
+and prints x with f0 and gain at the corner's temperature, the code trimmed
+on the model fitted at 1.8 V and 27 C and held. The own rows f0_kit_tc and
+gain_kit_tc hold them to the specification's f0 and gain limits.
+
+- On the extraction at slow_hot the bench found 96 units with x = 0.455,
+  trimmed the model to code 25 (99.55 kHz at 27 C) and gave 102.87 kHz,
+  +3.3 %, and 100.5 dBohm at 70 C (`signoff sim signoff/hoappg.toml model
+  --corner slow_hot` on 158549d, model). With the single units the same
+  bench gave 111.2 kHz there.
+- `make f0-temperature` (doc/f0_temperature.md) gives +2.8 to +3.6 % at
+  70 C and -2.0 to -2.5 % at 0 C from the 27 C value, against +9.0 to
+  +10.2 % and -5.4 to -6.0 % for single xhigh_po units on the same fits.
+- The unit finder first paired the pieces at every joint that only two
+  pieces touch, which pairs a string's pieces twice (NB1 of garray_n joins
+  one unit's high_po piece to the next unit's xhigh piece). Pieces are now
+  paired along each chain from one end. The extraction puts a parasitic
+  capacitor on every joint, so capacitors do not count as touching a node.
+
+## Noise of the compensated units
+
+ngspice gives res_high_po's body its thermal noise in .noise but leaves
+res_xhigh_po's silent, so the noise bench now injects 4kT x G across each
+array, the xhigh_po share alone, with x from the same unit finder. It also
+prints the shares of the units' high_po pieces from ngspice's device noise
+against 4kT (1 - x) G, and fails when they differ by more than 20 %.
+
+- At slow_hot on the extraction (noise bench, after trim, 158549d): x =
+  0.455, the high_po pieces give 0.367 pA/rtHz at IN against 0.368 from
+  4kT (1 - x) G, the injected xhigh_po bodies of G1, G2 and G3 0.166, 0.237
+  and 0.170 pA/rtHz, and the input noise is 1.557 pA/rtHz, against 1.55
+  with the single units.
+
+## Planted unit fault
+
+The fault for the new rows draws every unit with x = 0.83, the 0.17 that
+cancels tc1 given to the wrong piece, at the same 525 kohm
+(tests/faults/unit_split_reversed.patch, on the layout script).
+
+- The first cut of the patch changed the two piece lengths alone. The row
+  became 174 um shorter, the top level still put the array's east edge on
+  the trim block's, and the array fell over the trim switches and the TIN
+  and VCM columns, so the extraction shorted TIN, VCM, VDD and VSS. The
+  array's west edge now stays east of the trim block's switches and
+  columns, and the trim row's two cells are placed from the two piece
+  lengths, which are one setting. The nominal GDS is unchanged (KLayout's
+  layout diff against the GDS before the change).
+- With the patch the model bench read x = 0.83 and f0_kit_tc 109.14 kHz
+  at slow_hot, +8.7 % from 100.39 kHz at 27 C, where the row holds 108
+  kHz; tt, at 27 C, reads 100.54 kHz (`signoff sim signoff/hoappg.toml
+  model --corner tt,slow_hot` on the patched copy of bd9dac1, model).
+
 ## DC photocurrent range
 
 - A sweep of the DC photocurrent from 0 to 2 uA (`make dc-range`,
