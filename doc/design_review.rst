@@ -201,3 +201,59 @@ doc/design_notes.md and doc/crossings.md.
        and Z, so the copy drains follow X and W at every corner.
      - crossing at ff, 70 C, 1.62 V; thd; follower_loop at fast
      - yes; -49.7 dBc at the crossing
+
+Findings of the review of the third revision
+--------------------------------------------
+
+The third revision compensates the array units' temperature coefficient,
+adds the ambient-light cancellation (ALC) loop and draws the rest of the
+macro. The compensated units are built. U1 to U3 concern the ALC, which is
+not built yet, so their runs are not made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Made
+   * - U1
+     - With TIA_OUT held at VREF, G3 and G2 carry no DC and the X shunt and
+       Z copy fall to 3.3 uA at the signal peak: -42.3 dBc at slow_cold.
+     - blocks the THD budget
+     - The ALC holds TIA_OUT at VREF plus 1 uA across a replica of Rf.
+     - thd with the ALC on; THD with a photocurrent that never goes below
+       zero; `make dc-range` to 10 uA; crossings
+     - no; the ALC is not built
+   * - U2
+     - The ALC's high-pass breaks the model's TIA fit (Cf fits negative) and
+       reads tia_bw's reference 1 to 7 dB low.
+     - blocks model_f0, hides a tia_bw miss
+     - The fit and tia_loop hold the ALC's gate; its unity-gain frequency is
+       fitted on its own.
+     - model at four corners; tia_loop with the ALC on
+     - no; the ALC is not built
+   * - U3
+     - The integrator slews at about 0.33 V/ms, so a 0 to 10 uA step takes 1.7
+       to 3 ms, and stepping down the source's 10 uA exceeds the TIA's 9 uA
+       sink.
+     - blocks ALC settling, function
+     - Integrator capacitor on VDD, a slew path that does not scale with
+       gm, and a TIA sink of 14 uA or more.
+     - ALC step bench; tone with TIA_OUT printed; power
+     - no; the ALC is not built
+   * - U4
+     - Units sized from drawn widths are 621 kohm, not 525, so f0 falls 15 %
+       and the slow corners run out of trim. At res high x = 1/2 moves f0
+       +4.4 % at 70 C, over the +-4 % budget, and the longer poly does not
+       fit the area.
+     - blocks the trim range at slow, costs area
+     - Units sized from the cards' effective widths, 32.05 um of
+       res_xhigh_po and 289.25 um of res_high_po (x = 0.45), and the
+       capacitor array over the resistor row.
+     - trim_map spans at the slow corners; f0_kit_tc and gain_kit_tc at
+       every corner; `make f0-temperature`; bpcore.area_um2
+     - MADE_U4
