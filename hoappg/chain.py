@@ -20,6 +20,10 @@ OUT_PEAK_V = 0.2     # 0.4 Vpp at OUT
 PHOTO_DC = 1e-6     # A, unless the corner's header sets .param photo_dc
 START_CODE = 16
 START_S = 0.3e-3
+# Without a largest step, ngspice takes the smaller of tstep and a fiftieth
+# of the saved span, which held the start ramp to 80 ns. Every transient here
+# therefore names its own.
+START_STEP_S = 2e-6
 VCM_TOLERANCE = 0.025
 
 
@@ -198,19 +202,20 @@ class Chain:
         ramp at the same header, 0.3 ms on. VCM is then still settling
         through its filter, but the state is near enough for Newton to
         converge from it. The code is the middle one; the state moves little
-        with it.
+        with it. A search at the corner's own supply and temperature (tt)
+        shares the corner's ramp.
         """
-        key = "search" if search else "corner"
+        key = "search" if search and not self._search_is_corner() else "corner"
         if key in self._starts:
             return self._starts[key]
-        header = self.search_header if search else self.corner_header
+        header = self.search_header if key == "search" else self.corner_header
         name = f"start_{key}"
         deck = _head(f"hoappg chain start from a supply ramp, {key} header", header, self.netlist,
                      START_CODE, fixtures=self.fixtures)
         deck += f"""Vdd VDD 0 pwl(0 0 20u {{vdd}})
 Iph IN 0 dc {self.photo_dc}
 .control
-tran 2u {START_S} {START_S - 4e-6} uic
+tran {START_STEP_S:g} {START_S} {START_S - 2 * START_STEP_S} {START_STEP_S:g} uic
 set filetype=ascii
 write {name}.raw
 echo "run_done = 1"
@@ -224,6 +229,9 @@ echo "run_done = 1"
         path.write_text("* state after the supply ramp, written by hoappg.chain\n" + "\n".join(lines) + "\n")
         self._starts[key] = path
         return path
+
+    def _search_is_corner(self):
+        return self.search_header.read_text() == self.corner_header.read_text()
 
     def head(self, title, code, search=False):
         """The start of a deck of this chain at the code, from its ramp state."""

@@ -2,6 +2,7 @@ import shutil
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 from hoappg import chain, simulate
 
@@ -56,3 +57,43 @@ class FailedRuns(unittest.TestCase):
         deck = "* no end marker\nR1 a 0 1k\nI1 0 a 1m\n.control\nop\necho \"v_a = 1\"\n.endc\n.end\n"
         with self.assertRaises(simulate.SimulationError):
             simulate.run(deck, folder, "cut")
+
+
+class StartRamp(unittest.TestCase):
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.folder = Path(folder.name)
+        self.decks = []
+
+    def fake_run(self, deck, folder, name, osdi=()):
+        self.decks.append((name, deck))
+        return {"run_done": 1}
+
+    def chain(self, header):
+        return chain.Chain(header, self.folder / "cells.spice", self.folder)
+
+    def test_start_ramp_names_its_step(self):
+        line = self.chain((CASES / "sample_header.spice").read_text())
+        with mock.patch.object(simulate, "run", self.fake_run), \
+                mock.patch.object(chain, "read_last_voltages", return_value={"vcm": 0.5}):
+            line.start()
+        tran = [row for row in self.decks[0][1].splitlines() if row.startswith("tran ")]
+        self.assertEqual(tran, [f"tran 2e-06 {chain.START_S} {chain.START_S - 4e-6} 2e-06 uic"])
+
+    def test_one_ramp_when_the_search_is_at_the_corner(self):
+        header = (CASES / "sample_header.spice").read_text()
+        header = header.replace(".temp 70", ".temp 27").replace("vdd=1.62", "vdd=1.8")
+        line = self.chain(header)
+        with mock.patch.object(simulate, "run", self.fake_run), \
+                mock.patch.object(chain, "read_last_voltages", return_value={"vcm": 0.5}):
+            self.assertEqual(line.start(search=True), line.start())
+        self.assertEqual([name for name, _ in self.decks], ["start_corner"])
+
+    def test_two_ramps_when_the_corner_differs(self):
+        line = self.chain((CASES / "sample_header.spice").read_text())
+        with mock.patch.object(simulate, "run", self.fake_run), \
+                mock.patch.object(chain, "read_last_voltages", return_value={"vcm": 0.5}):
+            line.start(search=True)
+            line.start()
+        self.assertEqual(sorted(name for name, _ in self.decks), ["start_corner", "start_search"])
