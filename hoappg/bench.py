@@ -12,12 +12,20 @@ from . import biquad, chain, model, noise, simulate, spectrum, trim
 
 LIMITS = simulate.ROOT / "signoff" / "hoappg.limits.toml"
 TONE_PEAK_A = 0.5e-6
-SETTLE_S = 300e-6
 WINDOW_PERIODS = 20
-# VCM settles through its 1.7 kHz stack filter, within 25 mV by about
-# 0.45 ms at the slowest corner, and the tone is read 1.5 ms after the
-# supply ramp.
-START_S = 1.5e-3
+# 100 ns reads the tone's gain within 0.005 dB, and VCM within 0.01 mV, of
+# a 20 ns run.
+TONE_STEP_S = 100e-9
+# THD moves by 0.09 dB between 20 and 50 ns steps, so it keeps 20 ns. It
+# reads the same from any window that opens 100 us or more into the tone.
+THD_STEP_S = 20e-9
+SETTLE_S = 100e-6
+# VCM settles through its stack filter with a time constant of about
+# 0.12 ms, within 25 mV by 0.45 ms at the slowest corner and within 0.05 mV
+# of its level by 1.2 ms, where the tone is read. A VCM still moving then is
+# read again from LATE_START_S, the most that the vcm_start row allows.
+START_S = 1.2e-3
+LATE_START_S = 1.5e-3
 DEVICE_FLOOR_A = 0.05e-12
 SHARES_TOLERANCE = 0.02
 
@@ -98,7 +106,7 @@ def bench_thd(line, code):
     stop = SETTLE_S + WINDOW_PERIODS / chain.TONE_HZ
     wave, figures = line.transient(
         "thd", code, f"dc {line.photo_dc} sin({line.photo_dc} {amplitude:.6g} {chain.TONE_HZ:g})",
-        stop, SETTLE_S, probes=[("tia_out", "v(xchip.tia_out)"), ("z", "v(xchip.xcore.z)")])
+        stop, SETTLE_S, THD_STEP_S, probes=[("tia_out", "v(xchip.tia_out)"), ("z", "v(xchip.xcore.z)")])
     distortion, fundamental = spectrum.thd(wave, chain.TONE_HZ, WINDOW_PERIODS)
     show("out_peak_v", fundamental)
     show("thd_dbc", distortion)
@@ -107,11 +115,17 @@ def bench_thd(line, code):
 
 
 def bench_tone(line, code):
-    stop = START_S + WINDOW_PERIODS / chain.TONE_HZ
-    wave, figures = line.transient(
-        "tone", code, f"dc 0 sin({line.photo_dc} {TONE_PEAK_A:g} {chain.TONE_HZ:g})",
-        stop, START_S, ramp=True)
+    for name, start in (("tone", START_S), ("tone_late", LATE_START_S)):
+        stop = start + WINDOW_PERIODS / chain.TONE_HZ
+        wave, figures = line.transient(
+            name, code, f"dc 0 sin({line.photo_dc} {TONE_PEAK_A:g} {chain.TONE_HZ:g})",
+            stop, start, TONE_STEP_S, ramp=True)
+        if figures["vcm_start_us"] < 1e6 * start:
+            break
+        print(f"tone: VCM settled at {figures['vcm_start_us']:.6g} us, inside the window from "
+              f"{1e6 * start:g} us", file=sys.stderr)
     amplitude = abs(spectrum.harmonic(wave, chain.TONE_HZ, WINDOW_PERIODS))
+    show("window_us", 1e6 * start)
     show("vcm_start_us", figures["vcm_start_us"])
     show("vcm_v", figures["vcm_v"])
     show("out_tone_v", amplitude)

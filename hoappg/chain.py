@@ -374,8 +374,11 @@ echo "input_noise = $&input_noise"
             raise simulate.SimulationError("corner header has no .temp line")
         return float(match.group(1))
 
-    def transient(self, name, code, photocurrent, stop, start, ramp=False, probes=()):
-        """v(OUT) - v(VCM) after start, evenly sampled, and the probes' extremes."""
+    def transient(self, name, code, photocurrent, stop, start, step, ramp=False, probes=()):
+        """v(OUT) - v(VCM) after start, sampled every step, and the probes' extremes.
+
+        step is also the largest time step that ngspice may take.
+        """
         supply = ("Vdd VDD 0 pwl(0 0 20u {vdd})" if ramp else "Vdd VDD 0 {vdd}")
         deck = _head(f"hoappg chain transient {name}, code {code}", self.corner_header, self.netlist, code,
                      None if ramp else self.start(), fixtures=self.fixtures)
@@ -383,7 +386,7 @@ echo "input_noise = $&input_noise"
         # From a ramp the whole run is kept, so that the start-up of VCM can
         # be timed against its level after start, where the figures below
         # come from.
-        deck += f"tran 20n {stop} {0 if ramp else start}{' uic' if ramp else ''}\n"
+        deck += f"tran {step:g} {stop} {0 if ramp else start} {step:g}{' uic' if ramp else ''}\n"
         deck += f"meas tran vcm_v avg v(VCM) from={start}\necho \"vcm_v = $&vcm_v\"\n"
         if ramp:
             deck += (f"let vcm_off = abs(v(VCM) - vcm_v) - {VCM_TOLERANCE}\n"
