@@ -162,7 +162,8 @@ def bench_core_ac(fixtures=()):
 def bench_trim_map(fixtures=()):
     """f0 at every code against f0 at the nominal code, at the corner itself."""
     line = signed_off_chain(fixtures)
-    f0 = [line.bandpass(code).f0 for code in range(32)]
+    responses = line.responses(list(trim.CODES))
+    f0 = [biquad.measure_bandpass(responses[code]).f0 for code in trim.CODES]
     nominal = f0[trim.NOMINAL_CODE]
     for code, value in enumerate(f0):
         show(f"f0_khz_code{code}", value / 1e3)

@@ -158,12 +158,16 @@ def read_input_noise(path, points):
     return data
 
 
-def operating_point_lines():
+def operating_point_lines(suffix=""):
     lines = "op\nlet vcm_op = v(VCM)\nlet out_op = v(OUT)\nlet tia_out_op = v(xchip.tia_out)\n"
-    lines += 'echo "vcm_v = $&vcm_op"\necho "out_v = $&out_op"\necho "tia_out_v = $&tia_out_op"\n'
+    lines += (f'echo "vcm_v{suffix} = $&vcm_op"\necho "out_v{suffix} = $&out_op"\n'
+              f'echo "tia_out_v{suffix} = $&tia_out_op"\n')
     for node in CORE_NODES:
-        lines += f'let {node}_op = v(xchip.xcore.{node})\necho "core_{node}_v = $&{node}_op"\n'
+        lines += f'let {node}_op = v(xchip.xcore.{node})\necho "core_{node}_v{suffix} = $&{node}_op"\n'
     return lines
+
+
+OPERATING_POINT_NAMES = ["vcm_v", "out_v", "tia_out_v"] + [f"core_{node}_v" for node in CORE_NODES]
 
 
 def check_operating_point(figures, where):
@@ -276,6 +280,33 @@ wrdata {name}.txt h
         data = acdata.read_wrdata(self.folder / f"{name}.txt", points, AC_START, AC_STOP)
         tia_data = acdata.read_wrdata(self.folder / f"{name}_tia_out.txt", points, AC_START, AC_STOP) if tia else None
         return data, figures, tia_data
+
+    def responses(self, codes, search=False):
+        """Transimpedance at each code, {code: [(Hz, complex ohm)]}, from one run.
+
+        alterparam and reset move the trim pins from code to code, so the
+        netlist and the kit's models are read once. Each code's operating
+        point is checked as in response().
+        """
+        header = self.search_header if search else self.corner_header
+        name = f"ac_{'search' if search else 'corner'}_codes"
+        deck = _head(f"hoappg chain AC, codes {codes[0]} to {codes[-1]}", header, self.netlist, codes[0],
+                     self.start(search), fixtures=self.fixtures)
+        deck += f"Vdd VDD 0 {{vdd}}\nIph IN 0 dc {self.photo_dc} ac 1\n.control\n"
+        deck += "set wr_singlescale\nset wr_vecnames\n"
+        for code in codes:
+            deck += f"alterparam code={code}\nreset\n{operating_point_lines(f'_code{code}')}"
+            deck += f"ac dec {AC_POINTS_PER_DECADE} {AC_START} {AC_STOP}\nlet h = v(OUT) - v(VCM)\n"
+            deck += f"wrdata {name}_{code}.txt h\ndestroy all\n"
+        deck += 'echo "run_done = 1"\n.endc\n.end\n'
+        figures = simulate.run(deck, self.folder, name)
+        points = sweep_points(AC_POINTS_PER_DECADE)
+        data = {}
+        for code in codes:
+            level = {key: figures[f"{key}_code{code}"] for key in OPERATING_POINT_NAMES if f"{key}_code{code}" in figures}
+            check_operating_point(level, f"AC at code {code}")
+            data[code] = acdata.read_wrdata(self.folder / f"{name}_{code}.txt", points, AC_START, AC_STOP)
+        return data
 
     def bandpass(self, code, search=False):
         return biquad.measure_bandpass(self.response(code, search))

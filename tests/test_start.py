@@ -1,10 +1,11 @@
+import re
 import shutil
 import tempfile
 import unittest
 from pathlib import Path
 from unittest import mock
 
-from hoappg import chain, simulate
+from hoappg import biquad, chain, simulate
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -97,3 +98,49 @@ class StartRamp(unittest.TestCase):
             line.start(search=True)
             line.start()
         self.assertEqual(sorted(name for name, _ in self.decks), ["start_corner", "start_search"])
+
+
+class SharedRun(unittest.TestCase):
+    """Several codes read in one run, each with its own operating point."""
+
+    LEVELS = {"vcm_v": 0.55, "out_v": 0.56, "tia_out_v": 1.07,
+              "core_x_v": 0.5, "core_y_v": 1.0, "core_z_v": 1.07, "core_w_v": 0.55}
+
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.folder = Path(folder.name)
+        self.decks = []
+        self.bad_code = None
+
+    def fake_run(self, deck, folder, name, osdi=()):
+        self.decks.append((name, deck))
+        if name.startswith("start_"):
+            return {"run_done": 1}
+        figures = {"run_done": 1}
+        for code in re.findall(r"(?m)^alterparam code=(\d+)$", deck):
+            for key, value in self.LEVELS.items():
+                figures[f"{key}_code{code}"] = 3.0 if key == "core_x_v" and int(code) == self.bad_code else value
+            shutil.copy(CASES / "biquad_100k_q1.txt", Path(folder) / f"{name}_{code}.txt")
+        return figures
+
+    def responses(self, codes):
+        line = chain.Chain((CASES / "sample_header.spice").read_text(), self.folder / "cells.spice", self.folder)
+        with mock.patch.object(simulate, "run", self.fake_run), \
+                mock.patch.object(chain, "read_last_voltages", return_value={"vcm": 0.5}):
+            return line.responses(codes)
+
+    def test_one_run_for_every_code(self):
+        data = self.responses([3, 11, 12])
+        self.assertEqual(sorted(data), [3, 11, 12])
+        self.assertEqual([name for name, _ in self.decks], ["start_corner", "ac_corner_codes"])
+        deck = self.decks[1][1]
+        self.assertEqual(re.findall(r"(?m)^alterparam code=(\d+)$", deck), ["3", "11", "12"])
+        self.assertEqual(deck.count("\nreset\n"), 3)
+        self.assertIn('echo "core_w_v_code11 = $&w_op"', deck)
+        self.assertAlmostEqual(biquad.measure_bandpass(data[11]).f0, 100e3, delta=50)
+
+    def test_false_operating_point_at_one_code_fails(self):
+        self.bad_code = 11
+        with self.assertRaises(simulate.SimulationError):
+            self.responses([3, 11, 12])
