@@ -20,6 +20,10 @@ OUT_PEAK_V = 0.2     # 0.4 Vpp at OUT
 PHOTO_DC = 1e-6     # A, unless the corner's header sets .param photo_dc
 START_CODE = 16
 START_S = 0.3e-3
+# Without a largest step, ngspice takes the smaller of tstep and a fiftieth
+# of the saved span, which held the start ramp to 80 ns. Every transient here
+# therefore names its own.
+START_STEP_S = 2e-6
 VCM_TOLERANCE = 0.025
 
 
@@ -154,12 +158,16 @@ def read_input_noise(path, points):
     return data
 
 
-def operating_point_lines():
+def operating_point_lines(suffix=""):
     lines = "op\nlet vcm_op = v(VCM)\nlet out_op = v(OUT)\nlet tia_out_op = v(xchip.tia_out)\n"
-    lines += 'echo "vcm_v = $&vcm_op"\necho "out_v = $&out_op"\necho "tia_out_v = $&tia_out_op"\n'
+    lines += (f'echo "vcm_v{suffix} = $&vcm_op"\necho "out_v{suffix} = $&out_op"\n'
+              f'echo "tia_out_v{suffix} = $&tia_out_op"\n')
     for node in CORE_NODES:
-        lines += f'let {node}_op = v(xchip.xcore.{node})\necho "core_{node}_v = $&{node}_op"\n'
+        lines += f'let {node}_op = v(xchip.xcore.{node})\necho "core_{node}_v{suffix} = $&{node}_op"\n'
     return lines
+
+
+OPERATING_POINT_NAMES = ["vcm_v", "out_v", "tia_out_v"] + [f"core_{node}_v" for node in CORE_NODES]
 
 
 def check_operating_point(figures, where):
@@ -201,19 +209,20 @@ class Chain:
         ramp at the same header, 0.3 ms on. VCM is then still settling
         through its filter, but the state is near enough for Newton to
         converge from it. The code is the middle one; the state moves little
-        with it.
+        with it. A search at the corner's own supply and temperature (tt)
+        shares the corner's ramp.
         """
-        key = "search" if search else "corner"
+        key = "search" if search and not self._search_is_corner() else "corner"
         if key in self._starts:
             return self._starts[key]
-        header = self.search_header if search else self.corner_header
+        header = self.search_header if key == "search" else self.corner_header
         name = f"start_{key}"
         deck = _head(f"hoappg chain start from a supply ramp, {key} header", header, self.netlist,
                      START_CODE, fixtures=self.fixtures)
         deck += f"""Vdd VDD 0 pwl(0 0 20u {{vdd}})
 Iph IN 0 dc {self.photo_dc}
 .control
-tran 2u {START_S} {START_S - 4e-6} uic
+tran {START_STEP_S:g} {START_S} {START_S - 2 * START_STEP_S} {START_STEP_S:g} uic
 set filetype=ascii
 write {name}.raw
 echo "run_done = 1"
@@ -227,6 +236,9 @@ echo "run_done = 1"
         path.write_text("* state after the supply ramp, written by hoappg.chain\n" + "\n".join(lines) + "\n")
         self._starts[key] = path
         return path
+
+    def _search_is_corner(self):
+        return self.search_header.read_text() == self.corner_header.read_text()
 
     def head(self, title, code, search=False):
         """The start of a deck of this chain at the code, from its ramp state."""
@@ -271,6 +283,33 @@ wrdata {name}.txt h
         data = acdata.read_wrdata(self.folder / f"{name}.txt", points, AC_START, AC_STOP)
         tia_data = acdata.read_wrdata(self.folder / f"{name}_tia_out.txt", points, AC_START, AC_STOP) if tia else None
         return data, figures, tia_data
+
+    def responses(self, codes, search=False):
+        """Transimpedance at each code, {code: [(Hz, complex ohm)]}, from one run.
+
+        alterparam and reset move the trim pins from code to code, so the
+        netlist and the kit's models are read once. Each code's operating
+        point is checked as in response().
+        """
+        header = self.search_header if search else self.corner_header
+        name = f"ac_{'search' if search else 'corner'}_codes"
+        deck = _head(f"hoappg chain AC, codes {codes[0]} to {codes[-1]}", header, self.netlist, codes[0],
+                     self.start(search), fixtures=self.fixtures)
+        deck += f"Vdd VDD 0 {{vdd}}\nIph IN 0 dc {self.photo_dc} ac 1\n.control\n"
+        deck += "set wr_singlescale\nset wr_vecnames\n"
+        for code in codes:
+            deck += f"alterparam code={code}\nreset\n{operating_point_lines(f'_code{code}')}"
+            deck += f"ac dec {AC_POINTS_PER_DECADE} {AC_START} {AC_STOP}\nlet h = v(OUT) - v(VCM)\n"
+            deck += f"wrdata {name}_{code}.txt h\ndestroy all\n"
+        deck += 'echo "run_done = 1"\n.endc\n.end\n'
+        figures = simulate.run(deck, self.folder, name)
+        points = sweep_points(AC_POINTS_PER_DECADE)
+        data = {}
+        for code in codes:
+            level = {key: figures[f"{key}_code{code}"] for key in OPERATING_POINT_NAMES if f"{key}_code{code}" in figures}
+            check_operating_point(level, f"AC at code {code}")
+            data[code] = acdata.read_wrdata(self.folder / f"{name}_{code}.txt", points, AC_START, AC_STOP)
+        return data
 
     def bandpass(self, code, search=False):
         return biquad.measure_bandpass(self.response(code, search))
@@ -373,8 +412,11 @@ echo "input_noise = $&input_noise"
             raise simulate.SimulationError("corner header has no .temp line")
         return float(match.group(1))
 
-    def transient(self, name, code, photocurrent, stop, start, ramp=False, probes=()):
-        """v(OUT) - v(VCM) after start, evenly sampled, and the probes' extremes."""
+    def transient(self, name, code, photocurrent, stop, start, step, ramp=False, probes=()):
+        """v(OUT) - v(VCM) after start, sampled every step, and the probes' extremes.
+
+        step is also the largest time step that ngspice may take.
+        """
         supply = ("Vdd VDD 0 pwl(0 0 20u {vdd})" if ramp else "Vdd VDD 0 {vdd}")
         deck = _head(f"hoappg chain transient {name}, code {code}", self.corner_header, self.netlist, code,
                      None if ramp else self.start(), fixtures=self.fixtures)
@@ -382,7 +424,7 @@ echo "input_noise = $&input_noise"
         # From a ramp the whole run is kept, so that the start-up of VCM can
         # be timed against its level after start, where the figures below
         # come from.
-        deck += f"tran 20n {stop} {0 if ramp else start}{' uic' if ramp else ''}\n"
+        deck += f"tran {step:g} {stop} {0 if ramp else start} {step:g}{' uic' if ramp else ''}\n"
         deck += f"meas tran vcm_v avg v(VCM) from={start}\necho \"vcm_v = $&vcm_v\"\n"
         if ramp:
             deck += (f"let vcm_off = abs(v(VCM) - vcm_v) - {VCM_TOLERANCE}\n"
