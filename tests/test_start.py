@@ -60,7 +60,9 @@ class FailedRuns(unittest.TestCase):
             simulate.run(deck, folder, "cut")
 
 
-class StartRamp(unittest.TestCase):
+class RecordedRuns:
+    """A test case whose simulate.run stand-in keeps every deck it is given."""
+
     def setUp(self):
         folder = tempfile.TemporaryDirectory()
         self.addCleanup(folder.cleanup)
@@ -70,6 +72,9 @@ class StartRamp(unittest.TestCase):
     def fake_run(self, deck, folder, name, osdi=()):
         self.decks.append((name, deck))
         return {"run_done": 1}
+
+
+class StartRamp(RecordedRuns, unittest.TestCase):
 
     def chain(self, header):
         return chain.Chain(header, self.folder / "cells.spice", self.folder)

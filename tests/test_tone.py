@@ -1,12 +1,12 @@
 import contextlib
 import io
 import math
-import tempfile
 import unittest
 from pathlib import Path
 from unittest import mock
 
 from hoappg import bench, chain, simulate
+from tests.test_start import RecordedRuns
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -65,13 +65,7 @@ class ToneWindow(unittest.TestCase):
         self.assertTrue(all(ramp and step == bench.TONE_STEP_S for _, _, step, ramp in line.calls))
 
 
-class TransientStep(unittest.TestCase):
-    def setUp(self):
-        folder = tempfile.TemporaryDirectory()
-        self.addCleanup(folder.cleanup)
-        self.folder = Path(folder.name)
-        self.decks = []
-
+class TransientStep(RecordedRuns, unittest.TestCase):
     def fake_run(self, deck, folder, name, osdi=()):
         self.decks.append((name, deck))
         (Path(folder) / f"{name}.txt").write_text(
