@@ -212,7 +212,7 @@ class Chain:
         with it. A search at the corner's own supply and temperature (tt)
         shares the corner's ramp.
         """
-        key = "search" if search and not self._search_is_corner() else "corner"
+        key = "search" if search and not self.at_search_conditions() else "corner"
         if key in self._starts:
             return self._starts[key]
         header = self.search_header if key == "search" else self.corner_header
@@ -236,9 +236,6 @@ echo "run_done = 1"
         path.write_text("* state after the supply ramp, written by hoappg.chain\n" + "\n".join(lines) + "\n")
         self._starts[key] = path
         return path
-
-    def _search_is_corner(self):
-        return self.search_header.read_text() == self.corner_header.read_text()
 
     def head(self, title, code, search=False):
         """The start of a deck of this chain at the code, from its ramp state."""
