@@ -2,6 +2,7 @@
 
 import math
 import re
+import sys
 from pathlib import Path
 from typing import NamedTuple
 
@@ -24,6 +25,12 @@ START_S = 0.3e-3
 # of the saved span, which held the start ramp to 80 ns. Every transient here
 # therefore names its own.
 START_STEP_S = 2e-6
+# At 2 us the poly resistors' voltage laws can carry IN or the joints of the
+# array units to hundreds of volts in some mismatch samples (6 of 50 at
+# slow_hot), so a ramp that ends outside START_WINDOW_V on any node runs
+# again at the 80 ns step that ngspice took before the step was named.
+START_FINE_STEP_S = 80e-9
+START_WINDOW_V = (-0.5, 2.5)
 VCM_TOLERANCE = 0.025
 
 
@@ -217,20 +224,28 @@ class Chain:
             return self._starts[key]
         header = self.search_header if key == "search" else self.corner_header
         name = f"start_{key}"
-        deck = _head(f"hoappg chain start from a supply ramp, {key} header", header, self.netlist,
-                     START_CODE, fixtures=self.fixtures)
-        deck += f"""Vdd VDD 0 pwl(0 0 20u {{vdd}})
+        for step in (START_STEP_S, START_FINE_STEP_S):
+            deck = _head(f"hoappg chain start from a supply ramp, {key} header", header, self.netlist,
+                         START_CODE, fixtures=self.fixtures)
+            deck += f"""Vdd VDD 0 pwl(0 0 20u {{vdd}})
 Iph IN 0 dc {self.photo_dc}
 .control
-tran {START_STEP_S:g} {START_S} {START_S - 2 * START_STEP_S} {START_STEP_S:g} uic
+tran {step:g} {START_S} {START_S - 2 * step} {step:g} uic
 set filetype=ascii
 write {name}.raw
 echo "run_done = 1"
 .endc
 .end
 """
-        simulate.run(deck, self.folder, name)
-        voltages = read_last_voltages(self.folder / f"{name}.raw")
+            simulate.run(deck, self.folder, name)
+            voltages = read_last_voltages(self.folder / f"{name}.raw")
+            low, high = START_WINDOW_V
+            wild = {node: level for node, level in voltages.items() if not low <= level <= high}
+            if not wild:
+                break
+            print(f"{name}: the ramp at a {step:g} s step ends with {wild}", file=sys.stderr)
+        else:
+            raise simulate.SimulationError(f"{name}: the supply ramp ends outside {low} to {high} V")
         lines = [f".nodeset v({node})={level:.6g}" for node, level in sorted(voltages.items())]
         path = self.folder / f"{name}.spice"
         path.write_text("* state after the supply ramp, written by hoappg.chain\n" + "\n".join(lines) + "\n")

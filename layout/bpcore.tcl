@@ -215,11 +215,14 @@ set trim_mirror {s1 s4 s2 s3 z1 z4 z2 z3 o1 o2 B 2 2 B b b 4 4 3 3}
 
 # Unit ends: the net at the xhigh piece, the net at the high_po piece.
 # garray_tg has its xhigh pieces on the switch side, so G3 takes each pair
-# the other way round.
+# the other way round. Every second unit of a string is turned, so that each
+# joint of a string stays at one end of the row. A joint drawn from end to
+# end ran the whole channel with about 100 fF, which at 100 kHz made the
+# bit-0 string's step 10 % too large.
 set trim_ends {
-    b {SIG NB} B {SIG NB} s1 {SIG NB1} s2 {NB1 NB2} s3 {NB2 NB3} s4 {NB3 NB}
-    4 {SIG N4} 3 {SIG N3} 2 {SIG N2} o1 {SIG N11} o2 {N11 N1}
-    z1 {SIG N01} z2 {N01 N02} z3 {N02 N03} z4 {N03 N0}
+    b {SIG NB} B {SIG NB} s1 {SIG NB1} s2 {NB2 NB1} s3 {NB2 NB3} s4 {NB NB3}
+    4 {SIG N4} 3 {SIG N3} 2 {SIG N2} o1 {SIG N11} o2 {N1 N11}
+    z1 {SIG N01} z2 {N02 N01} z3 {N02 N03} z4 {N0 N03}
 }
 
 set trim_arrays {G1 G2A G2B G3}

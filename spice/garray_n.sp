@@ -30,12 +30,12 @@ XRB6X A UB6 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
 XRB6H UB6 NB VSS sky130_fd_pr__res_high_po_0p35 L=289.25
 XRB7X A UB7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
 XRB7H UB7 NB1 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
-XRB8X NB1 UB8 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
-XRB8H UB8 NB2 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
+XRB8H NB1 UB8 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
+XRB8X UB8 NB2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
 XRB9X NB2 UB9 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
 XRB9H UB9 NB3 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
-XRB10X NB3 UB10 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
-XRB10H UB10 NB VSS sky130_fd_pr__res_high_po_0p35 L=289.25
+XRB10H NB3 UB10 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
+XRB10X UB10 NB VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
 XMB NB VDD B VSS sky130_fd_pr__nfet_01v8 W=24.36 L=0.15 nf=4 AD=7.06 AS=7.06 PD=49.30 PS=49.30 ; always-on dummy
 
 * BIT 4, 4 PARALLEL (16 GLSB)
@@ -64,19 +64,19 @@ XM2 N2 S2 B VSS sky130_fd_pr__nfet_01v8 W=3.36 L=0.15 nf=1 AD=0.97 AS=0.97 PD=7.
 * BIT 1, 2 IN SERIES (2 GLSB)
 XR10X A U10 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
 XR10H U10 N11 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
-XR11X N11 U11 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
-XR11H U11 N1 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
+XR11H N11 U11 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
+XR11X U11 N1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
 XM1 N1 S1 B VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 AD=0.49 AS=0.49 PD=3.94 PS=3.94
 
 * BIT 0, 4 IN SERIES (1 GLSB)
 XR00X A U00 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
 XR00H U00 N01 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
-XR01X N01 U01 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
-XR01H U01 N02 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
+XR01H N01 U01 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
+XR01X U01 N02 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
 XR02X N02 U02 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
 XR02H U02 N03 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
-XR03X N03 U03 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
-XR03H U03 N0 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
+XR03H N03 U03 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
+XR03X U03 N0 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
 XM0 N0 S0 B VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 AD=0.24 AS=0.24 PD=2.26 PS=2.26
 
 .ends garray_n

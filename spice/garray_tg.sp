@@ -23,13 +23,13 @@ XRB5X NB UB5 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
 XRB5H UB5 B VSS sky130_fd_pr__res_high_po_0p35 L=289.25
 XRB6X NB UB6 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
 XRB6H UB6 B VSS sky130_fd_pr__res_high_po_0p35 L=289.25
-XRB7X NB UB7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
-XRB7H UB7 NB1 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
-XRB8X NB1 UB8 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
+XRB7H NB UB7 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
+XRB7X UB7 NB3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
+XRB8X NB3 UB8 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
 XRB8H UB8 NB2 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
-XRB9X NB2 UB9 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
-XRB9H UB9 NB3 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
-XRB10X NB3 UB10 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
+XRB9H NB2 UB9 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
+XRB9X UB9 NB1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
+XRB10X NB1 UB10 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
 XRB10H UB10 B VSS sky130_fd_pr__res_high_po_0p35 L=289.25
 
 * BIT 4, 4 PARALLEL (16 GLSB)
@@ -61,21 +61,21 @@ XR20H U20 B VSS sky130_fd_pr__res_high_po_0p35 L=289.25
 * BIT 1, 2 IN SERIES (2 GLSB)
 XM1N A S1 N1 VSS sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 AD=0.49 AS=0.49 PD=3.94 PS=3.94
 XM1P A SB1 N1 VDD sky130_fd_pr__pfet_01v8_lvt W=3.36 L=0.35 nf=1 AD=0.97 AS=0.97 PD=7.30 PS=7.30
-XR10X N1 U10 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
-XR10H U10 N11 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
+XR10H N1 U10 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
+XR10X U10 N11 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
 XR11X N11 U11 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
 XR11H U11 B VSS sky130_fd_pr__res_high_po_0p35 L=289.25
 
 * BIT 0, 4 IN SERIES (1 GLSB)
 XM0N A S0 N0 VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=1 AD=0.24 AS=0.24 PD=2.26 PS=2.26
 XM0P A SB0 N0 VDD sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.35 nf=1 AD=0.49 AS=0.49 PD=3.94 PS=3.94
-XR00X N0 U00 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
-XR00H U00 N01 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
-XR01X N01 U01 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
+XR00H N0 U00 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
+XR00X U00 N03 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
+XR01X N03 U01 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
 XR01H U01 N02 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
-XR02X N02 U02 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
-XR02H U02 N03 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
-XR03X N03 U03 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
+XR02H N02 U02 VSS sky130_fd_pr__res_high_po_0p35 L=289.25
+XR02X U02 N01 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
+XR03X N01 U03 VSS sky130_fd_pr__res_xhigh_po_0p35 L=32.05
 XR03H U03 B VSS sky130_fd_pr__res_high_po_0p35 L=289.25
 
 .ends garray_tg

@@ -1,3 +1,5 @@
+import contextlib
+import io
 import re
 import shutil
 import tempfile
@@ -95,6 +97,25 @@ class StartRamp(RecordedRuns, unittest.TestCase):
                 mock.patch.object(chain, "read_last_voltages", return_value={"vcm": 0.5}):
             self.assertEqual(line.start(search=True), line.start())
         self.assertEqual([name for name, _ in self.decks], ["start_corner"])
+
+    def test_ramp_beyond_the_rails_runs_again_at_the_fine_step(self):
+        line = self.chain((CASES / "sample_header.spice").read_text())
+        states = [{"in": -33745.2, "vcm": 0.46}, {"in": 1.06, "vcm": 0.55}]
+        with mock.patch.object(simulate, "run", self.fake_run), \
+                mock.patch.object(chain, "read_last_voltages", side_effect=states), \
+                contextlib.redirect_stderr(io.StringIO()):
+            path = line.start()
+        steps = [row.split()[1] for _, deck in self.decks for row in deck.splitlines() if row.startswith("tran ")]
+        self.assertEqual(steps, ["2e-06", "8e-08"])
+        self.assertIn(".nodeset v(in)=1.06", path.read_text())
+
+    def test_ramp_beyond_the_rails_at_both_steps_fails(self):
+        line = self.chain((CASES / "sample_header.spice").read_text())
+        with mock.patch.object(simulate, "run", self.fake_run), \
+                mock.patch.object(chain, "read_last_voltages", return_value={"in": -40.0}), \
+                contextlib.redirect_stderr(io.StringIO()):
+            with self.assertRaises(simulate.SimulationError):
+                line.start()
 
     def test_two_ramps_when_the_corner_differs(self):
         line = self.chain((CASES / "sample_header.spice").read_text())
