@@ -137,7 +137,8 @@ corners is -0.71 % (fast).
 ![Layout of bpcore](bpcore_layout.png)
 
 The drawn core, bpcore, from layout/bpcore.tcl (`make layout-plot`): the
-trim block, the capacitor array and the MCFOA from west to east.
+trim block, whose resistor row runs under the capacitor array, and the
+MCFOA from west to east.
 
 ## Noise at every corner
 
@@ -186,28 +187,32 @@ photodiode can deliver is 1 uA peak, about 0.23 Vpp at OUT.
 
 ## f0 over temperature
 
-ngspice drops the temperature coefficient of res_xhigh_po, so every
-transistor row above is blind to it. The kit gives tc1 = -1.47e-3 - 5e-7
-times the sheet resistance (-2.47e-3 per K at the typical sheet) and tc2 =
-2.7e-6 per K2, about tnom = 25 C. The model was fitted at 0, 27 and 70 C at
-each corner's supply and process and run with those coefficients on Rf, G1,
-G2 and G3, with the code trimmed at 27 C and held (`make f0-temperature`,
-doc/f0_temperature.md, model, after trim):
+ngspice drops the temperature coefficient of res_xhigh_po and keeps that of
+res_high_po, so the transistor rows above see only part of the resistors'
+drift. The kit gives res_xhigh_po's body tc1 = -1.47e-3 - 5e-7 times the
+sheet resistance (-2.47e-3 per K at the typical sheet) and tc2 = 2.7e-6 per
+K2 about 25 C, and res_high_po's tc1 = +0.514e-3 and tc2 = 1.22e-6 about
+30 C. Each array unit holds 45 % of its resistance in res_xhigh_po and the
+rest in res_high_po, so its coefficient is about -0.83e-3 per K. The model
+was fitted at 0, 27 and 70 C at each corner's supply and process and run
+with res_xhigh_po's coefficients on Rf and on the xhigh_po share of every
+unit, with the code trimmed at 1.8 V and 27 C and held (`make
+f0-temperature` on bd9dac1, doc/f0_temperature.md, model fitted on the
+extraction, after trim):
 
-| Corner | Code | f0 at 0 C | f0 at 27 C | f0 at 70 C |
-|---|---|---|---|---|
-| tt | 14 | 94.5 kHz | 100.9 kHz | 111.8 kHz |
-| ss, 1.62 V | 26 | 93.2 kHz | 99.7 kHz | 111.2 kHz |
-| ff, 1.98 V | 3 | 93.9 kHz | 99.8 kHz | 110.0 kHz |
+| Corner | Code | f0 at 0 C | f0 at 27 C | f0 at 70 C | Single xhigh_po units at 70 C |
+|---|---|---|---|---|---|
+| tt | 14 | 97.6 kHz | 99.9 kHz | 103.1 kHz | 109.7 kHz |
+| ss, 1.62 V | 25 | 96.8 kHz | 99.3 kHz | 102.9 kHz | 109.7 kHz |
+| ff, 1.98 V | 4 | 97.8 kHz | 99.8 kHz | 102.6 kHz | 108.8 kHz |
 
-This is a limit of the resistor, not of the circuit. From its value at
-27 C, f0 moves +10.1 to +11.5 % at 70 C and -6.0 to -6.6 % at 0 C, and at
-70 C it leaves the 92 to 108 kHz window of the specification at every
-process corner. The specification fixes
-res_xhigh_po for G1 to G3, so the design keeps it. A temperature-compensated
-array (res_xhigh_po in series with res_high_po) is the first variant beyond
-the specification. The transimpedance moves with Rf by about -0.5 dB at
-70 C and +0.35 dB at 0 C.
+From its value at 27 C, f0 moves +2.8 to +3.6 % at 70 C and -2.0 to -2.5 %
+at 0 C, inside the 92 to 108 kHz of the specification at every corner. The
+last column is the same model with every unit taken as res_xhigh_po alone,
+which leaves the window at 70 C. The transimpedance moves with Rf, a single
+res_xhigh_po, by about -0.7 dB at 70 C and +0.5 dB at 0 C. The own rows
+f0_kit_tc and gain_kit_tc hold these figures at every sign-off corner in CI
+(see the table above).
 
 ## Model
 
@@ -253,19 +258,19 @@ The X and W port impedances are 663 and 740 ohm at 100 kHz at tt, above the
 - The follower loops are judged on their schematics with the extracted
   node capacitances, because a loop cannot be broken inside an extraction.
 - The crossings of process against the passives (doc/crossings.md) were run
-  on the schematic before the layout and not again.
+  once outside CI, with the core from its extraction.
 - Mismatch was run at slow_hot only (50 samples for the yield row, 20 for
   the model's own row, 50 for the model's yield record). The model's yield
   draws the mismatch of slow_hot at every corner.
 - No transient noise and no start-up over supply ramps slower than 20 us.
-- f0 over temperature with the resistor's coefficient comes from the model
-  alone.
+- f0 over temperature with res_xhigh_po's coefficient comes from the model
+  alone, because ngspice drops it.
 
 ## Limits of the kit
 
-- res_xhigh_po's temperature coefficient is dropped by ngspice, so f0 drifts
-  in silicon by +10 to +11.5 % at 70 C and -6 to -6.6 % at 0 C with the
-  code held from 27 C, and leaves the f0 window at 70 C. See "f0 over temperature".
+- res_xhigh_po's temperature coefficient is dropped by ngspice while
+  res_high_po's is kept, so the transistor runs show f0 falling about 1.4 % at
+  70 C where the silicon rises about 3 %. See "f0 over temperature".
 - The kit's MIM generator stops at 30 um a side, so C1 and C2 are arrays of
   24.65 um units.
 - The fitted C1 and C2 moved by less than 0.01 % over the 50 mismatch

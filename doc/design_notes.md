@@ -486,6 +486,41 @@ from block runs of the chain (core from its extraction):
   1.21 MHz at tt (tia_loop, schematic), too close to the row to rely on.
   The fault is now Cf sized at half the MIM density.
 
+## String joints and the trim step
+
+- The first CI run of the compensated units (`.ci/run` on 6b824f2) missed
+  trim_step at every corner: 2.66 to 2.68 % against 2.5 % (trim_map,
+  extraction). The bit-0 step was 2.6 % and the bit-1 step 2.0 %, where
+  the schematic gave 2.25 to 2.40 % for every code at tt (trim_map
+  --schematic) and the arrays' own DC and 100 kHz conductance, read on the
+  schematic alone, stepped by exactly 0.476 uS.
+- Cause: every unit of a string had its xhigh_po piece towards the string's
+  start, so each joint of a string (NB1 to NB3, N11, N01 to N03) joined a
+  west pad to an east pad and ran the whole 390 um channel. The extraction
+  gave each joint about 100 fF, a quarter of it to the joints of other
+  arrays, which at 100 kHz is comparable to the 2.1 Mohm of the bit-0
+  string and made its step about 9 % of a step too large.
+- Fix: every second unit of a string is turned in the schematic and the
+  layout (high_po piece towards the string's start), so each joint stays at
+  one end of the row on a side track. LVS had passed the first layout,
+  because netgen merges series resistors. The core also shrank to 196,410
+  um2 with the shorter channel. trim_map on the new extraction gave 2.46 %
+  at slow_cold and 2.45 % at tt (`signoff sim signoff/hoappg.toml trim_map
+  --corner tt,slow_cold`, before trim).
+
+## Supply ramp at a named step
+
+- The same CI run lost one of the 50 mismatch samples at slow_hot (sample
+  28): the supply ramp that seeds every operating point ended with IN at
+  -33.7 kV, and the trim search's operating point was refused (VCM 1.33 V).
+  With the ramp's largest step named as 2 us, the voltage laws of the poly
+  resistors can run away on a floating node; a rerun of all 50 samples
+  found 6 ramps ending with IN or unit joints at hundreds of volts.
+- Fix: a ramp that ends with any node outside -0.5 to 2.5 V runs again at
+  the 80 ns step that ngspice took before the step was named. All 50
+  samples then met the f0, Q and gain rows (mismatch, slow_hot, extraction,
+  after trim, 50 of 50).
+
 ## Resistor coefficients in the model
 
 The model carries res_xhigh_po's body tc1 and tc2 from the kit's card at
@@ -547,6 +582,8 @@ cancels tc1 given to the wrong piece, at the same 525 kohm
   at slow_hot, +8.7 % from 100.39 kHz at 27 C, where the row holds 108
   kHz; tt, at 27 C, reads 100.54 kHz (`signoff sim signoff/hoappg.toml
   model --corner tt,slow_hot` on the patched copy of bd9dac1, model).
+  With the string units turned, the same run on the patched copy of the
+  next layout read 109.41 kHz, +8.7 % from 100.66 kHz.
 
 ## DC photocurrent range
 
