@@ -256,4 +256,17 @@ not built yet, so their runs are not made.
        capacitor array over the resistor row.
      - trim_map spans at the slow corners; f0_kit_tc and gain_kit_tc at
        every corner; `make f0-temperature`; bpcore.area_um2
-     - MADE_U4
+     - yes; spans -30.9 to -31.0 % and +40.9 to +42.3 % (trim_map,
+       extraction), f0_kit_tc 97.2 to 103.3 kHz and gain_kit_tc 98.9 to
+       101.8 dBohm (model), core 196,406 um2, CI run of 564bd29
+   * - U minor
+     - The noise bench injected 4kT G for the whole unit, while ngspice
+       already gives the res_high_po piece its own noise (about 0.07
+       pA/rtHz counted twice).
+     - minor
+     - The injection covers the res_xhigh_po share alone; the bench prints
+       the high_po pieces' share from .noise against 4kT G of their share
+       and fails when they differ by more than 20 %.
+     - noise at every corner
+     - yes; 0.368 against 0.368 pA/rtHz at slow_hot, input noise 1.56
+       pA/rtHz (noise, extraction, CI run of 564bd29)

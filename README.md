@@ -23,39 +23,44 @@ and the limits of the kit.
 
 ## Results
 
-Every figure below was made by `signoff run signoff/hoappg.toml` on this
-revision, whose spec/values.csv and spec/table.md under
-build/signoff/hoappg hold every corner, unless its line says otherwise.
-"Extraction" means that the core is simulated from the extraction of its
-layout (Magic, capacitance only) while the TIA, the references and the bias
-come from their schematics with junction areas; "schematic" means that no
-extraction enters the figure. "tt" is 1.8 V, 27 C, and the worst of the
-four corners (tt, slow_cold, slow_hot, fast) is named. "After trim" means
-the code that the trim procedure found at 1.8 V and 27 C on the corner's
-process, held at the corner's supply and temperature. The last column but
-one gives the worst corner of the schematic run made before the layout
-(second revision, 89 um capacitor units and estimated wire loads).
+Every figure below was made by `signoff run signoff/hoappg.toml` in the CI
+run of commit 564bd29 (`.ci/run` on a fresh clone), whose spec/values.csv
+and spec/table.md under build/signoff/hoappg hold every corner, unless its
+line says otherwise. "Extraction" means that the core is simulated from the
+extraction of its layout (Magic, capacitance only) while the TIA, the
+references and the bias come from their schematics with junction areas;
+"schematic" means that no extraction enters the figure; "model" means the
+Verilog-A model fitted at the corner from runs of the chain with the core
+from its extraction. "tt" is 1.8 V, 27 C, and the worst of the four corners
+(tt, slow_cold, slow_hot, fast) is named. "After trim" means the code that
+the trim procedure found at 1.8 V and 27 C on the corner's process, held at
+the corner's supply and temperature. The last column but one gives the same
+figures from the CI run of the previous landing (af9a888), whose array
+units were single res_xhigh_po pieces.
 
-| Figure | tt | Worst corner | Limit | Before layout, schematic | Bench, trim | View |
+| Figure | tt | Worst corner | Limit | Single xhigh_po units | Bench, trim | View |
 |---|---|---|---|---|---|---|
-| f0 | 98.3 kHz | | | 98.2 kHz at tt | trim_map, before trim (code 13) | extraction |
-| f0 | 100.6 kHz (code 14) | 99.4 kHz, slow_hot (code 26) | 92 to 108 kHz | 99.4 kHz, fast (code 3) | trim, after trim | extraction |
-| Q | 1.02 | 1.04, slow_hot | 0.88 to 1.12 | 1.03, slow_hot | trim, after trim | extraction |
-| Gain at f0 | 100.2 dBohm | 98.6 dBohm, fast | 97 to 103 dBohm | 98.5 dBohm, fast | trim, after trim | extraction (1) |
-| Gain of a tone through the chain, from a supply ramp | 100.2 dBohm | 98.6 dBohm, fast | 97 to 103 dBohm | 98.5 dBohm, fast | tone, after trim | extraction |
-| Input noise at 100 kHz | 1.87 pA/rtHz | 1.55 pA/rtHz at slow_hot; 2.40 at fast (2) | 2.0 pA/rtHz at slow_hot | 1.55 pA/rtHz, slow_hot | noise, after trim | extraction |
-| THD at 0.4 Vpp | | -51.2 dBc, slow_hot | -40 dBc at slow_cold and slow_hot | -52.8 dBc, slow_hot | thd, after trim | extraction |
-| Power, 1 uA photocurrent | 207.0 uW | | 250 uW at tt | 207.7 uW | power, before trim (code 13) | extraction |
-| TIA phase margin, worst of codes 0 and 31 | | 67.8 deg, slow_hot | 50 deg at slow_cold and slow_hot | 67.7 deg, slow_hot | tia_loop, codes 0 and 31, no trim | schematic, with the G3 array's schematic as load |
-| TIA closed-loop bandwidth | 2.02 MHz | 1.57 MHz, slow_hot | 1 MHz | 1.57 MHz, slow_hot | tia_loop, codes 0 and 31, no trim | schematic |
-| Follower and VCM buffer phase margin | 72.6 deg | 72.2 deg, slow_cold | 45 deg | 72.3 deg, slow_cold | follower_loop (VCM with 0 and 10 pF and with -2 and +2 uA), before trim (code 13) | schematic, with the node capacitances of the extraction (3) |
-| Core Q, driven by the TIA, 2 pF on OUT | 1.01 | 0.96 to 1.07 over the corners | own row, 0.88 to 1.12 | 0.95 to 1.05 | core_ac, before trim (code 13) | extraction |
-| Trim step, spans | 2.45 %, -30.9 %, +41.8 % | 2.45 %, -30.7 %, +40.7 % | 2.5 %, -30 %, +30 % | 2.38 %, -30.7 %, +40.7 % | trim_map, every code | extraction |
+| f0 | 98.1 kHz | | | 98.3 kHz at tt | trim_map, before trim (code 13) | extraction |
+| f0 | 100.4 kHz (code 14) | 98.4 kHz, slow_hot (code 25) | 92 to 108 kHz | 100.6 kHz (code 14); 99.4 kHz, slow_hot | trim, after trim | extraction |
+| Q | 1.012 | 1.036, slow_hot; 0.992, fast | 0.88 to 1.12 | 1.02; 1.04, slow_hot | trim, after trim | extraction |
+| Gain at f0 | 100.1 dBohm | 98.5 dBohm, fast | 97 to 103 dBohm | 100.2; 98.6 dBohm, fast | trim, after trim | extraction (1) |
+| Gain of a tone through the chain, from a supply ramp | 100.1 dBohm | 98.5 dBohm, fast | 97 to 103 dBohm | 100.2; 98.6 dBohm, fast | tone, after trim | extraction |
+| f0 with the kit's resistor coefficients, at the corner's temperature | 100.4 kHz | 103.3 kHz, slow_hot (70 C); 97.2 kHz, slow_cold (0 C) | own row, 92 to 108 kHz | 111.2 kHz, slow_hot (4) | model, trimmed on the model at 1.8 V and 27 C and held | model (4) |
+| Gain with the kit's resistor coefficients | 100.0 dBohm | 98.9 dBohm, fast; 101.8 dBohm, slow_cold | own row, 97 to 103 dBohm | 100.9 dBohm, slow_hot (4) | model, as above | model (4) |
+| Input noise at 100 kHz | 1.87 pA/rtHz | 1.56 pA/rtHz at slow_hot; 2.39 at fast (2) | 2.0 pA/rtHz at slow_hot | 1.87; 1.55 at slow_hot | noise, after trim | extraction |
+| THD at 0.4 Vpp | | -51.8 dBc, slow_hot; -53.9 dBc, slow_cold | -40 dBc at slow_cold and slow_hot | -51.2; -54.5 dBc | thd, after trim | extraction |
+| Power, 1 uA photocurrent | 207.0 uW | | 250 uW at tt | 207.0 uW | power, before trim (code 13) | extraction |
+| TIA phase margin, worst of codes 0 and 31 | | 67.5 deg, slow_hot | 50 deg at slow_cold and slow_hot | 67.8 deg | tia_loop, codes 0 and 31, no trim | schematic, with the G3 array's schematic as load |
+| TIA closed-loop bandwidth | 2.03 MHz | 1.57 MHz, slow_hot | 1 MHz | 2.02; 1.57 MHz | tia_loop, codes 0 and 31, no trim | schematic |
+| Follower and VCM buffer phase margin | 72.4 deg | 72.1 deg, slow_cold | 45 deg | 72.6; 72.2 deg | follower_loop (VCM with 0 and 10 pF and with -2 and +2 uA), before trim (code 13) | schematic, with the node capacitances of the extraction (3) |
+| Core Q, driven by the TIA, 2 pF on OUT | 1.006 | 0.961 to 1.057 over the corners | own row, 0.88 to 1.12 | 1.01; 0.96 to 1.07 | core_ac, before trim (code 13) | extraction |
+| Trim step, spans | 2.46 %, -31.0 %, +41.9 % | 2.46 % (slow_cold), -30.9 % and +40.9 % (fast) | 2.5 %, -30 %, +30 % | 2.45 %, -30.7 %, +40.7 % | trim_map, every code | extraction |
 | Mismatch yield, 50 samples | | 50 of 50 at slow_hot | 0.96 | 50 of 50 | mismatch, each sample trimmed | extraction |
 | VCM during the tone | 0.551 V | 0.529 V at slow_cold, 0.577 V at slow_hot | own rows, by temperature | the same | tone, after trim | extraction |
-| VCM settled within 25 mV of that level after the ramp | 387 us | 443 us, slow_hot | own row, 1500 us | 443 us, slow_hot | tone, after trim | extraction |
-| Model against transistors on f0 | -0.27 % (code 14) | -0.32 %, slow_hot | 2 % | not built | model, after trim | model and extraction |
-| MCFOA tracking, alpha1, alpha2, beta1, beta2 | 0.9995, 0.9975, 0.9873, 0.9870 | 0.9946 (alpha2, slow_cold) to 0.9865 (beta2, fast) | own rows, 0.98 to 1.02 | not built | model, before trim (code 13) | fitted on the extraction |
+| VCM settled within 25 mV of that level after the ramp | 387 us | 443 us, slow_hot | own row, 1500 us | 387; 443 us | tone, after trim | extraction |
+| Model against transistors on f0 | -0.23 % (code 14) | -0.30 %, slow_hot | 2 % | -0.27; -0.32 % | model, after trim | model and extraction |
+| Model against transistors on f0, 20 mismatch samples at slow_hot | | -0.47 to -0.03 % | own row, -2 to 2 % | -0.46 to -0.12 % | model, after trim | model and extraction |
+| MCFOA tracking, alpha1, alpha2, beta1, beta2 | 0.9995, 0.9975, 0.9873, 0.9870 | 0.9946 (alpha2, slow_cold) to 0.9865 (beta2, fast) | own rows, 0.98 to 1.02 | the same to 0.0001 | model, before trim (code 13) | fitted on the extraction |
 
 (1) The trim bench, which gives the f0, q and gain rows, lists only the
 core as its cell and takes the TIA, the bias and the references from their
@@ -65,19 +70,30 @@ resistor.
 
 (2) The noise row judges slow_hot only. An own stretch row holds the same
 figure to 2.0 pA/rtHz at every corner and is missed at fast, where the
-referral to IN scales with 1/(R C); slow_cold gives 1.40 pA/rtHz. The
+referral to IN scales with 1/(R C); slow_cold gives 1.39 pA/rtHz. The
 noise bench also prints each device's share at IN (dev_INSTANCE_pa, from
-ngspice's device noise) and the share of each resistor body that it adds
-(rf_pa, g1_pa, g2_pa, g3_pa). The stretch goal of 1.2 pA/rtHz at slow_hot
-is missed; the stretch goal of -50 dBc THD is met.
+ngspice's device noise) and the share of each res_xhigh_po body that it
+adds (rf_pa, and g1_pa, g2_pa, g3_pa for the xhigh_po share of the units).
+It prints the units' res_high_po pieces from ngspice's own device noise,
+0.368 pA/rtHz at slow_hot, against 4kT G of their share (high_po_pa and
+high_po_expected_pa). The stretch goal of 1.2 pA/rtHz at slow_hot is
+missed; the stretch goal of -50 dBc THD is met.
 
 (3) A loop cannot be broken inside an extraction, so the followers run from
 their schematic with each node's wiring capacitance taken from the
 extraction.
 
+(4) ngspice drops res_xhigh_po's temperature coefficient, so no transistor
+row sees it. The model bench finds the units in the extracted netlist
+(96 units, x = 0.444 to 0.464 of each in res_xhigh_po over the corners),
+trims the model fitted at 1.8 V and 27 C on the corner's process, and runs
+the model fitted at the corner with res_xhigh_po's tc1 and tc2 on Rf and on
+that share of every unit. The figure for single xhigh_po units is the same
+bench run on the extraction of the layout of commit 1b61ff8.
+
 The blocks' shortest benches were also run at the crossings of process
-against passives (`make crossings`), on the schematic before the layout;
-doc/crossings.md records them. The records too long for CI are made on the
+against passives (`make crossings`), with the core from its extraction;
+doc/crossings.md records them and the view of each bench. The records too long for CI are made on the
 model (`make trim-map`, `make yield`, `make f0-temperature`) or on the chain
 (`make dc-range`) and kept in doc/ with the command that made them.
 doc/design_notes.md records the design failures met and the attempts on
@@ -127,19 +143,18 @@ not drawn.
 
 | Block (west to east) | Size | Matching |
 |---|---|---|
-| trim block | 392 x 197 um | 96 units of G1, G2A, G2B and G3 interleaved common-centroid in one horizontal row, a dummy line at each end; each unit a res_xhigh_po_0p35 finger in series with a res_high_po_0p35 finger, the two pieces in two generated cells side by side; switches and inverters south-west of the row |
+| trim block | 378 x 180 um | 96 units of G1, G2A, G2B and G3 interleaved common-centroid in one horizontal row, a dummy line at each end; each unit a res_xhigh_po_0p35 finger in series with a res_high_po_0p35 finger, the two pieces in two generated cells side by side; every second unit of a string turned, so that its joints stay at one end of the row; switches and inverters south-west of the row |
 | capacitor array | 259 x 265 um, over the east 259 um of the resistor row | 81 MIM units of 24.65 um (50 on Y, 25 on Z, 4 on X, 2 on W) in a 9 x 9 common-centroid map, a ring of dummies, Y and Z on the top plates, the VCM bottom plate joined to a metal3 sheet that shields the whole row |
 | MCFOA | 250 x 278 um | each shunt interdigitated with its copy, and the Y mirror pair, as dummy, A, B, B, A, dummy; the five body-on-source devices in isolated p-wells in one deep n-well |
 
-`signoff run signoff/bpcore.toml` on commit 6b824f2 (the CI run of this
-revision) gives:
+`signoff run signoff/bpcore.toml` in the CI run of commit 564bd29 gives:
 
 | Figure | Value |
 |---|---|
-| Area (bpcore.area_um2) | 200,599 um2 (688.9 x 291.2 um), against 198,830 um2 with single res_xhigh_po units and 75,000 um2 in the plan |
+| Area (bpcore.area_um2) | 196,406 um2 (674.5 x 291.2 um), against 198,830 um2 with single res_xhigh_po units and 75,000 um2 in the plan |
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS, netgen | 307 devices and 11 ports match |
-| Core Q at code 13, before trim, extraction (core_q) | 1.002 at tt, 0.959 at slow_cold to 1.052 at fast, against 0.88 to 1.12 |
+| Core Q at code 13, before trim, extraction (core_q) | 1.006 at tt, 0.961 at slow_cold to 1.057 at fast, against 0.88 to 1.12 |
 | Planted layout fault (one Y unit of the array moved to Z) | caught by LVS |
 
 ## Using the repository

@@ -8,12 +8,13 @@ the 100 kHz modulation. The channel gives 100 dBohm at its centre with a Q
 of 1. A 5-bit code trims the centre frequency in production, and the code
 is held over supply and temperature.
 
-- 100 dBohm at f0, Q of 1, f0 trimmed to within 0.7 % of 100 kHz at every corner
-- 1.55 pA/rtHz input noise at 100 kHz (1.62 V, slow, 70 C)
-- -51 dBc THD at 0.4 Vpp output
+- 100 dBohm at f0, Q of 1, f0 trimmed to within 1.6 % of 100 kHz at every corner
+- f0 held within 92 to 108 kHz from 0 to 70 C with the kit's resistor coefficients
+- 1.56 pA/rtHz input noise at 100 kHz (1.62 V, slow, 70 C)
+- -52 dBc THD at 0.4 Vpp output
 - 207 uW from 1.8 V
 - 1.62 to 1.98 V, 0 to 70 C
-- drawn core 198,830 um2
+- drawn core 196,406 um2
 
 ## Block diagram
 
@@ -70,48 +71,53 @@ capacitors low, 1.98 V, 0 C).
 
 ## Electrical characteristics
 
-Every figure below comes from `signoff run signoff/hoappg.toml` on commit
-b273c30, except core Q (also `signoff run signoff/bpcore.toml`) and the
-records named in their own sections. The View column says what was
-simulated: "extraction" is the drawn core alone from its extraction with
-the TIA, bias and references as schematic fixtures; "chain" is the whole
-channel with the core from its extraction and the TIA, bias and references
-from their schematics; "schematic" has no extracted part. Rf, which sets
-the gain, is always the TIA's schematic resistor. "After trim" means the
-code found by the trim search at 1.8 V and 27 C and held at the corner.
+Every figure below comes from the CI run of commit 564bd29 (`signoff run
+signoff/hoappg.toml` and, for core Q, also `signoff run
+signoff/bpcore.toml`), except the records named in their own sections.
+The View column says what was simulated: "extraction" is the drawn core
+alone from its extraction with the TIA, bias and references as schematic
+fixtures; "chain" is the whole channel with the core from its extraction
+and the TIA, bias and references from their schematics; "schematic" has no
+extracted part; "model" is the Verilog-A model fitted on the chain at the
+corner. Rf, which sets the gain, is always the TIA's schematic resistor.
+"After trim" means the code found by the trim search at 1.8 V and 27 C and
+held at the corner.
 
 | Parameter | Limit | Typical (tt) | Worst (corner) | View | Trim | Bench |
 |---|---|---|---|---|---|---|
-| f0 | 92 to 108 kHz | 100.6 kHz (code 14) | 99.4 kHz (slow_hot, code 26) | extraction | after | trim |
-| Q | 0.88 to 1.12 | 1.018 | 0.999 (fast) to 1.042 (slow_hot) | extraction | after | trim |
-| Transimpedance at f0 | 97 to 103 dBohm | 100.17 dBohm | 98.56 (fast) to 101.62 dBohm (slow_hot) | extraction | after | trim |
-| Transimpedance of a tone, from a supply ramp | 97 to 103 dBohm | 100.17 dBohm | 98.56 dBohm (fast) | chain | after | tone |
-| Trim span, code 0 | -30 % or lower | -30.9 % | -30.7 % (fast) | chain | before | trim_map |
-| Trim span, code 31 | +30 % or higher | +41.8 % | +40.7 % (fast) | chain | before | trim_map |
-| Trim step | 2.5 % or less | 2.45 % | 2.45 % (slow_cold) | chain | before | trim_map |
-| Input noise at 100 kHz | 2.0 pA/rtHz at slow_hot (stretch 1.2) | 1.87 pA/rtHz | 1.55 pA/rtHz (slow_hot) | chain | after | noise |
-| THD at 0.4 Vpp out | -40 dBc at slow_cold and slow_hot (stretch -50) | | -54.5 (slow_cold), -51.2 dBc (slow_hot) | chain | after | thd |
+| f0 | 92 to 108 kHz | 100.4 kHz (code 14) | 98.4 kHz (slow_hot, code 25) | extraction | after | trim |
+| Q | 0.88 to 1.12 | 1.012 | 0.992 (fast) to 1.036 (slow_hot) | extraction | after | trim |
+| Transimpedance at f0 | 97 to 103 dBohm | 100.09 dBohm | 98.46 (fast) to 101.54 dBohm (slow_hot) | extraction | after | trim |
+| Transimpedance of a tone, from a supply ramp | 97 to 103 dBohm | 100.09 dBohm | 98.45 dBohm (fast) | chain | after | tone |
+| Trim span, code 0 | -30 % or lower | -31.0 % | -30.9 % (fast) | chain | before | trim_map |
+| Trim span, code 31 | +30 % or higher | +41.9 % | +40.9 % (fast) | chain | before | trim_map |
+| Trim step | 2.5 % or less | 2.46 % | 2.46 % (slow_cold) | chain | before | trim_map |
+| Input noise at 100 kHz | 2.0 pA/rtHz at slow_hot (stretch 1.2) | 1.87 pA/rtHz | 1.56 pA/rtHz (slow_hot) | chain | after | noise |
+| THD at 0.4 Vpp out | -40 dBc at slow_cold and slow_hot (stretch -50) | | -53.9 (slow_cold), -51.8 dBc (slow_hot) | chain | after | thd |
 | Yield, 50 mismatch samples at slow_hot | 0.96 | | 50 of 50 | chain | after | mismatch |
 | Power, 1 uA photocurrent | 250 uW at tt | 207.0 uW | | chain | before (code 13) | power |
-| TIA phase margin, codes 0 and 31 | 50 deg at slow_cold and slow_hot | | 67.8 deg (slow_hot) | schematic | none | tia_loop |
-| TIA closed-loop bandwidth | 1 MHz | 2.02 MHz | 1.57 MHz (slow_hot) | schematic | none | tia_loop |
-| Follower and VCM loop phase margin | 45 deg | 72.6 deg | 72.2 deg (slow_cold) | schematic with extracted node capacitance | before (code 13) | follower_loop |
-| Model against transistors on f0 | 2 % | -0.27 % | -0.32 % (slow_hot) | model and chain | after | model |
-| Core Q, driven by the TIA, 2 pF on OUT | 0.88 to 1.12 | 1.010 | 0.960 (slow_cold) to 1.066 (fast) | chain | before (code 13) | core_ac |
-| Core Q with OUT open | 0.88 to 1.12 | 1.011 | 0.961 to 1.067 | chain | before (code 13) | core_ac |
+| TIA phase margin, codes 0 and 31 | 50 deg at slow_cold and slow_hot | | 67.5 deg (slow_hot) | schematic | none | tia_loop |
+| TIA closed-loop bandwidth | 1 MHz | 2.03 MHz | 1.57 MHz (slow_hot) | schematic | none | tia_loop |
+| Follower and VCM loop phase margin | 45 deg | 72.4 deg | 72.1 deg (slow_cold) | schematic with extracted node capacitance | before (code 13) | follower_loop |
+| Model against transistors on f0 | 2 % | -0.23 % | -0.30 % (slow_hot) | model and chain | after | model |
+| f0 with the kit's resistor coefficients, at the corner's temperature | 92 to 108 kHz | 100.4 kHz | 97.2 (slow_cold, 0 C) to 103.3 kHz (slow_hot, 70 C) | model | trimmed at 1.8 V and 27 C, held | model |
+| Transimpedance with the kit's resistor coefficients | 97 to 103 dBohm | 100.0 dBohm | 98.9 (fast) to 101.8 dBohm (slow_cold) | model | trimmed at 1.8 V and 27 C, held | model |
+| Core Q, driven by the TIA, 2 pF on OUT | 0.88 to 1.12 | 1.006 | 0.961 (slow_cold) to 1.057 (fast) | chain | before (code 13) | core_ac |
+| Core Q with OUT open | 0.88 to 1.12 | 1.007 | 0.962 to 1.058 | chain | before (code 13) | core_ac |
 | Change of core Q with 2 pF on OUT | -3 to 3 % | -0.09 % | -0.11 % (fast) | chain | before (code 13) | core_ac |
-| OUT against VCM, DC | -100 to 100 mV | 8.3 mV | 8.4 mV (slow_hot) | chain | before (code 13) | core_ac |
+| OUT against VCM, DC | -100 to 100 mV | 8.3 mV | 8.3 mV (slow_hot) | chain | before (code 13) | core_ac |
 | VCM during the tone | 0.51 to 0.56 V at 0 C, 0.53 to 0.57 V at 27 C, 0.555 to 0.60 V at 70 C | 0.551 V | 0.529 V (slow_cold), 0.577 V (slow_hot) | chain | after | tone |
 | VCM settled within 25 mV after the supply ramp | 1500 us | 387 us | 443 us (slow_hot) | chain | after | tone |
 | alpha1, Z over X current | 0.98 to 1.02 | 0.9995 | 0.9984 (slow_hot) | chain, fitted | before (code 13) | model |
 | alpha2, Y over W current, inverted | 0.98 to 1.02 | 0.9975 | 0.9946 (slow_cold) | chain, fitted | before (code 13) | model |
 | beta1, X over Y voltage, unloaded | 0.98 to 1.02 | 0.9873 | 0.9868 (fast) | chain, fitted | before (code 13) | model |
 | beta2, W over Z voltage, unloaded | 0.98 to 1.02 | 0.9870 | 0.9865 (fast) | chain, fitted | before (code 13) | model |
-| Model against transistors on f0, 20 mismatch samples at slow_hot | -2 to 2 % | | -0.46 to -0.12 % | model and chain | after | model |
+| Model against transistors on f0, 20 mismatch samples at slow_hot | -2 to 2 % | | -0.47 to -0.03 % | model and chain | after | model |
 
-The limits are the specification's, and the rows from "Core Q" down are
-the project's own. The stretch goals are a noise of 1.2 pA/rtHz, which is
-missed (1.55), and a THD of -50 dBc, which is met.
+The limits are the specification's, and the rows from "f0 with the kit's
+resistor coefficients" down are the project's own. The stretch goals are a
+noise of 1.2 pA/rtHz, which is missed (1.56), and a THD of -50 dBc, which
+is met.
 
 ## Typical curves
 
@@ -149,19 +155,21 @@ noisiest corner and slow the quietest.
 | Corner | Code | Input noise at 100 kHz |
 |---|---|---|
 | tt | 14 | 1.87 pA/rtHz |
-| slow_cold | 26 | 1.40 pA/rtHz |
-| slow_hot | 26 | 1.55 pA/rtHz |
-| fast | 3 | 2.40 pA/rtHz |
+| slow_cold | 25 | 1.39 pA/rtHz |
+| slow_hot | 25 | 1.56 pA/rtHz |
+| fast | 4 | 2.39 pA/rtHz |
 
-These are from the chain after trim (noise bench, `signoff run` on
-b273c30). The own stretch row that holds 2.0 pA/rtHz at every corner is
-missed at fast.
+These are from the chain after trim (noise bench, CI run of 564bd29). The
+own stretch row that holds 2.0 pA/rtHz at every corner is missed at fast.
+ngspice's .noise gives the units' res_high_po pieces their own noise (0.368
+pA/rtHz at IN at slow_hot, within 0.1 % of 4kT G of their share), and the
+bench adds the res_xhigh_po bodies that it leaves silent.
 
 ## Trim
 
 The tester measures f0 at 1.8 V and 27 C, binary-searches the code to the
 one nearest 100 kHz, and writes it to TRIM[4:0]. The trimmed codes are 14
-at tt, 26 at slow_cold and slow_hot, and 3 at fast. A step is 2.45 % of the
+at tt, 25 at slow_cold and slow_hot, and 4 at fast. A step is 2.46 % of the
 nominal code's f0, so f0 after trim is within about 1.2 % of 100 kHz before
 supply and temperature move it.
 
@@ -173,7 +181,8 @@ f0 spans 98.5 to 101.7 kHz, Q 0.96 to 1.09 and the gain 97.95 to
 ## DC photocurrent
 
 The rows are judged with 1 uA of DC photocurrent. A sweep at slow_cold and
-slow_hot (`make dc-range`, doc/dc_range.md, chain, after trim) holds f0, Q
+slow_hot (`make dc-range`, doc/dc_range.md, chain, after trim, made with the
+single xhigh_po units and not run again since) holds f0, Q
 and gain from 0 to 2 uA (f0 99.2 to 99.6 kHz, Q 1.02 to 1.05, gain 101.4 to
 101.7 dBohm) and THD from 0 to 1.5 uA. Above 1.5 uA the top of TIA_OUT
 clips (-39.3 dBc at 1.75 uA at slow_cold).
@@ -220,25 +229,30 @@ model/hoappg_channel.va is a Verilog-A model of the channel for OpenVAF. It
 holds the photodiode capacitance, Rf, Cf and a one-pole op-amp, C1, C2, the
 lead capacitance on X and W, G1, G2 and G3 on the trim law, and the MCFOA's
 tracking errors alpha1, alpha2, beta1 and beta2, with each follower's output
-impedance and each copy's lag. The model bench fits it at each corner from
-runs of the chain with the core held at its operating point, at code 13,
-then runs the model and the transistors at the trimmed code:
+impedance and each copy's lag. With res_xhigh_po's tc1 and tc2 given, it
+applies them to Rf and to the xhigh_po share of every unit, and nothing to
+the high_po share, whose coefficient ngspice already applied in the runs the
+model is fitted from. The model bench fits it at each corner from runs of
+the chain with the core held at its operating point, at code 13, then runs
+the model and the transistors at the trimmed code (CI run of 564bd29):
 
 | Parameter | tt | slow_cold | slow_hot | fast |
 |---|---|---|---|---|
-| Rf (kohm) | 99.56 | 114.57 | 114.47 | 84.59 |
-| Cf (pF) | 1.030 | 1.134 | 1.137 | 0.940 |
-| op-amp unity gain (Mrad/s) | 147.8 | 143.9 | 120.5 | 172.7 |
-| C1, C2 (pF) | 63.10, 32.12 | 70.71, 35.94 | 70.71, 35.94 | 55.91, 28.51 |
-| X, W lead capacitance (pF) | 5.59, 2.47 | 6.19, 2.78 | 6.20, 2.78 | 5.01, 2.18 |
-| G1, G2, G3 at code 13 (uS) | 20.02, 39.99, 19.97 | 17.41, 34.76, 17.38 | 17.41, 34.74, 17.37 | 23.56, 47.06, 23.52 |
+| Rf (kohm) | 99.56 | 114.56 | 114.47 | 84.59 |
+| Cf (pF) | 1.030 | 1.135 | 1.137 | 0.939 |
+| op-amp unity gain (Mrad/s) | 147.4 | 143.2 | 120.1 | 172.5 |
+| C1, C2 (pF) | 63.07, 32.32 | 70.67, 36.17 | 70.67, 36.16 | 55.87, 28.68 |
+| X, W lead capacitance (pF) | 5.81, 2.60 | 6.45, 2.93 | 6.46, 2.93 | 5.19, 2.29 |
+| G1, G2, G3 at code 13 (uS) | 20.02, 39.98, 19.97 | 17.95, 35.83, 17.91 | 17.59, 35.11, 17.55 | 23.24, 46.42, 23.20 |
 | alpha1, alpha2 | 0.9995, 0.9975 | 0.9985, 0.9946 | 0.9984, 0.9946 | 0.9993, 0.9985 |
-| beta1, beta2 | 0.9873, 0.9870 | 0.9874, 0.9873 | 0.9876, 0.9874 | 0.9868, 0.9865 |
-| X port (ohm, mH) | 287, 0.95 | 306, 0.95 | 344, 1.14 | 252, 0.82 |
+| beta1, beta2 | 0.9873, 0.9870 | 0.9875, 0.9873 | 0.9876, 0.9874 | 0.9868, 0.9865 |
+| X port (ohm, mH) | 287, 0.95 | 305, 0.95 | 343, 1.14 | 252, 0.83 |
 | W port (ohm, mH) | 323, 1.06 | 338, 1.04 | 385, 1.26 | 284, 0.92 |
-| code | 14 | 26 | 26 | 3 |
-| f0 transistors, model (kHz) | 100.65, 100.37 | 99.57, 99.30 | 99.40, 99.07 | 99.62, 99.41 |
-| Q transistors, model | 1.018, 1.018 | 1.017, 1.017 | 1.042, 1.041 | 0.999, 0.996 |
+| xhigh_po share of a unit | 0.450 | 0.464 | 0.455 | 0.444 |
+| code | 14 | 25 | 25 | 4 |
+| f0 transistors, model (kHz) | 100.37, 100.14 | 100.50, 100.24 | 98.41, 98.11 | 100.89, 100.89 |
+| Q transistors, model | 1.012, 1.014 | 1.017, 1.016 | 1.036, 1.034 | 0.992, 0.996 |
+| f0, gain with the kit's coefficients | 100.36 kHz, 100.03 dBohm | 97.25 kHz, 101.82 dBohm | 103.27 kHz, 100.59 dBohm | 98.32 kHz, 98.92 dBohm |
 
 The X and W port impedances are 663 and 740 ohm at 100 kHz at tt, above the
 500 ohm of the design plan, which no row holds.
@@ -247,7 +261,7 @@ The X and W port impedances are 663 and 740 ohm at 100 kHz at tt, above the
 
 | Item | Value |
 |---|---|
-| bpcore (MCFOA, C1, C2, lead capacitors, trim arrays, switches, drivers) | 198,830 um2 (`signoff run signoff/bpcore.toml`) |
+| bpcore (MCFOA, C1, C2, lead capacitors, trim arrays, switches, drivers) | 196,406 um2 (`signoff run signoff/bpcore.toml`, CI run of 564bd29) |
 | TIA, bias, references | not drawn |
 | Power at 1.8 V, tt, 1 uA of photocurrent | 207.0 uW (power bench, chain) |
 
@@ -265,6 +279,8 @@ The X and W port impedances are 663 and 740 ohm at 100 kHz at tt, above the
 - No transient noise and no start-up over supply ramps slower than 20 us.
 - f0 over temperature with res_xhigh_po's coefficient comes from the model
   alone, because ngspice drops it.
+- The DC photocurrent sweep (doc/dc_range.md) was made with the single
+  xhigh_po units and not run again with the compensated ones.
 
 ## Limits of the kit
 

@@ -585,6 +585,38 @@ cancels tc1 given to the wrong piece, at the same 525 kohm
   With the string units turned, the same run on the patched copy of the
   next layout read 109.41 kHz, +8.7 % from 100.66 kHz.
 
+## CI time
+
+`.ci/run` on a clean clone of af9a888 took 50.7 minutes and 346 CPU-minutes
+(user plus sys) on 8 cores, 24 minutes a corner of it in the tone bench.
+The cuts below leave every row, corner and sample count as it was. Times
+are CPU seconds a corner from `signoff sim ... --samples 0 -j 1`, before on
+a frozen copy of 1b61ff8 and after on the changed code, both on the
+extraction of the single-unit layout; figures are at tt and slow_hot.
+
+| Bench | Change | CPU s a corner, before and after | Figures, before and after |
+|---|---|---|---|
+| every chain bench | the start ramp names its largest step (2 us), because ngspice took a fiftieth of the saved 4 us span, 80 ns; at tt the search shares the corner's ramp | ramp about 55 and 6 s | identical to 6 digits (trim, noise, core_ac, trim_map, model rows) |
+| tone | 100 ns step in place of 20 ns, window from 1.2 ms in place of 1.5 ms, read again from 1.5 ms when VCM has not settled by 1.2 ms | about 1210 and 176 (tt), 192 (slow_hot) | gain 100.1699 and 100.1658 dBohm at tt, 101.6237 and 101.6195 at slow_hot; VCM within 0.02 mV, vcm_start within 0.12 us |
+| thd | the tone settles 100 us in place of 300 us, step kept at 20 ns | 419 and 205 (slow_hot) | -51.1661 and -51.1650 dBc at slow_hot, unchanged at tt |
+| trim_map | the 32 codes in one ngspice run (alterparam and reset) | 114 and 43 | identical |
+| trim, mismatch sample, noise, core_ac, model | the ramp only | 109 and 36, 93 and 26.5, 112 and 40, 67.5 and 20.3, 127 and 40 | identical |
+
+- The tone's step was chosen from its error against a 20 ns run at tt:
+  -0.004 dB at 100 ns and -0.017 dB at 200 ns. THD keeps 20 ns, because
+  50 ns moved it by 0.09 dB.
+- VCM settles with a time constant of about 0.12 ms, within 0.035 mV of
+  its level by 1.2 ms at slow_hot; 1.0 ms would have moved it by 0.11 mV.
+- follower_loop (87 to 98 s a corner) was left as it is. Most of it is a
+  3 ms power-up and AC sweeps whose figures would move with fewer points.
+- With the compensated units, the model bench adds a fit at 1.8 V and 27 C
+  at the three corners away from tt (3 to 5 s) and the unit pieces' deck
+  (0.4 s), the noise bench the same deck, and the new fault reruns the
+  model bench at four corners.
+- `.ci/run` on a clean clone of 564bd29 with an empty HOME then took 929 s
+  (15.5 minutes) and 6,082 CPU-seconds (101 CPU-minutes, user 5,945 s and
+  sys 136 s) on 8 cores, 71 % less CPU than af9a888.
+
 ## DC photocurrent range
 
 - A sweep of the DC photocurrent from 0 to 2 uA (`make dc-range`,
