@@ -138,7 +138,7 @@ ngspice's .noise leaves them silent.
 
 f0 at every code before trim (`make trim-map`): the model as lines, the
 transistors as markers. The model's worst error over all 32 codes and four
-corners is -0.71 % (fast).
+corners is -0.75 % (fast).
 
 ![Layout of bpcore](bpcore_layout.png)
 
@@ -175,8 +175,8 @@ supply and temperature move it.
 
 On the model, 500 mismatch samples at each corner, each trimmed by the same
 search, all meet the f0, Q and gain rows (`make yield`, doc/yield.md). Their
-f0 spans 98.5 to 101.7 kHz, Q 0.96 to 1.09 and the gain 97.95 to
-102.15 dBohm over the four corners, and the codes used run from 2 to 29.
+f0 spans 97.5 to 102.3 kHz, Q 0.96 to 1.07 and the gain 97.88 to
+102.02 dBohm over the four corners, and the codes used run from 3 to 27.
 
 ## DC photocurrent
 
