@@ -124,14 +124,15 @@ is met.
 ![Transimpedance after trim at each corner](transimpedance.png)
 
 Transimpedance OUT/IN after trim at each corner (trim bench of `make plots`,
-chain with the core from its extraction). The peak sits within 0.7 % of
+chain with the core from its extraction). The peak sits within 1.6 % of
 100 kHz at every corner, and the gain spread follows Rf.
 
 ![Input noise after trim at each corner](noise.png)
 
 Input-referred current noise after trim (noise bench of `make plots`,
-chain). ngspice's device noise is shown with the thermal noise of the
-res_xhigh_po bodies of Rf, G1, G2 and G3 added at every frequency, because
+chain). ngspice's device noise, which includes the res_high_po pieces of
+the array units, is shown with the thermal noise of the res_xhigh_po bodies
+of Rf and of the units' xhigh_po pieces added at every frequency, because
 ngspice's .noise leaves them silent.
 
 ![f0 against trim code](trim_map.png)
