@@ -207,16 +207,16 @@ rest in res_high_po, so its coefficient is about -0.83e-3 per K. The model
 was fitted at 0, 27 and 70 C at each corner's supply and process and run
 with res_xhigh_po's coefficients on Rf and on the xhigh_po share of every
 unit, with the code trimmed at 1.8 V and 27 C and held (`make
-f0-temperature` on bd9dac1, doc/f0_temperature.md, model fitted on the
+f0-temperature` on 29db0c2, doc/f0_temperature.md, model fitted on the
 extraction, after trim):
 
 | Corner | Code | f0 at 0 C | f0 at 27 C | f0 at 70 C | Single xhigh_po units at 70 C |
 |---|---|---|---|---|---|
-| tt | 14 | 97.6 kHz | 99.9 kHz | 103.1 kHz | 109.7 kHz |
-| ss, 1.62 V | 25 | 96.8 kHz | 99.3 kHz | 102.9 kHz | 109.7 kHz |
-| ff, 1.98 V | 4 | 97.8 kHz | 99.8 kHz | 102.6 kHz | 108.8 kHz |
+| tt | 14 | 98.1 kHz | 100.4 kHz | 103.5 kHz | 110.2 kHz |
+| ss, 1.62 V | 25 | 97.3 kHz | 99.7 kHz | 103.3 kHz | 110.2 kHz |
+| ff, 1.98 V | 4 | 98.3 kHz | 100.4 kHz | 103.1 kHz | 109.4 kHz |
 
-From its value at 27 C, f0 moves +2.8 to +3.6 % at 70 C and -2.0 to -2.5 %
+From its value at 27 C, f0 moves +2.7 to +3.5 % at 70 C and -2.0 to -2.5 %
 at 0 C, inside the 92 to 108 kHz of the specification at every corner. The
 last column is the same model with every unit taken as res_xhigh_po alone,
 which leaves the window at 70 C. The transimpedance moves with Rf, a single

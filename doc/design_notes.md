@@ -541,9 +541,10 @@ gain_kit_tc hold them to the specification's f0 and gain limits.
   +3.3 %, and 100.5 dBohm at 70 C (`signoff sim signoff/hoappg.toml model
   --corner slow_hot` on 749cd22, model). With the single units the same
   bench gave 111.2 kHz there.
-- `make f0-temperature` (doc/f0_temperature.md) gives +2.8 to +3.6 % at
-  70 C and -2.0 to -2.5 % at 0 C from the 27 C value, against +8.7 to
-  +10.2 % and -5.3 to -6.0 % for single xhigh_po units on the same fits.
+- `make f0-temperature` (doc/f0_temperature.md, on 29db0c2) gives +2.7
+  to +3.5 % at 70 C and -2.0 to -2.5 % at 0 C from the 27 C value, against
+  +8.7 to +10.2 % and -5.3 to -6.0 % for single xhigh_po units on the same
+  fits.
 - The unit finder first paired the pieces at every joint that only two
   pieces touch, which pairs a string's pieces twice (NB1 of garray_n joins
   one unit's high_po piece to the next unit's xhigh piece). Pieces are now
