@@ -17,8 +17,8 @@ part of CI.
 
 ## Results
 
-All figures come from one run of `make crossings` on commit 4e9e563, with
-the compensated array units drawn (22 minutes on two jobs). The views
+All figures come from one run of `make crossings` on commit 29db0c2, with
+the compensated array units drawn (10 minutes on two jobs). The views
 differ by bench:
 
 - thd, core_ac and power simulate the core from its extraction (Magic,
@@ -37,12 +37,12 @@ single res_xhigh_po units.
 
 | Bench, figure | ss_rc_low_cold | ss_rc_low_hot | ff_rc_high_hot | slow_cold | Row | Before the layout |
 |---|---|---|---|---|---|---|
-| thd, THD at 0.4 Vpp (dBc) | -50.7 (code 3) | -51.5 (code 3) | -49.4 (code 27) | -54.1 (code 25) | -40 | -49.7 |
-| thd, TIA_OUT peak (V) | 1.354 | 1.358 | 1.338 | 1.377 | | 1.376 |
+| thd, THD at 0.4 Vpp (dBc) | -50.6 (code 3) | -51.4 (code 3) | -49.2 (code 27) | -53.9 (code 25) | -40 | -49.7 |
+| thd, TIA_OUT peak (V) | 1.352 | 1.356 | 1.336 | 1.376 | | 1.376 |
 | thd, Z peak (V) | 1.275 | 1.281 | 1.236 | 1.274 | | 1.274 |
-| tia_loop, phase margin, worse code (deg) | 56.4 | 52.6 | 68.8 | 71.9 | 50 | 52.6 |
-| tia_loop, closed-loop bandwidth (MHz) | 2.63 | 2.52 | 1.52 | 1.57 | 1 | 1.52 |
-| core_ac, Q of the core at code 13 | 1.055 | 1.082 | 0.969 | 0.959 | 0.88 to 1.12 | 0.955 to 1.078 |
+| tia_loop, phase margin, worse code (deg) | 56.4 | 52.5 | 68.7 | 71.9 | 50 | 52.6 |
+| tia_loop, closed-loop bandwidth (MHz) | 2.63 | 2.52 | 1.52 | 1.58 | 1 | 1.52 |
+| core_ac, Q of the core at code 13 | 1.061 | 1.088 | 0.972 | 0.961 | 0.88 to 1.12 | 0.955 to 1.078 |
 | core_ac, OUT against VCM (mV) | 4.7 | 5.2 | 9.7 | 7.8 | -100 to 100 | 1.4 |
 | follower_loop, worst phase margin (deg) | 71.4 | 67.3 | 72.7 | 72.1 | 45 | 67.3 |
 | follower_loop, VCM at 100 kHz (ohm) | 41 | 53 | 52 | 41 | | 53 |
@@ -53,12 +53,12 @@ Every block works at every crossing and meets the rows that apply to it
 there, so no crossing needed a mend or an own row. The tightest cases are:
 
 - The W follower's top at ff_rc_high_hot, which review finding T4 named.
-  THD there is -49.4 dBc, and it misses only the stretch goal of -50 dBc.
-  With the extracted core THD is 0.3 to 3 dB worse than on the schematic
-  before the layout at every crossing (-50.7 against -53.6 dBc at
-  ss_rc_low_cold, -54.1 against -57.0 at slow_cold), still 9 dB or more
+  THD there is -49.2 dBc, and it misses only the stretch goal of -50 dBc.
+  With the extracted core THD is 0.5 to 3 dB worse than on the schematic
+  before the layout at every crossing (-50.6 against -53.6 dBc at
+  ss_rc_low_cold, -53.9 against -57.0 at slow_cold), still 9 dB or more
   inside the row.
-- The TIA's margin at ss_rc_low_hot, 52.6 deg, where the low passives put
+- The TIA's margin at ss_rc_low_hot, 52.5 deg, where the low passives put
   the Rf Cf zero highest. The tia_pm row judges slow_cold and slow_hot
   only.
 
