@@ -1,4 +1,4 @@
-* bpcore, extracted by Magic
+* typed in the style of the extraction of bpcore (lower-case l=, parasitic capacitors on the joints)
 .subckt bpcore TIN OUT VCM VSS
 X0 net_12_4 net_12_9 VSS sky130_fd_pr__res_high_po_0p35 l=289.25
 X1 TIN net_12_4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=32.05
