@@ -123,13 +123,13 @@ is met.
 
 ![Transimpedance after trim at each corner](transimpedance.png)
 
-Transimpedance OUT/IN after trim at each corner (trim bench of `make plots`,
+Transimpedance OUT/IN after trim at each corner (trim bench of `make plots` on f4cb121,
 chain with the core from its extraction). The peak sits within 1.6 % of
 100 kHz at every corner, and the gain spread follows Rf.
 
 ![Input noise after trim at each corner](noise.png)
 
-Input-referred current noise after trim (noise bench of `make plots`,
+Input-referred current noise after trim (noise bench of `make plots` on f4cb121,
 chain). ngspice's device noise, which includes the res_high_po pieces of
 the array units, is shown with the thermal noise of the res_xhigh_po bodies
 of Rf and of the units' xhigh_po pieces added at every frequency, because
@@ -137,7 +137,7 @@ ngspice's .noise leaves them silent.
 
 ![f0 against trim code](trim_map.png)
 
-f0 at every code before trim (`make trim-map`): the model as lines, the
+f0 at every code before trim (`make trim-map` on f4cb121): the model as lines, the
 transistors as markers. The model's worst error over all 32 codes and four
 corners is -0.75 % (fast).
 
@@ -175,7 +175,7 @@ nominal code's f0, so f0 after trim is within about 1.2 % of 100 kHz before
 supply and temperature move it.
 
 On the model, 500 mismatch samples at each corner, each trimmed by the same
-search, all meet the f0, Q and gain rows (`make yield`, doc/yield.md). Their
+search, all meet the f0, Q and gain rows (`make yield` on f4cb121, doc/yield.md). Their
 f0 spans 97.5 to 102.3 kHz, Q 0.96 to 1.07 and the gain 97.88 to
 102.02 dBohm over the four corners, and the codes used run from 3 to 27.
 
