@@ -135,7 +135,7 @@ IREF 0 riref dc 5u pwl(0 0 20u 5u)
 RREF riref 0 10meg
 CREF riref 0 1p
 VDDB rvddb 0 dc {vdd} pwl(0 0 20u {vdd})
-XBIAS riref rib0 rib1 rib2 rvddb 0 bias
+XBIAS riref rib0 rib1 rib2 rib3 rvddb 0 bias
 
 VDDR rvddr 0 dc {vdd} pwl(0 0 20u {vdd})
 XRAMP0 rvcmr0 rvrefr0 rib0 rvddr 0 refs

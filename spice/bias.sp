@@ -1,4 +1,4 @@
-.subckt bias IREF IB_TIA IB_CORE IB_REF VDD VSS
+.subckt bias IREF IB_TIA IB_CORE IB_REF IB_ALC VDD VSS
 * Wide-swing cascode mirror. VC is the Vgs of a quarter-size copy of the
 * input device at half its current, and the cascodes are LVT, so the mirror
 * devices sit at Vds = Vgs(nfet_01v8) - Vgs(nfet_01v8_lvt) + Vov, about
@@ -15,6 +15,8 @@ XM2 D2 IREF VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=
 XMC2 IB_CORE VC D2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XM3 D3 IREF VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XMC3 IB_REF VC D3 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XM6 D6 IREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=20 AD=1.16 AS=1.16 PD=8.58 PS=8.58 ; 1 uA to the ALC, narrower devices lose 10 % or more
+XMC6 IB_ALC VC D6 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 
 * CASCODE GATE, 2.5 UA
 XM4 P1 IREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 AD=1.16 AS=1.16 PD=8.58 PS=8.58 ; half of the input device

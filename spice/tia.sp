@@ -25,7 +25,7 @@ XMP4 N1 MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=2 AD=0.87 AS=0.87 PD=6.58 
 
 * OUTPUT STAGE
 XMP6 OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.75 AD=6.96 AS=6.96 PD=48.58 PS=48.58 ; 155 to 177 uS at 13 uA, L = 0.75 keeps gds low at the 1.42 V peak
-XMN7A OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; sink, nine units
+XMN7A OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; sink, fourteen units, so that it takes the ALC's 10 uA back with the signal
 XMN7B OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XMN7C OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XMN7D OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
@@ -34,6 +34,11 @@ XMN7F OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=
 XMN7G OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XMN7H OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XMN7I OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMN7J OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMN7K OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMN7L OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMN7M OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMN7N OUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 * Cc of 0.36 pF sets the GBW near 24 MHz. Rz of 41 kohm is well above 1/gm of XMP6, so its
 * zero sits in the left half plane near 11 MHz and buys 10 to 16 deg.
 XCC N1 CZ sky130_fd_pr__cap_mim_m3_1 W=13.3 L=13.3

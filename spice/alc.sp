@@ -1,0 +1,157 @@
+.subckt alc SENSE IN VREF IB INT GATE VDD VSS
+* The loop holds SENSE (TIA_OUT) at VREF plus 1 uA across a copy of Rf, so
+* that Rf and G3 keep the operating point of 1 uA whatever the ambient, and
+* the source supplies the rest of the photodiode's DC. INT and GATE are the
+* loop, broken here between the integrator and the source and joined in
+* hoappg.
+
+* BIAS, 1 UA IN
+XPB IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XPBD ND IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; 1 uA into the degenerated diode
+XPBU NU IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; 0.25 uA into the tail diode
+
+* DEGENERATED DIODE
+* Five devices on six resistor units. The sink is six devices on five units
+* and the replica's sink five on six, so they carry 1.2 and 1 uA exactly
+* whatever the resistor's corner.
+XND1 ND ND SD VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XND2 ND ND SD VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XND3 ND ND SD VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XND4 ND ND SD VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XND5 ND ND SD VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XRD1 SD RD1 VSS sky130_fd_pr__res_high_po_0p35 L=100 ; 100 kohm units, 0.6 V at 1 uA
+XRD2 RD1 RD2 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRD3 RD2 RD3 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRD4 RD3 RD4 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRD5 RD4 RD5 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRD6 RD5 VSS VSS sky130_fd_pr__res_high_po_0p35 L=100
+
+* The sink gates see the diode through 10 Mohm and 2 pF, so that the noise
+* of XPBD stays out of IN. No DC flows here.
+XRF1 ND RF1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=271.3
+XRF2 RF1 RF2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=271.3
+XRF3 RF2 RF3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=271.3
+XRF4 RF3 RF4 VSS sky130_fd_pr__res_xhigh_po_0p35 L=271.3
+XRF5 RF4 NF VSS sky130_fd_pr__res_xhigh_po_0p35 L=271.3
+XCNF NF VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 ; 2 pF
+
+* STANDING SINK AT IN
+* 1.2 uA, so that the source still carries 0.2 uA with no photocurrent and
+* Rf's 1 uA returned into IN.
+XNS1 IN NF SS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNS2 IN NF SS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNS3 IN NF SS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNS4 IN NF SS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNS5 IN NF SS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNS6 IN NF SS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XRS1 SS RS1 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRS2 RS1 RS2 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRS3 RS2 RS3 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRS4 RS3 RS4 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRS5 RS4 VSS VSS sky130_fd_pr__res_high_po_0p35 L=100
+
+* TARGET
+* A copy of Rf carries 1 uA from SENSE, so that SEN sits at VREF when SENSE
+* is on its target.
+XRREP SENSE SEN VSS sky130_fd_pr__res_xhigh_po_0p35 L=13.59 ; Rf's device
+XNR1 SEN NF SR VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNR2 SEN NF SR VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNR3 SEN NF SR VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNR4 SEN NF SR VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNR5 SEN NF SR VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XRR1 SR RR1 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRR2 RR1 RR2 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRR3 RR2 RR3 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRR4 RR3 RR4 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRR5 RR4 RR5 VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRR6 RR5 VSS VSS sky130_fd_pr__res_high_po_0p35 L=100
+
+* SIGNAL FILTER
+* TIA_OUT carries the whole 0.4 Vpp tone, which would overdrive the
+* integrator's pair and open the slew path on every peak. 8 Mohm and 4 pF
+* put a pole near 5 kHz, five times the loop's unity-gain frequency, and
+* leave +-10 mV of tone at the pair.
+XRI1 SEN RI1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=271.3
+XRI2 RI1 RI2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=271.3
+XRI3 RI2 RI3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=271.3
+XRI4 RI3 SF VSS sky130_fd_pr__res_xhigh_po_0p35 L=271.3
+XCSF SF VSS sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7 ; 4 pF
+
+* TAIL LINE, 50 NA A UNIT
+XNU1 NU NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XNU2 NU NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XNU3 NU NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XNU4 NU NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XNU5 NU NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+
+* INTEGRATOR
+* 10 nA in the pair and a tenth of each side's current at INT give 14 nS,
+* which with the source and Rf sets the loop near 1 kHz at 10 uA.
+XNT1 TM NU TA VSS sky130_fd_pr__nfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; 10 nA, a fifth of a unit
+XNT2 TA NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XM1 DM1 SF TM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XM2 DM2 VREF TM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XP1 DM1 DM1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XP1C N3 DM1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XN3A N3 N3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; ten units
+XN3B N3 N3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XN3C N3 N3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XN3D N3 N3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XN3E N3 N3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XN3F N3 N3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XN3G N3 N3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XN3H N3 N3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XN3I N3 N3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XN3J N3 N3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XN3O INT N3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; pulls INT down as SENSE rises
+XP2A DM2 DM2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; ten units
+XP2B DM2 DM2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XP2C DM2 DM2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XP2D DM2 DM2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XP2E DM2 DM2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XP2F DM2 DM2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XP2G DM2 DM2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XP2H DM2 DM2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XP2I DM2 DM2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XP2J DM2 DM2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XP2O INT DM2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XCI VDD INT sky130_fd_pr__cap_mim_m3_1 W=56.6 L=56.6 ; 6.4 pF, on VDD so that the source starts off
+
+* SLEW PATH
+* A second pair of 250 nA whose side currents reach INT only beyond the
+* 200 nA that a sink takes first, so it acts when SF is more than about
+* 50 mV from VREF and moves INT at about 8 V/ms.
+XNT3 TS NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; four units
+XNT4 TS NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XNT5 TS NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XNT6 TS NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XMS1 DS1 SF TS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMS2 DS2 VREF TS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XPS1 DS1 DS1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XPS1C K1 DS1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XPS2 DS2 DS2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XPS2C K2 DS2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNK1A K1 NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; three units
+XNK1B K1 NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XNK1C K1 NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XNK2A K2 NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; three units
+XNK2B K2 NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XNK2C K2 NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XND6 K1 K1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XND6O INT K1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 AD=0.145 AS=0.145 PD=1.58 PS=1.58 ; SENSE high, INT down
+XND7 K2 K2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XND7O PU K2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XPU PU PU VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XPUO INT PU VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 AD=0.145 AS=0.145 PD=1.58 PS=1.58 ; SENSE low, INT up
+
+* SOURCE INTO IN
+* 30 kohm drops 0.3 V at 10 uA, the most that leaves the device 50 mV of
+* room at 1.62 V with IN at 1.07 V.
+XRSRC VDD SRC VSS sky130_fd_pr__res_high_po_0p35 L=30
+XMSRC IN GATE SRC VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=2 AD=11.6 AS=11.6 PD=80.58 PS=80.58
+
+* ESTIMATED WIRE LOADS
+CWIN IN VSS 5f ; 50 um to the TIA's input
+CWSENSE SENSE VSS 5f ; 50 um from TIA_OUT
+
+.ends alc
