@@ -16,6 +16,11 @@ IIB0 ib0 vss 5u
 RIB0 ib0 vss 10meg
 CIB0 ib0 vss 1p
 
+* CODE 0 ALC, ITS GATE HELD
+XALC0 out0 in0 vref iba0 gate0 gate0 vdd vss alc
+CHOLD0 gate0 vdd 1
+IIBA0 iba0 vss 1u
+
 * CODE 0 G3 ARRAY TO THE FILTER NODE
 XG30 out0 z0 vss vss vss vss vss vdd vdd vdd vdd vdd vdd vss garray_tg
 VZ0 z0 0 1.07
@@ -30,6 +35,11 @@ IIB31 ib31 vss 5u
 RIB31 ib31 vss 10meg
 CIB31 ib31 vss 1p
 
+* CODE 31 ALC, ITS GATE HELD
+XALC31 out31 in31 vref iba31 gate31 gate31 vdd vss alc
+CHOLD31 gate31 vdd 1
+IIBA31 iba31 vss 1u
+
 * CODE 31 G3 ARRAY TO THE FILTER NODE
 XG331 out31 z31 vdd vdd vdd vdd vdd vss vss vss vss vss vdd vss garray_tg
 VZ31 z31 0 1.07
@@ -37,6 +47,12 @@ VZ31 z31 0 1.07
 * The xhigh_po feedback resistor can pull Newton onto a false operating point, so the
 * loop nodes start at their expected levels.
 .nodeset v(out0)=1.17 v(fb0)=1.17 v(in0)=1.07 v(out31)=1.17 v(fb31)=1.17 v(in31)=1.07
+.nodeset v(gate0)=1.3 v(xalc0.sf)=1.07 v(gate31)=1.3 v(xalc31.sf)=1.07
+
+* Gmin stepping can land the ALC's loop on a false point with its source
+* fully on, IN near 1.7 V and TIA_OUT above VDD (slow_cold), so the
+* operating point goes from the nodesets by Newton and source stepping.
+.option gminsteps=0
 
 .control
 * OPERATING POINT

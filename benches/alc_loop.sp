@@ -1,0 +1,96 @@
+ALC loop gain at 0.5 and 10 uA of photocurrent
+.include $ROOT/spice/garray_tg.sp
+
+* SUPPLIES AND REFERENCES
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VREF vref 0 1.07 ; VCM plus the replica Vgs, 1.05 to 1.1 V over the corners
+
+* 0.5 UA
+XTIA0 in0 out0 out0 vref ibt0 vdd vss tia
+XALC0 out0 in0 vref iba0 int0 gate0 vdd vss alc
+VBREAK0 gate0 int0 dc 0 ac 0
+IINJECT0 0 int0 dc 0 ac 0
+CPD0 in0 vss 10p
+IPD0 in0 vss dc 0.5u
+IIBT0 ibt0 vss 5u
+IIBA0 iba0 vss 1u
+XG30 out0 z0 vdd vss vdd vdd vss vss vdd vss vss vdd vdd vss garray_tg ; code 13
+VZ0 z0 0 1.07
+
+* 10 UA
+XTIA1 in1 out1 out1 vref ibt1 vdd vss tia
+XALC1 out1 in1 vref iba1 int1 gate1 vdd vss alc
+VBREAK1 gate1 int1 dc 0 ac 0
+IINJECT1 0 int1 dc 0 ac 0
+CPD1 in1 vss 10p
+IPD1 in1 vss dc 10u
+IIBT1 ibt1 vss 5u
+IIBA1 iba1 vss 1u
+XG31 out1 z1 vdd vss vdd vdd vss vss vdd vss vss vdd vdd vss garray_tg
+VZ1 z1 0 1.07
+
+* The xhigh_po resistors can pull Newton onto a false operating point, so the
+* loop nodes start near their levels.
+.nodeset v(out0)=1.17 v(in0)=1.07 v(out1)=1.17 v(in1)=1.07
+.nodeset v(int0)=1.3 v(xalc0.sf)=1.07 v(int1)=0.8 v(xalc1.sf)=1.07
+
+* Gmin stepping can land the ALC's loop on a false point with its source
+* fully on, IN near 1.7 V and TIA_OUT above VDD (slow_cold), so the
+* operating point goes from the nodesets by Newton and source stepping.
+.option gminsteps=0
+
+.control
+* OPERATING POINT
+op
+let offset0 = 1e3 * (v(out0) - v(vref))
+let offset1 = 1e3 * (v(out1) - v(vref))
+let gatev0 = v(int0)
+let gatev1 = v(int1)
+echo "tia_out_mv = $&offset0"
+echo "tia_out_mv = $&offset1"
+echo "gate_v = $&gatev0"
+echo "gate_v = $&gatev1"
+
+* LOOP GAIN
+* Tian method at the integrator to source break: a voltage run, then a current run
+alter @vbreak0[acmag]=1
+alter @vbreak1[acmag]=1
+ac dec 100 1 10meg
+alter @vbreak0[acmag]=0
+alter @vbreak1[acmag]=0
+alter @iinject0[acmag]=1
+alter @iinject1[acmag]=1
+ac dec 100 1 10meg
+
+let tv0 = -ac1.v(int0)/ac1.v(gate0)
+let ti0 = (1 + i(vbreak0))/(-i(vbreak0))
+let loop0 = (tv0*ti0 - 1)/(tv0 + ti0 + 2)
+let tv1 = -ac1.v(int1)/ac1.v(gate1)
+let ti1 = (1 + i(vbreak1))/(-i(vbreak1))
+let loop1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
+let loopdb0 = db(loop0)
+let loopdb1 = db(loop1)
+
+* Phase in (-360, 0], so that a loop that feeds back positively reads a
+* negative margin rather than one above 180 deg.
+let loopph0 = 180*ph(loop0)/pi
+let loopph1 = 180*ph(loop1)/pi
+let loopph0 = loopph0 - 360*(loopph0 gt 0)
+let loopph1 = loopph1 - 360*(loopph1 gt 0)
+
+meas ac fc0 when loopdb0=0
+meas ac phase0 find loopph0 at=fc0
+meas ac fc1 when loopdb1=0
+meas ac phase1 find loopph1 at=fc1
+let pm0 = 180 + phase0
+let pm1 = 180 + phase1
+echo "pm_deg = $&pm0"
+echo "pm_deg = $&pm1"
+let fckhz0 = fc0/1e3
+let fckhz1 = fc1/1e3
+echo "fu_khz = $&fckhz0"
+echo "fu_khz = $&fckhz1"
+.endc
+
+.end
