@@ -20,6 +20,10 @@ TONE_STEP_S = 100e-9
 # reads the same from any window that opens 100 us or more into the tone.
 THD_STEP_S = 20e-9
 SETTLE_S = 100e-6
+# A photodiode's current never goes below zero, so the tone also runs on a DC
+# of its peak plus PHYSICAL_MARGIN_A, and at the top of the ALC's range.
+PHYSICAL_MARGIN_A = 0.3e-6
+TOP_PHOTO_DC_A = 10e-6
 # VCM settles through its stack filter with a time constant of about
 # 0.12 ms, within 25 mV by 0.45 ms at the slowest corner and within 0.05 mV
 # of its level by 1.2 ms, where the tone is read. A VCM still moving then is
@@ -125,9 +129,35 @@ def bench_noise(line, code):
             f"device shares add to {added * 1e12:.4g} pA/rtHz against {result.total * 1e12:.4g}")
 
 
+def tone_amplitude(line, code):
+    """The photocurrent's peak that gives 0.4 Vpp at OUT at the code."""
+    amplitude = chain.OUT_PEAK_V / abs(line.bandpass(code).gain)
+    show("tone_peak_ua", 1e6 * amplitude)
+    return amplitude
+
+
 def bench_thd(line, code):
-    gain = abs(line.bandpass(code).gain)
-    amplitude = chain.OUT_PEAK_V / gain
+    thd_run(line, code, tone_amplitude(line, code))
+
+
+def bench_thd_physical(line, code):
+    """THD on a DC of the tone's peak plus a margin, so that the photocurrent
+    never goes below zero, which a photodiode's cannot."""
+    amplitude = tone_amplitude(line, code)
+    other = line.at_photocurrent(amplitude + PHYSICAL_MARGIN_A)
+    show("photo_dc_ua", 1e6 * other.photo_dc)
+    thd_run(other, code, amplitude)
+
+
+def bench_thd_top(line, code):
+    """THD at the top of the ALC's range."""
+    amplitude = tone_amplitude(line, code)
+    other = line.at_photocurrent(TOP_PHOTO_DC_A)
+    show("photo_dc_ua", 1e6 * other.photo_dc)
+    thd_run(other, code, amplitude)
+
+
+def thd_run(line, code, amplitude):
     stop = SETTLE_S + WINDOW_PERIODS / chain.TONE_HZ
     wave, figures = line.transient(
         "thd", code, f"dc {line.photo_dc} sin({line.photo_dc} {amplitude:.6g} {chain.TONE_HZ:g})",
@@ -271,7 +301,7 @@ def kit_coefficients(line, params):
 
 
 BENCHES = {"trim": bench_trim, "mismatch": bench_mismatch, "noise": bench_noise,
-           "thd": bench_thd, "tone": bench_tone}
+           "thd": bench_thd, "thd_physical": bench_thd_physical, "thd_top": bench_thd_top, "tone": bench_tone}
 UNTRIMMED = {"trim_map": bench_trim_map, "core_ac": bench_core_ac, "model": bench_model}
 
 

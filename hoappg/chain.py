@@ -26,9 +26,10 @@ START_S = 0.8e-3
 # therefore names its own.
 START_STEP_S = 2e-6
 # At 2 us the poly resistors' voltage laws can carry IN or the joints of the
-# array units to hundreds of volts in some mismatch samples (6 of 50 at
-# slow_hot), so a ramp that ends outside START_WINDOW_V on any node runs
-# again at the 80 ns step that ngspice took before the step was named.
+# array units to hundreds of volts, so the ramp integrates by Gear's method,
+# which damps that where the trapezoidal rule rang (slow_cold with the ALC).
+# A ramp that still ends outside START_WINDOW_V on any node runs again at the
+# 80 ns step that ngspice took before the step was named.
 START_FINE_STEP_S = 80e-9
 START_WINDOW_V = (-0.5, 2.5)
 VCM_TOLERANCE = 0.025
@@ -204,6 +205,15 @@ class Chain:
         self.photo_dc = header_param(header, "photo_dc", PHOTO_DC)
         self._starts = {}
 
+    def at_photocurrent(self, current):
+        """The same corner and sample with another DC photocurrent, in a subfolder."""
+        header = self.corner_header.read_text()
+        line = f".param photo_dc={current:.6g}"
+        header, count = re.subn(r"(?im)^\.param\s+photo_dc\s*=\s*\S+[ \t]*$", line, header)
+        if count == 0:
+            header = header.rstrip("\n") + "\n" + line + "\n"
+        return Chain(header, self.netlist, self.folder / f"photo_dc_{current * 1e6:.6g}ua", self.fixtures)
+
     def at_search_conditions(self):
         return self.corner_header.read_text() == self.search_header.read_text()
 
@@ -229,6 +239,7 @@ class Chain:
                          START_CODE, fixtures=self.fixtures)
             deck += f"""Vdd VDD 0 pwl(0 0 20u {{vdd}})
 Iph IN 0 dc {self.photo_dc}
+.option method=gear
 .control
 tran {step:g} {START_S} {START_S - 2 * step} {step:g} uic
 set filetype=ascii
