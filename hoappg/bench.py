@@ -9,6 +9,7 @@ import sys
 import tomllib
 
 from . import biquad, chain, model, noise, simulate, spectrum, trim, units
+from .psrr import bench_psrr
 
 LIMITS = simulate.ROOT / "signoff" / "hoappg.limits.toml"
 TONE_PEAK_A = 0.5e-6
@@ -271,7 +272,8 @@ def kit_coefficients(line, params):
 
 
 BENCHES = {"trim": bench_trim, "mismatch": bench_mismatch, "noise": bench_noise,
-           "thd": bench_thd, "tone": bench_tone}
+           "thd": bench_thd, "tone": bench_tone,
+           "psrr": bench_psrr}
 UNTRIMMED = {"trim_map": bench_trim_map, "core_ac": bench_core_ac, "model": bench_model}
 
 
