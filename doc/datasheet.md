@@ -166,6 +166,35 @@ ngspice's .noise gives the units' res_high_po pieces their own noise (0.368
 pA/rtHz at IN at slow_hot, within 0.1 % of 4kT G of their share), and the
 bench adds the res_xhigh_po bodies that it leaves silent.
 
+## Supply rejection
+
+The supply sensitivity is the ripple of OUT against VCM for 1 V of AC on
+VDD, divided by the transimpedance at the same frequency: the photocurrent
+at IN that would give the same ripple. Only VDD carries the AC; IREF's
+source and the trim pins stay quiet. "Through TIA_OUT" is the ripple of
+TIA_OUT against VCM carried by the core's own transfer, over the same
+transimpedance. The figures are from the psrr bench (`signoff sim
+signoff/hoappg.toml psrr --corner tt,slow_cold,slow_hot,fast --samples 0`
+on 1d21fc3, chain with the core from its extraction and the TIA, ALC, bias
+and references from their schematics, after trim). No row judges them yet.
+
+| Corner | Code | f0 | At IN, 10 kHz | At IN, f0 | At IN, 1 MHz | Through TIA_OUT, f0 | OUT against VCM, f0 | TIA_OUT against VCM, f0 and 1 MHz |
+|---|---|---|---|---|---|---|---|---|
+| tt | 14 | 100.3 kHz | 1.48 uA/V | 165 nA/V | 2.49 uA/V | 96 nA/V | -35.6 dB | -40.4, -12.4 dB |
+| slow_cold | 25 | 100.4 kHz | 1.53 uA/V | 191 nA/V | 2.67 uA/V | 98 nA/V | -33.0 dB | -39.0, -11.4 dB |
+| slow_hot | 25 | 98.3 kHz | 1.62 uA/V | 203 nA/V | 3.07 uA/V | 94 nA/V | -32.3 dB | -39.3, -9.9 dB |
+| fast | 4 | 100.8 kHz | 1.90 uA/V | 194 nA/V | 2.12 uA/V | 93 nA/V | -35.8 dB | -42.0, -15.1 dB |
+
+The dB figures are against VDD. At f0 about half of the ripple comes
+through TIA_OUT, and most of that from the ALC, whose source into IN hangs
+from VDD: with the ALC alone on a quiet supply (the same decks, run by
+hand) TIA_OUT falls to 45 to 47 dB under VDD, its share to 47 to 51 nA/V
+and the total to 120 to 168 nA/V, the figures of the chain before the ALC.
+The rest comes from inside the core. At 10 kHz the band-pass gain is 20 dB
+down while the core's own ripple is not, so the sensitivity at IN is eight
+to ten times that at f0. At 1 MHz the TIA's loop no longer rejects the
+supply, and TIA_OUT carries 2.0 to 3.0 uA/V of it.
+
 ## Trim
 
 The tester measures f0 at 1.8 V and 27 C, binary-searches the code to the
