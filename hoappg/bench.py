@@ -37,6 +37,8 @@ SHARES_TOLERANCE = 0.02
 # their share, or the injection of the xhigh_po share alone counts too little.
 HIGH_PO_TOLERANCE = 0.2
 CORE_PATH = "xchip.xcore."
+ALC_PATH = "xchip.xalc."
+ALC_GROUPS = {"alc_source": ("xmsrc", "xrsrc"), "alc_sink": ("xns", "xrs"), "alc": ()}
 ARRAY_PARTS = ("g1", "g2", "g3")
 
 
@@ -116,6 +118,9 @@ def bench_noise(line, code):
                 f"the units' high_po pieces give {measured * 1e12:.4g} pA/rtHz in .noise "
                 f"against {expected * 1e12:.4g} from 4kT G")
 
+    for name, share in alc_shares(result.devices).items():
+        show(f"{name}_pa", share * 1e12)
+
     listed, rest = noise.ranked(result.devices, DEVICE_FLOOR_A)
     for instance, share in listed:
         show(f"dev_{noise.figure_name(instance)}_pa", share * 1e12)
@@ -135,6 +140,38 @@ def tone_amplitude(line, code):
     amplitude = chain.OUT_PEAK_V / abs(line.bandpass(code).gain)
     show("tone_peak_ua", 1e6 * amplitude)
     return amplitude
+
+
+def alc_shares(devices):
+    """The ALC's source, its standing sink and the whole ALC, each added in power.
+
+    The source is its device and degeneration resistor, the sink its devices
+    and resistors. A run without them has no ALC, which fails.
+    """
+    groups = {name: [] for name in ALC_GROUPS}
+    for instance, share in devices.items():
+        if not instance.startswith(ALC_PATH):
+            continue
+        groups["alc"].append(share)
+        device = instance[len(ALC_PATH):].split(".")[0]
+        for name, prefixes in ALC_GROUPS.items():
+            if prefixes and device.startswith(prefixes):
+                groups[name].append(share)
+    empty = [name for name, shares in groups.items() if not shares]
+    if empty:
+        raise simulate.SimulationError(f"no noise from the ALC's {', '.join(empty)} in .noise")
+    return {name: math.sqrt(sum(share ** 2 for share in shares)) for name, shares in groups.items()}
+
+
+def bench_noise_top(line, code):
+    """Input noise at the top of the ALC's range, with the ALC's shares."""
+    _, share = unit_share(line)
+    other = line.at_photocurrent(TOP_PHOTO_DC_A)
+    show("photo_dc_ua", 1e6 * other.photo_dc)
+    result = other.noise_at(code, share.mean)
+    show("in_noise_pa", result.total * 1e12)
+    for name, value in alc_shares(result.devices).items():
+        show(f"{name}_pa", value * 1e12)
 
 
 def bench_thd(line, code):
@@ -302,7 +339,8 @@ def kit_coefficients(line, params):
 
 
 BENCHES = {"trim": bench_trim, "mismatch": bench_mismatch, "noise": bench_noise,
-           "thd": bench_thd, "thd_physical": bench_thd_physical, "thd_top": bench_thd_top, "tone": bench_tone,
+           "thd": bench_thd, "thd_physical": bench_thd_physical, "thd_top": bench_thd_top, "noise_top": bench_noise_top,
+           "tone": bench_tone,
            "psrr": bench_psrr}
 UNTRIMMED = {"trim_map": bench_trim_map, "core_ac": bench_core_ac, "model": bench_model}
 

@@ -148,7 +148,7 @@ XPUO INT PU VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 AD=0.145 AS=0.145 PD=1
 * 30 kohm drops 0.3 V at 10 uA, the most that leaves the device 50 mV of
 * room at 1.62 V with IN at 1.07 V.
 XRSRC VDD SRC VSS sky130_fd_pr__res_high_po_0p35 L=30
-XMSRC IN GATE SRC VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=2 AD=11.6 AS=11.6 PD=80.58 PS=80.58
+XMSRC IN GATE SRC VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=4 AD=23.2 AS=23.2 PD=160.58 PS=160.58 ; L = 4 halves the supply ripple that its output conductance lets into IN
 
 * ESTIMATED WIRE LOADS
 CWIN IN VSS 5f ; 50 um to the TIA's input
