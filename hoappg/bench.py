@@ -5,6 +5,7 @@ code."""
 import argparse
 import cmath
 import math
+import re
 import sys
 import tomllib
 
@@ -38,7 +39,7 @@ SHARES_TOLERANCE = 0.02
 HIGH_PO_TOLERANCE = 0.2
 CORE_PATH = "xchip.xcore."
 ALC_PATH = "xchip.xalc."
-ALC_GROUPS = {"alc_source": ("xmsrc", "xrsrc"), "alc_sink": ("xns", "xrs"), "alc": ()}
+ALC_GROUPS = {"alc_source": r"xmsrc|xrsrc", "alc_sink": r"xns\d+|xrs\d+", "alc": r".+"}
 ARRAY_PARTS = ("g1", "g2", "g3")
 
 
@@ -152,10 +153,9 @@ def alc_shares(devices):
     for instance, share in devices.items():
         if not instance.startswith(ALC_PATH):
             continue
-        groups["alc"].append(share)
         device = instance[len(ALC_PATH):].split(".")[0]
-        for name, prefixes in ALC_GROUPS.items():
-            if prefixes and device.startswith(prefixes):
+        for name, pattern in ALC_GROUPS.items():
+            if re.fullmatch(pattern, device):
                 groups[name].append(share)
     empty = [name for name, shares in groups.items() if not shares]
     if empty:

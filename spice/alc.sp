@@ -85,8 +85,9 @@ XNU4 NU NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.
 XNU5 NU NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 * INTEGRATOR
-* 10 nA in the pair and a tenth of each side's current at INT give 14 nS,
-* which with the source and Rf sets the loop near 1 kHz at 10 uA.
+* 10 nA in the pair and a tenth of each side's current at INT give about
+* 14 nS, which with the source and Rf puts the loop near 0.3 kHz at 0.5 uA
+* and 0.8 kHz at 10 uA.
 XNT1 TM NU TA VSS sky130_fd_pr__nfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; 10 nA, a fifth of a unit
 XNT2 TA NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XM1 DM1 SF TM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 AD=1.16 AS=1.16 PD=8.58 PS=8.58
@@ -118,9 +119,11 @@ XP2O INT DM2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.29 AS=0.29 PD=2.58
 XCI VDD INT sky130_fd_pr__cap_mim_m3_1 W=56.6 L=56.6 ; 6.4 pF, on VDD so that the source starts off
 
 * SLEW PATH
-* A second pair of 250 nA whose side currents reach INT only beyond the
-* 200 nA that a sink takes first, so it acts when SF is more than about
-* 50 mV from VREF and moves INT at about 8 V/ms.
+* A second pair of 200 nA whose side currents reach INT only beyond the
+* 150 nA that a sink takes first, so it acts when SF is more than about
+* 40 mV from VREF, past the tone's ripple there. Its outputs are a quarter
+* of the excess, about 2 V/ms at INT: faster, and the gate overshoots by
+* what it moves while the signal filter lags.
 XNT3 TS NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; four units
 XNT4 TS NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XNT5 TS NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
