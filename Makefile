@@ -74,7 +74,7 @@ f0-temperature: model
 # photocurrent. Past the range's edges rows are missed, which is what the
 # sweep looks for, so only a failed run stops the target; hoappg.dcrange
 # then fails on any run that printed no figures.
-DC_RANGE_LIST := 0e-6,0.25e-6,0.5e-6,1e-6,1.25e-6,1.5e-6,1.75e-6,2e-6
+DC_RANGE_LIST := 0e-6,1e-6,2e-6,5e-6,10e-6,15e-6,20e-6
 
 dc-range:
 	@mkdir -p build

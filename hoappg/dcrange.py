@@ -248,8 +248,8 @@ def write_record(out, limits, runs, sweep, failures):
         "",
         f"The chain's DC photocurrent is {dc_label(chain.PHOTO_DC)} uA by default. This record was made by "
         f"`make dc-range`, which runs `{command}` and then `python3 -m hoappg.dcrange {out}`. "
-        "The TIA, the bias and the VCM buffer come from their schematics, and bpcore from the extraction "
-        "of build/layout/bpcore.gds. "
+        "The TIA, the ALC, the bias and the VCM buffer come from their schematics, and bpcore from the "
+        "extraction of build/layout/bpcore.gds. The ALC is on, so Rf and G3 keep the operating point of 1 uA whatever the DC. "
         f"Every figure is read after the trim, which searches the code at {trim.SEARCH_VDD:g} V and "
         f"{trim.SEARCH_TEMP:g} C and holds it at the corner. The trim bench gives f0, Q and gain, and the thd "
         f"bench gives THD with a tone of {2 * chain.OUT_PEAK_V:g} Vpp at OUT, its peak current and the swing "
