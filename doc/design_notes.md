@@ -636,3 +636,54 @@ extraction of the single-unit layout; figures are at tt and slow_hot.
   at 1.75 uA and above, where it could, THD misses -40 dBc. Holding THD
   with a real source needs more room at the top of TIA_OUT, or a lower
   VREF. This is open.
+
+## Ambient-light cancellation
+
+The ALC (spice/alc.sp) holds TIA_OUT at VREF plus 1 uA across a copy of
+Rf and supplies the rest of the photodiode's DC from a degenerated PMOS
+source into IN. Figures are from the schematic ALC and TIA with the
+extracted core, after trim, unless said otherwise.
+
+- The plan's slew path "beyond about 60 mV" assumed that the integrator
+  sees only the loop's error. TIA_OUT carries the whole tone, 0.39 Vpp at
+  slow_cold (doc/dc_range.md of the previous circuit), so a dead zone of
+  60 mV would open on every peak of the tone, and even the main pair, which
+  saturates near 70 mV, would turn the tone into a square wave of current
+  at INT. By hand that is about 35 nA of source current at 100 kHz from the
+  main pair alone and 0.35 uA with the slew path, against a 1.7 uA tone.
+  The pair now sees TIA_OUT through 8 Mohm and 4 pF (a pole near 5 kHz,
+  five times the loop's unity-gain frequency), which leaves about 10 mV of
+  tone there and costs 6 to 9 deg of the loop's margin.
+- A first cut with the slew path's outputs at the full excess (50 nA, about
+  8 V/ms at INT) settled the 0 to 10 uA step in 0.4 ms, but on the way back
+  the gate overshot by 0.3 V into the region where the source is off, while
+  the signal filter lagged, and the main integrator, at most 0.5 nA, brought
+  it back at 0.08 V/ms (hand deck of the whole chain at tt). The outputs are
+  now a quarter of the excess (2 V/ms), and the threshold moved from a sink
+  of 0.8 of the slew tail to 0.75 (about 40 mV); the overshoot fell to
+  0.08 V.
+- The ALC's 1 uA from the bias block came out at 0.85 uA with a copy of
+  W = 1.6, L = 8 against the 8/8 input device (narrow-width effect), so
+  TIA_OUT sat 15 mV under its target at tt. A stack of five 8/8 devices gave
+  0.90 uA (body effect in the stack), and a 4/20 device gives 0.96 uA.
+- The integrator's mirrors at L = 4 left a systematic offset of -6.8 mV at
+  the pair at 0 uA and -0.9 mV at 10 uA, from DIBL in the output devices,
+  whose drains sit at INT (0.8 to 1.4 V) against 0.4 V on their diodes. At
+  L = 8 it is -3.3 mV.
+- With the ALC in, the chain's start ramp at a 2 us step ran away at
+  slow_cold (TIA_OUT at -0.9 V and array joints at hundreds of volts by
+  0.15 ms), and the 80 ns retry cost about 140 s a ramp. The ramp now
+  integrates by Gear's method, which reaches the same end state at 2 us as
+  the trapezoidal rule at 1 and 0.5 us (within 0.1 mV), in 12 s. The ramp
+  also runs 0.8 ms in place of 0.3 ms, because the ALC settles by 0.5 ms at
+  tt and later at slow_cold.
+- tia_loop with the ALC beside the TIA found a false operating point at
+  slow_cold: gmin stepping ended with the source fully on, IN at 1.71 V and
+  TIA_OUT at 2.25 V, above VDD. The loop decks now skip gmin stepping, and
+  Newton from the nodesets finds the right point at all four corners.
+- The psrr bench showed the supply sensitivity at IN at f0 rising from 123
+  to 165 nA/V at tt with the ALC in. A zero-volt source in the source's
+  drain read 104 nA/V of supply ripple entering IN, flat from 10 to 100 kHz:
+  the source's gate follows VDD through its capacitor, but VDD moves its
+  drain-source voltage, and its output conductance at L = 2 lets that in.
+  At L = 4 (W = 80) it is 58 nA/V. A cascode has no room at 1.62 V.
