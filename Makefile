@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHAIN_BENCHES := trim noise power tone tia_loop follower_loop core_ac
 CROSSINGS := crossings/hoappg_crossings.toml
-CROSSING_BENCHES := tia_loop core_ac follower_loop power thd
+CROSSING_BENCHES := tia_loop alc_loop core_ac follower_loop power thd
 CROSSING_CORNERS := ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_hot,slow_cold
 FIGURE_LINE := '^[[:space:]]*[A-Za-z_][A-Za-z0-9_]*[[:space:]]*=[[:space:]]*[-+0-9.eE]+([[:space:]]|$$)'
 comma := ,
