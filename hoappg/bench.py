@@ -215,7 +215,12 @@ def bench_model(fixtures=()):
     show("code", code)
     measured = {trim.NOMINAL_CODE: nominal, code: line.bandpass(code)}
     codes = sorted(measured)
-    predicted = dict(zip(codes, model.bandpasses(line.folder, "model_codes", [(params, c) for c in codes])))
+    # The integrator needs a DC path of its own when the ALC is taken out,
+    # and any pole gives it one.
+    without_alc = {**params, "alc_fu": 0, "alc_fl": 1}
+    *found, alone = model.bandpasses(line.folder, "model_codes",
+                                     [(params, c) for c in codes] + [(without_alc, code)])
+    predicted = dict(zip(codes, found))
     for c in codes:
         suffix = "" if c == code else "_nominal"
         show(f"transistor_f0_khz{suffix}", measured[c].f0 / 1e3)
@@ -226,6 +231,9 @@ def bench_model(fixtures=()):
         show(f"model_gain_dbohm{suffix}", predicted[c].gain_db)
         show(f"f0_error_pct{suffix}", 100 * (predicted[c].f0 / measured[c].f0 - 1))
         show(f"q_error_pct{suffix}", 100 * (predicted[c].q / measured[c].q - 1))
+    show("alc_f0_shift_pct", 100 * (predicted[code].f0 / alone.f0 - 1))
+    show("alc_q_shift_pct", 100 * (predicted[code].q / alone.q - 1))
+    show("alc_gain_shift_db", predicted[code].gain_db - alone.gain_db)
 
     kit_coefficients(line, params)
 

@@ -32,6 +32,9 @@ START_STEP_S = 2e-6
 START_FINE_STEP_S = 80e-9
 START_WINDOW_V = (-0.5, 2.5)
 VCM_TOLERANCE = 0.025
+ALC_GATE = "xchip.alc_gate"
+# Open at the operating point, and a short to VDD at any frequency of an AC run
+ALC_HOLD_F = 1.0
 
 
 PROBE_V = 5e-3
@@ -263,24 +266,28 @@ echo "run_done = 1"
         check_operating_point(figures, f"AC at code {code}")
         return data
 
-    def ac_run(self, code, search=False, core=False, load=True, tia=False):
+    def ac_run(self, code, search=False, core=False, load=True, tia=False, hold_alc=False):
         """One AC run, the operating point it printed, unchecked, and with
         tia the TIA's own response, TIA_OUT/photocurrent (else None).
 
         With core, the response is the band-pass core's own, OUT/TIA_OUT,
         both against VCM, as the TIA drives it and the references bias it.
-        Without load, the 2 pF on OUT is taken off.
+        Without load, the 2 pF on OUT is taken off. With hold_alc, ALC_HOLD_F
+        from the ALC's gate to VDD holds the gate at its operating point in
+        AC and leaves the operating point itself alone.
         """
         header = self.search_header if search else self.corner_header
-        name = f"ac_{'search' if search else 'corner'}_{code}{'_core' if core else ''}{'' if load else '_open'}"
+        name = (f"ac_{'search' if search else 'corner'}_{code}{'_core' if core else ''}{'' if load else '_open'}"
+                f"{'_held' if hold_alc else ''}")
         quantity = "(v(OUT) - v(VCM)) / (v(xchip.tia_out) - v(VCM))" if core else "v(OUT) - v(VCM)"
         unload = "" if load else "alter cload 1e-18\n"
         tia_lines = f"let t = v(xchip.tia_out)\nwrdata {name}_tia_out.txt t\n" if tia else ""
+        hold = f"Calc_hold {ALC_GATE} VDD {ALC_HOLD_F:g}\n" if hold_alc else ""
         deck = _head(f"hoappg chain AC, code {code}", header, self.netlist, code, self.start(search),
                      fixtures=self.fixtures)
         deck += f"""Vdd VDD 0 {{vdd}}
 Iph IN 0 dc {self.photo_dc} ac 1
-.control
+{hold}.control
 {operating_point_lines()}{unload}ac dec {AC_POINTS_PER_DECADE} {AC_START} {AC_STOP}
 let h = {quantity}
 set wr_singlescale

@@ -12,15 +12,28 @@ FIT_HZ = 100e3
 # The op-amp's DC gain moves the TIA's response by less than the fit
 # resolves, so it is set, not fitted.
 OPAMP_GAIN = 1e4
+# The ALC is read across its unity-gain frequency and its sense filter's
+# pole. 10 kHz is left out because a further pole there turns the phase by
+# several degrees more than a single pole allows.
+ALC_FIT_HZ = [100, 200, 500, 1e3, 2e3, 5e3]
+ALC_TOLERANCE = 0.03       # on the free TIA's response at each of ALC_FIT_HZ
+HELD_TOLERANCE_V = 1e-6    # operating point with the ALC's gate held, against free
 
 PARAMETERS = ["rf", "cf", "cpd", "a0", "wt", "c1", "c2", "cx", "cw", "g1nom", "g2nom", "g3nom",
-              "alpha1", "alpha2", "beta1", "beta2", "beta_out", "rx", "lx", "rw", "lw", "tau1", "tau2", "gy", "gz"]
+              "alpha1", "alpha2", "beta1", "beta2", "beta_out", "rx", "lx", "rw", "lw", "tau1", "tau2", "gy", "gz",
+              "alc_fu", "alc_fl", "alc_fp"]
 SCALES = {"rf": ("kohm", 1e-3), "cf": ("pf", 1e12), "cpd": ("pf", 1e12), "a0": ("", 1),
           "wt": ("mrad_s", 1e-6), "c1": ("pf", 1e12), "c2": ("pf", 1e12), "cx": ("pf", 1e12),
           "cw": ("pf", 1e12), "g1nom": ("us", 1e6), "g2nom": ("us", 1e6), "g3nom": ("us", 1e6),
           "alpha1": ("", 1), "alpha2": ("", 1), "beta1": ("", 1), "beta2": ("", 1), "beta_out": ("", 1),
           "rx": ("ohm", 1), "lx": ("uh", 1e6), "rw": ("ohm", 1), "lw": ("uh", 1e6),
-          "tau1": ("ns", 1e9), "tau2": ("ns", 1e9), "gy": ("us", 1e6), "gz": ("us", 1e6)}
+          "tau1": ("ns", 1e9), "tau2": ("ns", 1e9), "gy": ("us", 1e6), "gz": ("us", 1e6),
+          "alc_fu": ("hz", 1), "alc_fl": ("hz", 1), "alc_fp": ("hz", 1)}
+
+
+class FitError(ValueError):
+    pass
+
 
 SPICE_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -141,11 +154,108 @@ def _tia(tia, diode):
     return 1 / conductance, feedback, wt
 
 
+def _alc_run(line, code, search=False):
+    """The TIA's response at ALC_FIT_HZ with the ALC's gate free, then held,
+    both as [(Hz, complex ohm)], from one operating point. The held gate must
+    not move.
+    """
+    name = f"model_alc_{'search_' if search else ''}{code}"
+    deck = line.head(f"hoappg ALC free and held, code {code}", code, search)
+    deck += f"Vdd VDD 0 {{vdd}}\nIph IN 0 dc {line.photo_dc} ac 1\nCalc_hold {chain.ALC_GATE} VDD 1e-18\n"
+    deck += ".control\nop\n"
+    for state in ("free", "held"):
+        if state == "held":
+            deck += f"alter Calc_hold {chain.ALC_HOLD_F:g}\n"
+        for index, hertz in enumerate(ALC_FIT_HZ):
+            deck += f"ac lin 1 {hertz:g} {hertz:g}\n"
+            for probe, node in (("tia", "xchip.tia_out"), ("gate", chain.ALC_GATE)):
+                key = f"{state}_{probe}_{index}"
+                deck += (f"let re = real(v({node}))\nlet im = imag(v({node}))\n"
+                         f"echo \"{key}_re = $&re\"\necho \"{key}_im = $&im\"\n")
+    deck += 'echo "run_done = 1"\n.endc\n.end\n'
+    figures = simulate.run(deck, line.folder, name)
+
+    def sweep(state, probe):
+        return [(hertz, complex(figures[f"{state}_{probe}_{index}_re"], figures[f"{state}_{probe}_{index}_im"]))
+                for index, hertz in enumerate(ALC_FIT_HZ)]
+
+    for (hertz, free), (_, held) in zip(sweep("free", "gate"), sweep("held", "gate")):
+        if not abs(held) < 1e-6 * abs(free):
+            raise FitError(f"{name}: the ALC's gate moves by {abs(held):.3g} V/A at {hertz:g} Hz when held, "
+                           f"against {abs(free):.3g} free")
+    return sweep("free", "tia"), sweep("held", "tia")
+
+
+def _alc(free, held, rf):
+    """The ALC's unity-gain frequency, integrator pole and sense filter pole,
+    all in Hz, from the TIA's response with its gate free and held.
+
+    The ALC feeds IN with Y v(TIA_OUT), so 1/H free less 1/H held is Y,
+    which for an integrator with a leak and one filter pole is
+    wu / (rf (s + wl) (1 + s/wp)). rf Y is then 1/(c0 + c1 s + c2 s^2),
+    fitted on each point's relative error, and wu is the smaller root of
+    c0 c2 wu^2 - c1 wu + 1 = 0.
+    """
+    if len(free) < 3 or len(free) != len(held):
+        raise FitError(f"{len(free)} free and {len(held)} held points, need 3 or more of each")
+    rows = []
+    for (hertz, h_free), (other, h_held) in zip(free, held):
+        if not math.isclose(hertz, other, rel_tol=1e-9):
+            raise FitError(f"free point at {hertz:g} Hz against held at {other:g} Hz")
+        if not all(math.isfinite(value) for value in (hertz, h_free.real, h_free.imag, h_held.real, h_held.imag)):
+            raise FitError(f"response at {hertz:g} Hz is not finite")
+        if h_free == 0 or h_held == 0:
+            raise FitError(f"no response at {hertz:g} Hz")
+        admittance = 1 / h_free - 1 / h_held
+        if admittance == 0:
+            raise FitError(f"the ALC has no effect at {hertz:g} Hz")
+        rows.append((2 * math.pi * hertz, 1 / (rf * admittance), h_free, h_held))
+
+    # Im = c1 w, then Re = c0 - c2 w^2, each point weighted by 1/|1/(rf Y)|^2
+    imag_sum = imag_norm = 0.0
+    moments = [0.0, 0.0, 0.0]    # weights times w^0, w^2, w^4
+    real_sums = [0.0, 0.0]       # weights times Re and w^2 Re
+    for omega, inverse, _, _ in rows:
+        weight = 1 / abs(inverse) ** 2
+        imag_sum += weight * omega * inverse.imag
+        imag_norm += weight * omega ** 2
+        for n in range(3):
+            moments[n] += weight * omega ** (2 * n)
+        for n in range(2):
+            real_sums[n] += weight * omega ** (2 * n) * inverse.real
+    c1 = imag_sum / imag_norm
+    determinant = moments[0] * moments[2] - moments[1] ** 2
+    if not determinant > 0:
+        raise FitError("the points need two frequencies or more")
+    c0 = (real_sums[0] * moments[2] - real_sums[1] * moments[1]) / determinant
+    c2 = (real_sums[0] * moments[1] - real_sums[1] * moments[0]) / determinant
+    discriminant = c1 ** 2 - 4 * c0 * c2
+    if c1 <= 0 or c2 <= 0 or discriminant <= 0:
+        raise FitError(f"1/(rf Y) = {c0:.4g} + {c1:.4g} s + {c2:.4g} s^2 is no integrator with a filter pole")
+    wu = 2 / (c1 + math.sqrt(discriminant))
+    wl, wp = c0 * wu, 1 / (c2 * wu)
+
+    for omega, _, h_free, h_held in rows:
+        s = 1j * omega
+        model_free = 1 / (1 / h_held + wu / (rf * (s + wl) * (1 + s / wp)))
+        if abs(model_free / h_free - 1) > ALC_TOLERANCE:
+            raise FitError(f"the fitted ALC misses the free TIA by {100 * abs(model_free / h_free - 1):.2g} % "
+                           f"at {omega / (2 * math.pi):g} Hz")
+    return wu / (2 * math.pi), wl / (2 * math.pi), wp / (2 * math.pi)
+
+
 def fit(line, code=trim.NOMINAL_CODE, search=False):
     """The model's parameters at the chain's corner, or with search at its
-    trim conditions, and the transistors' band-pass at the code."""
-    out, levels, tia = line.ac_run(code, search, tia=True)
+    trim conditions, and the transistors' band-pass at the code.
+
+    The TIA is fitted with the ALC's gate held, and the ALC on its own.
+    """
+    out, levels, _ = line.ac_run(code, search)
     chain.check_operating_point(levels, f"AC at code {code} for the fit")
+    _, held_levels, tia = line.ac_run(code, search, tia=True, hold_alc=True)
+    for key, level in levels.items():
+        if abs(held_levels.get(key, math.inf) - level) > HELD_TOLERANCE_V:
+            raise FitError(f"{key} is {held_levels.get(key)} with the ALC's gate held, {level} free")
     held = {"vcm": levels["vcm_v"], "tia": levels["tia_out_v"], "y": levels["core_y_v"], "z": levels["core_z_v"]}
     value, currents = _forced_run(line, code, held, search)
     omega = 2 * math.pi * FIT_HZ
@@ -162,6 +272,7 @@ def fit(line, code=trim.NOMINAL_CODE, search=False):
     g3 = value("tia", "iz")
     diode = photodiode_capacitance()
     rf, cf, wt = _tia(tia, diode)
+    alc_fu, alc_fl, alc_fp = _alc(*_alc_run(line, code, search), rf)
     alpha1_dc, tau1 = _tracking(alpha1, beta1)
     alpha2_dc, tau2 = _tracking(alpha2, beta2)
     params = {
@@ -172,6 +283,7 @@ def fit(line, code=trim.NOMINAL_CODE, search=False):
         "beta_out": abs(value("z", "out")), "rx": port_x.real, "lx": port_x.imag / omega,
         "rw": port_w.real, "lw": port_w.imag / omega, "tau1": tau1, "tau2": tau2,
         "gy": load_y.real, "gz": load_z.real - g3.real,
+        "alc_fu": alc_fu, "alc_fl": alc_fl, "alc_fp": alc_fp,
     }
     return params, biquad.measure_bandpass(out), currents
 

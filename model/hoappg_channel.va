@@ -5,7 +5,7 @@
 module hoappg_channel(in, tia_out, x, y, z, w, out);
     inout in, tia_out, x, y, z, w, out;
     electrical in, tia_out, x, y, z, w, out;
-    electrical opamp, lag_x, lag_w;
+    electrical opamp, lag_x, lag_w, alc_sense, alc_int;
 
     // TIA
     parameter real rf = 100e3;              // feedback resistor, ohm
@@ -13,6 +13,11 @@ module hoappg_channel(in, tia_out, x, y, z, w, out);
     parameter real cpd = 10e-12;            // photodiode, F
     parameter real a0 = 1e4;                // op-amp DC gain
     parameter real wt = 1.5e8;              // op-amp unity-gain frequency, rad/s
+
+    // AMBIENT-LIGHT CANCELLATION
+    parameter real alc_fu = 440;            // loop unity-gain frequency with rf, Hz
+    parameter real alc_fl = 2;              // integrator pole, Hz
+    parameter real alc_fp = 4.4e3;          // sense filter pole, Hz
 
     // FILTER PASSIVES
     parameter real c1 = 63.6e-12;           // Y to VCM
@@ -76,6 +81,12 @@ module hoappg_channel(in, tia_out, x, y, z, w, out);
         I(in, tia_out) <+ V(in, tia_out) / rf_t + cf * ddt(V(in, tia_out));
         I(opamp) <+ V(opamp) + a0 / wt * ddt(V(opamp)) + a0 * V(in);
         V(tia_out) <+ V(opamp);
+
+        // ALC: i(IN) = wu v(TIA_OUT) / (rf (s + wl) (1 + s/wp)), a high-pass at IN
+        // Its gain comes from transistors and does not follow Rf's temperature law.
+        I(alc_sense) <+ V(alc_sense) - V(tia_out) + ddt(V(alc_sense)) / (`M_TWO_PI * alc_fp);
+        I(alc_int) <+ ddt(V(alc_int)) + `M_TWO_PI * (alc_fl * V(alc_int) - alc_fu * V(alc_sense));
+        I(in) <+ -V(alc_int) / rf;
 
         // FIVE PASSIVES, BP3 INPUT FROM TIA_OUT
         I(load_y) <+ c1 * ddt(V(y)) + gy * V(y);
