@@ -444,8 +444,11 @@ Operational Amplifier (MCFOA)" (section 3), vX = beta1 vY, vW = beta2 vZ,
 iZ = alpha1 iX and iY = -alpha2 iW. Each follower also has its output
 impedance (a resistance and an inductance, because its loop gain falls with
 frequency), each copy a first-order lag, and Y and Z their port
-conductances. OUT is beta_out times Z. `make model` compiles it with
-OpenVAF into build/model.
+conductances. OUT is beta_out times Z. The ALC feeds IN with
+wu v(TIA_OUT) / (rf (s + wl) (1 + s/wp)): an integrator with a leak (wl)
+behind the sense filter's pole (wp), which makes the high-pass at IN. Its
+gain comes from transistors, so it does not follow Rf's temperature law.
+`make model` compiles it with OpenVAF into build/model.
 
 The model bench fits it at the corner of the run, at the nominal code,
 from block runs of the chain (core from its extraction):
@@ -453,7 +456,10 @@ from block runs of the chain (core from its extraction):
 - The chain's own AC run gives the TIA's response, from which Rf, Cf and
   the op-amp's unity-gain frequency follow (10 kHz and 1 MHz), with the
   photodiode taken from the fixture. The op-amp's DC gain is set at 80 dB,
-  because the fit cannot resolve it.
+  because the fit cannot resolve it. In this run 1 F from the ALC's gate
+  (ALC_GATE) to VDD holds the gate, which leaves the operating point alone.
+  The fit fails if any printed level moves by more than 1 uV against the
+  free run, which gives the transistors' band-pass at code 13.
 - A second deck holds VCM, TIA_OUT, Y and Z by sources at their operating
   levels and runs five AC analyses at 100 kHz: Y driven, a current into X,
   Z driven, a current into W, and TIA_OUT driven. Driving one follower's
@@ -462,6 +468,13 @@ from block runs of the chain (core from its extraction):
   the terminal (G and the lead capacitance) and the follower's own output
   impedance. The held sources' currents give C1, C2 and the Y and Z
   conductances, and TIA_OUT driven gives G3 in the circuit.
+- A third deck reads the TIA at 100 Hz to 5 kHz from one operating point,
+  first with the gate free and then held. The difference of 1/H between
+  the two is the ALC's admittance, from which alc_fu, alc_fl and alc_fp
+  follow. The held gate must move by less than 1e-6 of its free motion, and
+  the fitted ALC must give the free response within 3 % at every point.
+  10 kHz is left out, because a further pole there turns the phase by
+  several degrees more than the sense filter's pole alone.
 
 - On `signoff run signoff/hoappg.toml` at b273c30 the model's f0 is
   -0.21 to -0.32 % from the transistors' at the trimmed code and -0.10 to
@@ -480,6 +493,34 @@ from block runs of the chain (core from its extraction):
   `signoff sim --corner` names, so the first record runs made 20 samples
   at each of four corners. The record targets pass --samples 0 except for
   the mismatch run.
+- With the ALC in the circuit and the TIA fitted with its gate free, the
+  ALC's -fu/(f Rf) in Im(1/H) at 10 kHz took Cf to 0.41, 0.89, 1.01 and
+  -0.88 pF (tt, slow_cold, slow_hot, fast) and Rf 1.2 to 2.5 % high. The
+  model's gain was then 0.07 to 0.26 dB over the transistors' after trim,
+  and its f0 -0.21 to +0.07 % off (`signoff sim signoff/hoappg.toml model
+  --corner tt,slow_cold,slow_hot,fast --samples 0` on f2e06a7, core from
+  its extraction, the rest schematic).
+- With the gate held, the same command on 00b7025 gives Cf of 1.16 to
+  1.32 pF and the table below (after trim). The f0 error is again near the
+  -0.3 % that the model showed before the ALC was added.
+
+  | corner | Cf (pF) | alc_fu (Hz) | alc_fl (Hz) | alc_fp (kHz) | f0 error | Q error | gain error (dB) |
+  |---|---|---|---|---|---|---|---|
+  | tt | 1.249 | 440 | 2.07 | 4.38 | -0.32 % | +0.34 % | -0.01 |
+  | slow_cold | 1.320 | 453 | 1.91 | 3.47 | -0.36 % | -0.04 % | -0.04 |
+  | slow_hot | 1.310 | 365 | 1.66 | 3.43 | -0.38 % | -0.10 % | -0.05 |
+  | fast | 1.161 | 511 | 2.61 | 5.72 | -0.06 % | +0.52 % | +0.04 |
+
+- The ALC moves the model's f0 and Q at the trimmed code by -0.012 to
+  -0.029 % and its gain by under 0.003 dB (alc_f0_shift_pct,
+  alc_q_shift_pct and alc_gain_shift_db of the same run). On the
+  transistors at code 13, the fit's free and held AC runs differ by -0.009
+  to -0.024 % in f0, -0.016 to -0.032 % in Q and under 0.001 dB in gain.
+- alc_fu follows the source's current. With no photocurrent it is 158 Hz
+  at tt and 126 Hz at slow_hot, and with 10 uA it is 819 and 623 Hz, where
+  the f0 error is -0.33 and -0.42 % and Cf 1.24 to 1.36 pF (`signoff sim
+  signoff/hoappg.toml model --corner tt,slow_hot --at photo_dc=0,10e-6
+  --samples 0` on 00b7025, core from its extraction, the rest schematic).
 - The second planted circuit fault was first a Miller capacitor of the
   TIA drawn at twice its side. It moved the fitted op-amp frequency from
   148 to 44 Mrad/s at tt, but tia_bw still read 0.98 MHz at slow_hot and
