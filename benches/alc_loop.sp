@@ -8,7 +8,7 @@ VREF vref 0 1.07 ; VCM plus the replica Vgs, 1.05 to 1.1 V over the corners
 
 * 0.5 UA
 XTIA0 in0 out0 out0 vref ibt0 vdd vss tia
-XALC0 out0 in0 vref iba0 int0 gate0 vdd vss alc
+XALC0 out0 in0 iba0 int0 gate0 vdd vss alc
 VBREAK0 gate0 int0 dc 0 ac 0
 IINJECT0 0 int0 dc 0 ac 0
 CPD0 in0 vss 10p
@@ -20,7 +20,7 @@ VZ0 z0 0 1.07
 
 * 10 UA
 XTIA1 in1 out1 out1 vref ibt1 vdd vss tia
-XALC1 out1 in1 vref iba1 int1 gate1 vdd vss alc
+XALC1 out1 in1 iba1 int1 gate1 vdd vss alc
 VBREAK1 gate1 int1 dc 0 ac 0
 IINJECT1 0 int1 dc 0 ac 0
 CPD1 in1 vss 10p

@@ -17,7 +17,7 @@ RIB0 ib0 vss 10meg
 CIB0 ib0 vss 1p
 
 * CODE 0 ALC, ITS GATE HELD
-XALC0 out0 in0 vref iba0 gate0 gate0 vdd vss alc
+XALC0 out0 in0 iba0 gate0 gate0 vdd vss alc
 CHOLD0 gate0 vdd 1
 IIBA0 iba0 vss 1u
 
@@ -36,7 +36,7 @@ RIB31 ib31 vss 10meg
 CIB31 ib31 vss 1p
 
 * CODE 31 ALC, ITS GATE HELD
-XALC31 out31 in31 vref iba31 gate31 gate31 vdd vss alc
+XALC31 out31 in31 iba31 gate31 gate31 vdd vss alc
 CHOLD31 gate31 vdd 1
 IIBA31 iba31 vss 1u
 

@@ -1,9 +1,12 @@
-.subckt alc SENSE IN VREF IB INT GATE VDD VSS
-* The loop holds SENSE (TIA_OUT) at VREF plus 1 uA across a copy of Rf, so
+.subckt alc SENSE IN IB INT GATE VDD VSS
+* The loop holds SENSE (TIA_OUT) at IN plus 1 uA across a copy of Rf, so
 * that Rf and G3 keep the operating point of 1 uA whatever the ambient, and
-* the source supplies the rest of the photodiode's DC. INT and GATE are the
-* loop, broken here between the integrator and the source and joined in
-* hoappg.
+* the source supplies the rest of the photodiode's DC. The pairs compare
+* with IN, which the TIA holds at VREF, because VREF itself sits behind
+* 8.4 Mohm and 4 pF, and their gate capacitance would put TIA_OUT's signal
+* on it (0.2 % at 10 kHz, which moved the TIA's response like 0.24 pF more
+* of Cf). INT and GATE are the loop, broken here between the integrator and
+* the source and joined in hoappg.
 
 * BIAS, 1 UA IN
 XPB IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
@@ -26,8 +29,10 @@ XRD4 RD3 RD4 VSS sky130_fd_pr__res_high_po_0p35 L=100
 XRD5 RD4 RD5 VSS sky130_fd_pr__res_high_po_0p35 L=100
 XRD6 RD5 VSS VSS sky130_fd_pr__res_high_po_0p35 L=100
 
-* The sink gates see the diode through 10 Mohm and 2 pF, so that the noise
-* of XPBD stays out of IN. No DC flows here.
+* The standing sink's gates see the diode through 10 Mohm and 2 pF, so that
+* the noise of XPBD stays out of IN. No DC flows here. The replica's sink
+* stays on the diode, because through this line its drain would couple
+* TIA_OUT into IN like a second Cf (0.2 pF at 10 kHz).
 XRF1 ND RF1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=271.3
 XRF2 RF1 RF2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=271.3
 XRF3 RF2 RF3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=271.3
@@ -51,14 +56,14 @@ XRS4 RS3 RS4 VSS sky130_fd_pr__res_high_po_0p35 L=100
 XRS5 RS4 VSS VSS sky130_fd_pr__res_high_po_0p35 L=100
 
 * TARGET
-* A copy of Rf carries 1 uA from SENSE, so that SEN sits at VREF when SENSE
+* A copy of Rf carries 1 uA from SENSE, so that SEN sits at IN when SENSE
 * is on its target.
 XRREP SENSE SEN VSS sky130_fd_pr__res_xhigh_po_0p35 L=13.59 ; Rf's device
-XNR1 SEN NF SR VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XNR2 SEN NF SR VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XNR3 SEN NF SR VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XNR4 SEN NF SR VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XNR5 SEN NF SR VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNR1 SEN ND SR VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNR2 SEN ND SR VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNR3 SEN ND SR VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNR4 SEN ND SR VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNR5 SEN ND SR VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XRR1 SR RR1 VSS sky130_fd_pr__res_high_po_0p35 L=100
 XRR2 RR1 RR2 VSS sky130_fd_pr__res_high_po_0p35 L=100
 XRR3 RR2 RR3 VSS sky130_fd_pr__res_high_po_0p35 L=100
@@ -91,7 +96,7 @@ XNU5 NU NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.
 XNT1 TM NU TA VSS sky130_fd_pr__nfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; 10 nA, a fifth of a unit
 XNT2 TA NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XM1 DM1 SF TM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XM2 DM2 VREF TM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XM2 DM2 IN TM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 XP1 DM1 DM1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XP1C N3 DM1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XN3A N3 N3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; ten units
@@ -121,7 +126,7 @@ XCI VDD INT sky130_fd_pr__cap_mim_m3_1 W=56.6 L=56.6 ; 6.4 pF, on VDD so that th
 * SLEW PATH
 * A second pair of 200 nA whose side currents reach INT only beyond the
 * 150 nA that a sink takes first, so it acts when SF is more than about
-* 40 mV from VREF, past the tone's ripple there. Its outputs are a quarter
+* 40 mV from IN, past the tone's ripple there. Its outputs are a quarter
 * of the excess, about 2 V/ms at INT: faster, and the gate overshoots by
 * what it moves while the signal filter lags.
 XNT3 TS NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; four units
@@ -129,7 +134,7 @@ XNT4 TS NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.
 XNT5 TS NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XNT6 TS NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XMS1 DS1 SF TS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMS2 DS2 VREF TS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMS2 DS2 IN TS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XPS1 DS1 DS1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XPS1C K1 DS1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XPS2 DS2 DS2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58

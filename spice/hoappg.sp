@@ -6,7 +6,7 @@ Xrefs VCM VREF IB_REF VDD VSS refs
 
 * SIGNAL PATH
 Xtia IN TIA_OUT TIA_OUT VREF IB_TIA VDD VSS tia
-Xalc TIA_OUT IN VREF IB_ALC ALC_GATE ALC_GATE VDD VSS alc
+Xalc TIA_OUT IN IB_ALC ALC_GATE ALC_GATE VDD VSS alc
 Xcore TIA_OUT OUT VCM IB_CORE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS bpcore
 
 * ROUTES BETWEEN BLOCKS
