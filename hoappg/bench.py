@@ -9,6 +9,7 @@ import sys
 import tomllib
 
 from . import biquad, chain, model, noise, simulate, spectrum, trim, units
+from . import ambient
 
 LIMITS = simulate.ROOT / "signoff" / "hoappg.limits.toml"
 TONE_PEAK_A = 0.5e-6
@@ -144,14 +145,25 @@ def bench_tone(line, code):
         stop = start + WINDOW_PERIODS / chain.TONE_HZ
         wave, figures = line.transient(
             name, code, f"dc 0 sin({line.photo_dc} {TONE_PEAK_A:g} {chain.TONE_HZ:g})",
-            stop, start, TONE_STEP_S, ramp=True)
-        if figures["vcm_start_us"] < 1e6 * start:
+            stop, start, TONE_STEP_S, ramp=True, waves=[("tia_out", "v(xchip.tia_out)")])
+        # A TIA_OUT still off its level at the end of the first window is
+        # read again from the later one, and fails only there.
+        try:
+            tia_out_start_us = 1e6 * ambient.tone_start(line.folder / f"{name}_tia_out.txt", start, stop,
+                                                        chain.TONE_HZ)
+        except ambient.SettleError as error:
+            if start == LATE_START_S:
+                raise
+            print(f"tone: TIA_OUT has not settled by {1e6 * stop:g} us: {error}", file=sys.stderr)
+            continue
+        if max(figures["vcm_start_us"], tia_out_start_us) < 1e6 * start:
             break
-        print(f"tone: VCM settled at {figures['vcm_start_us']:.6g} us, inside the window from "
-              f"{1e6 * start:g} us", file=sys.stderr)
+        print(f"tone: VCM settled at {figures['vcm_start_us']:.6g} us and TIA_OUT at {tia_out_start_us:.6g} us, "
+              f"one inside the window from {1e6 * start:g} us", file=sys.stderr)
     amplitude = abs(spectrum.harmonic(wave, chain.TONE_HZ, WINDOW_PERIODS))
     show("window_us", 1e6 * start)
     show("vcm_start_us", figures["vcm_start_us"])
+    show("tia_out_start_us", tia_out_start_us)
     show("vcm_v", figures["vcm_v"])
     show("out_tone_v", amplitude)
     show("gain_dbohm", 20 * math.log10(amplitude / TONE_PEAK_A))
@@ -271,7 +283,8 @@ def kit_coefficients(line, params):
 
 
 BENCHES = {"trim": bench_trim, "mismatch": bench_mismatch, "noise": bench_noise,
-           "thd": bench_thd, "tone": bench_tone}
+           "thd": bench_thd, "tone": bench_tone,
+           "dc_range": ambient.bench_dc_range, "alc_step": ambient.bench_alc_step}
 UNTRIMMED = {"trim_map": bench_trim_map, "core_ac": bench_core_ac, "model": bench_model}
 
 

@@ -424,10 +424,11 @@ echo "input_noise = $&input_noise"
             raise simulate.SimulationError("corner header has no .temp line")
         return float(match.group(1))
 
-    def transient(self, name, code, photocurrent, stop, start, step, ramp=False, probes=()):
+    def transient(self, name, code, photocurrent, stop, start, step, ramp=False, probes=(), waves=()):
         """v(OUT) - v(VCM) after start, sampled every step, and the probes' extremes.
 
-        step is also the largest time step that ngspice may take.
+        step is also the largest time step that ngspice may take. Each of
+        waves, a (label, node) pair, is written as sampled to NAME_LABEL.txt.
         """
         supply = ("Vdd VDD 0 pwl(0 0 20u {vdd})" if ramp else "Vdd VDD 0 {vdd}")
         deck = _head(f"hoappg chain transient {name}, code {code}", self.corner_header, self.netlist, code,
@@ -445,6 +446,8 @@ echo "input_noise = $&input_noise"
                      "echo \"vcm_start_us = $&vcm_start_us\"\n")
         deck += "linearize\nlet vo = v(OUT) - v(VCM)\nset wr_singlescale\nset wr_vecnames\n"
         deck += f"wrdata {name}.txt vo\n"
+        for label, node in waves:
+            deck += f"let {label} = {node}\nwrdata {name}_{label}.txt {label}\n"
         for label, node in probes:
             deck += f"meas tran {label}_max max {node}\necho \"{label}_max = $&{label}_max\"\n"
             deck += f"meas tran {label}_min min {node}\necho \"{label}_min = $&{label}_min\"\n"
