@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 
 from . import chain, simulate, spectrum
 
@@ -21,7 +20,6 @@ STEP_HOLD_S = 4e-3
 DWELL_S = 1e-3
 # At 1 and 0.5 us the settling times at tt move by less than 0.02 us.
 STEP_MAX_S = 2e-6
-PHOTO_DC_LINE = re.compile(r"(?im)^\.param\s+photo_dc\s*=.*\n?")
 
 
 class SettleError(ValueError):
@@ -142,16 +140,6 @@ def tone_start(path, start, stop, frequency):
 # CHAIN AT A DC PHOTOCURRENT
 
 
-def with_photo_dc(header, amperes):
-    return PHOTO_DC_LINE.sub("", header).rstrip("\n") + f"\n.param photo_dc={amperes:g}\n"
-
-
-def chain_at(line, amperes):
-    """The chain at another DC photocurrent, with its own start ramp in its own folder."""
-    return chain.Chain(with_photo_dc(line.corner_header.read_text(), amperes), line.netlist,
-                       line.folder / f"dc_{dc_label(amperes)}", fixtures=line.fixtures)
-
-
 def rf_ohm(line, code):
     """Rf from its biased copy, as the noise bench reads it."""
     deck = f"* hoappg Rf probe at code {code}\n"
@@ -191,7 +179,7 @@ def bench_dc_range(line, code):
     results = {}
     for amperes in DC_POINTS_A + ((GOAL_DC_A,) if goal else ()):
         label = dc_label(amperes)
-        held = chain_at(line, amperes)
+        held = line.at_photocurrent(amperes)
         levels = loop_levels(held, code)
         bandpass = held.bandpass(code)
         results[amperes] = (offset_mv(levels, rf), bandpass)
@@ -208,7 +196,7 @@ def bench_dc_range(line, code):
 def bench_alc_step(line, code):
     rf = rf_ohm(line, code)
     show("rf_kohm", rf / 1e3)
-    dark = chain_at(line, 0.0)
+    dark = line.at_photocurrent(0.0)
     up = STEP_AT_S
     down = up + STEP_HOLD_S
     stop = down + STEP_HOLD_S

@@ -140,15 +140,24 @@ class Worst(unittest.TestCase):
 
 
 class PhotoDcHeader(unittest.TestCase):
+    def chain_with(self, header, amperes):
+        folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, folder)
+        line = chain.Chain(header, folder / "netlist.spice", folder / "run")
+        return line.at_photocurrent(amperes)
+
     def test_header_line_is_replaced(self):
         header = (CASES / "tt_header.spice").read_text() + ".param photo_dc=1.5e-06\n"
-        changed = ambient.with_photo_dc(header, 10e-6)
+        other = self.chain_with(header, 10e-6)
+        changed = other.corner_header.read_text()
+        self.assertEqual(other.photo_dc, 10e-6)
         self.assertEqual(chain.header_param(changed, "photo_dc", None), 10e-6)
         self.assertEqual(changed.count("photo_dc"), 1)
 
     def test_header_without_the_line_gets_one(self):
-        changed = ambient.with_photo_dc((CASES / "tt_header.spice").read_text(), 0.0)
-        self.assertEqual(chain.header_param(changed, "photo_dc", None), 0.0)
+        other = self.chain_with((CASES / "tt_header.spice").read_text(), 0.0)
+        self.assertEqual(chain.header_param(other.corner_header.read_text(), "photo_dc", None), 0.0)
+        self.assertEqual(other.photo_dc, 0.0)
 
 
 class OffsetFromRf(unittest.TestCase):
