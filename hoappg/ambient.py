@@ -142,13 +142,7 @@ def tone_start(path, start, stop, frequency):
 
 def rf_ohm(line, code):
     """Rf from its biased copy, as the noise bench reads it."""
-    deck = f"* hoappg Rf probe at code {code}\n"
-    deck += f".include {line.corner_header}\n.include {line.netlist}\n.param code={code}\n"
-    deck += "".join(f".include {chain.ROOT / path}\n" for path in chain.PROBE_FILES)
-    deck += chain._probe_lines() + ".control\nop\n"
-    deck += f"let g_rf = abs(i(Vprobe_rf_a)) / {chain.PROBE_V}\necho \"g_rf = $&g_rf\"\n"
-    deck += 'echo "run_done = 1"\n.endc\n.end\n'
-    conductance = simulate.run(deck, line.folder, "rf_probe")["g_rf"]
+    conductance = line.conductances(code)["g_rf"]
     if not conductance > 0:
         raise simulate.SimulationError(f"Rf probe reads {conductance} S")
     return 1 / conductance

@@ -347,6 +347,17 @@ wrdata {name}.txt h
     def trim(self):
         return trim.search(lambda c: self.bandpass(c, search=True).f0)
 
+    def conductances(self, code):
+        """{"g_rf": S, "g_g1": S, ...} of copies of Rf and the arrays biased at the code."""
+        deck = f"* hoappg conductance of Rf and the arrays at code {code}\n"
+        deck += f".include {self.corner_header}\n.include {self.netlist}\n.param code={code}\n"
+        deck += "".join(f".include {ROOT / path}\n" for path in PROBE_FILES)
+        deck += _probe_lines() + ".control\nop\n"
+        for part in BODY_PARTS:
+            deck += f"let g_{part} = abs(i(Vprobe_{part}_a)) / {PROBE_V}\necho \"g_{part} = $&g_{part}\"\n"
+        deck += 'echo "run_done = 1"\n.endc\n.end\n'
+        return simulate.run(deck, self.folder, f"noise_probe_{code}")
+
     def noise_at(self, code, xhigh_share, frequency=TONE_HZ):
         """Input-referred photocurrent noise in A/rtHz, with its shares.
 
@@ -363,15 +374,7 @@ wrdata {name}.txt h
         The injections are also swept over the .noise grid, and the spectrum
         with the bodies added at every point goes to noise_CODE_spectrum.txt.
         """
-        probe = f"noise_probe_{code}"
-        deck = f"* hoappg noise, conductance of Rf and the arrays at code {code}\n"
-        deck += f".include {self.corner_header}\n.include {self.netlist}\n.param code={code}\n"
-        deck += "".join(f".include {ROOT / path}\n" for path in PROBE_FILES)
-        deck += _probe_lines() + ".control\nop\n"
-        for part in BODY_PARTS:
-            deck += f"let g_{part} = abs(i(Vprobe_{part}_a)) / {PROBE_V}\necho \"g_{part} = $&g_{part}\"\n"
-        deck += 'echo "run_done = 1"\n.endc\n.end\n'
-        conductance = simulate.run(deck, self.folder, probe)
+        conductance = self.conductances(code)
 
         name = f"noise_{code}"
         deck = _head(f"hoappg chain noise, code {code}", self.corner_header, self.netlist, code,
