@@ -728,3 +728,15 @@ extracted core, after trim, unless said otherwise.
   the source's gate follows VDD through its capacitor, but VDD moves its
   drain-source voltage, and its output conductance at L = 2 lets that in.
   At L = 4 (W = 80) it is 58 nA/V. A cascode has no room at 1.62 V.
+- With the ALC's gate held, the model still fitted Cf at 1.25 to 1.32 pF
+  against 1.03 pF before the ALC (model bench, tt, 2ae44c2). The pairs
+  compared SF with VREF, which sits behind 8.4 Mohm and 4 pF in the
+  references, and their gate capacitance put 0.23 % of TIA_OUT's signal on
+  it at 10 kHz, in quadrature, which the TIA returns through Rf like 0.24 pF
+  more of Cf. Zero-volt sources in the ALC's branches at IN read under 2 fF
+  of its own coupling, and an ALC stripped to its replica and filter left
+  Cf at 1.09 pF. The pairs now compare with IN, which the TIA holds at VREF
+  with a low impedance; Cf fits at 1.03 pF again and TIA_OUT's offset from
+  its target fell from -6.9 to -4.6 mV at tt (dc_range). The replica's sink
+  also moved from the filtered gate line to its diode, so that its drain
+  cannot couple TIA_OUT into the standing sink's gates.
