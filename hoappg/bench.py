@@ -1,6 +1,6 @@
-"""Command benches of the chain: trim, mismatch, noise, thd and tone trim it
-first; trim_map reads f0 at every code, and core_ac the core at the nominal
-code."""
+"""Command benches of the chain: all but trim_map, core_ac and model trim it
+first; trim_map reads f0 at every code, core_ac the core at the nominal code,
+and model fits the model and trims on it."""
 
 import argparse
 import cmath
@@ -181,7 +181,7 @@ def bench_thd(line, code):
 
 def bench_thd_physical(line, code):
     """THD on a DC of the tone's peak plus a margin, so that the photocurrent
-    never goes below zero, which a photodiode's cannot."""
+    never goes below zero, as a photodiode's never does."""
     amplitude = tone_amplitude(line, code)
     other = line.at_photocurrent(amplitude + PHYSICAL_MARGIN_A)
     show("photo_dc_ua", 1e6 * other.photo_dc)
