@@ -7,10 +7,10 @@ from . import chain, simulate, spectrum
 
 RF_CURRENT_A = 1e-6     # the loop holds this current in Rf
 TOLERANCE_V = 0.025
-DC_POINTS_A = (0.0, 1e-6, 10e-6)
+TOP_DC_A = 10e-6     # the top of the ALC's range
+DC_POINTS_A = (0.0, 1e-6, TOP_DC_A)
 GOAL_DC_A = 20e-6
 GOAL_CORNERS = ("tt",)
-STEP_HIGH_A = 10e-6
 STEP_EDGE_S = 1e-6
 STEP_AT_S = 0.1e-3
 # The hold is twice the row's 2 ms. A settling time is accepted only if
@@ -194,10 +194,10 @@ def bench_alc_step(line, code):
     up = STEP_AT_S
     down = up + STEP_HOLD_S
     stop = down + STEP_HOLD_S
-    source = (f"pwl(0 0 {up:g} 0 {up + STEP_EDGE_S:g} {STEP_HIGH_A:g} "
-              f"{down:g} {STEP_HIGH_A:g} {down + STEP_EDGE_S:g} 0)")
+    source = (f"pwl(0 0 {up:g} 0 {up + STEP_EDGE_S:g} {TOP_DC_A:g} "
+              f"{down:g} {TOP_DC_A:g} {down + STEP_EDGE_S:g} 0)")
     name = f"alc_step_{code}"
-    deck = dark.head(f"hoappg ALC step of {STEP_HIGH_A * 1e6:g} uA, code {code}", code)
+    deck = dark.head(f"hoappg ALC step of {TOP_DC_A * 1e6:g} uA, code {code}", code)
     deck += f"Vdd VDD 0 {{vdd}}\nIph IN 0 {source}\n.control\n"
     deck += "save xchip.tia_out xchip.vref xchip.alc_gate\n"
     deck += f"tran {STEP_MAX_S:g} {stop:g} 0 {STEP_MAX_S:g}\n"

@@ -26,7 +26,6 @@ SETTLE_S = 100e-6
 # A photodiode's current never goes below zero, so the tone also runs on a DC
 # of its peak plus PHYSICAL_MARGIN_A, and at the top of the ALC's range.
 PHYSICAL_MARGIN_A = 0.3e-6
-TOP_PHOTO_DC_A = 10e-6
 # VCM settles through its stack filter with a time constant of about
 # 0.12 ms, within 25 mV by 0.45 ms at the slowest corner and within 0.05 mV
 # of its level by 1.2 ms, where the tone is read. A VCM still moving then is
@@ -167,7 +166,7 @@ def alc_shares(devices):
 def bench_noise_top(line, code):
     """Input noise at the top of the ALC's range, with the ALC's shares."""
     _, share = unit_share(line)
-    other = line.at_photocurrent(TOP_PHOTO_DC_A)
+    other = line.at_photocurrent(ambient.TOP_DC_A)
     show("photo_dc_ua", 1e6 * other.photo_dc)
     result = other.noise_at(code, share.mean)
     show("in_noise_pa", result.total * 1e12)
@@ -191,7 +190,7 @@ def bench_thd_physical(line, code):
 def bench_thd_top(line, code):
     """THD at the top of the ALC's range."""
     amplitude = tone_amplitude(line, code)
-    other = line.at_photocurrent(TOP_PHOTO_DC_A)
+    other = line.at_photocurrent(ambient.TOP_DC_A)
     show("photo_dc_ua", 1e6 * other.photo_dc)
     thd_run(other, code, amplitude)
 

@@ -21,12 +21,13 @@ is held over supply and temperature.
 ```
              IN               TIA_OUT                                   OUT
  photodiode --+--[ TIA ]-------+--[ G3 ]--+ Z           +--[ O follower ]--+
-  10 pF, 1 uA |  Rf 100k       |          |             |
+  10 pF, DC   |  Rf 100k       |          |             |
               |  Cf 1.0 pF     |        [C2]   MCFOA    +-- W --[ G1 ]-- VCM
-            VREF             VCM          |     Y --[C1]-- VCM
-                                         VCM    X --[ G2 ]-- VCM
+              |   VREF         |          |     Y --[C1]-- VCM
+              +--[ ALC ]<------+         VCM    X --[ G2 ]-- VCM
  IREF --[ bias ]-- every block           TRIM[4:0] --> G1, G2, G3 ganged
  [ refs ]-- VCM, VREF
+ ALC: holds TIA_OUT at IN + 1 uA x Rf and supplies the rest of the DC into IN
 ```
 
 The filter is the five-passive universal topology of "Voltage-Mode
