@@ -18,7 +18,10 @@ STEP_AT_S = 0.1e-3
 # the end of the run, so a loop still creeping into the band fails.
 STEP_HOLD_S = 4e-3
 DWELL_S = 1e-3
-# At 1 and 0.5 us the settling times at tt move by less than 0.02 us.
+# At 1 and 0.5 us the settling times at tt move by less than 0.02 us. The
+# run integrates by Gear's method, because at this step the trapezoidal rule
+# let the step down at slow_hot run away to TIA_OUT above VDD, as it did the
+# chain's start ramp.
 STEP_MAX_S = 2e-6
 
 
@@ -198,7 +201,7 @@ def bench_alc_step(line, code):
               f"{down:g} {TOP_DC_A:g} {down + STEP_EDGE_S:g} 0)")
     name = f"alc_step_{code}"
     deck = dark.head(f"hoappg ALC step of {TOP_DC_A * 1e6:g} uA, code {code}", code)
-    deck += f"Vdd VDD 0 {{vdd}}\nIph IN 0 {source}\n.control\n"
+    deck += f"Vdd VDD 0 {{vdd}}\nIph IN 0 {source}\n.option method=gear\n.control\n"
     deck += "save xchip.tia_out xchip.vref xchip.alc_gate\n"
     deck += f"tran {STEP_MAX_S:g} {stop:g} 0 {STEP_MAX_S:g}\n"
     deck += f"let error = v(xchip.tia_out) - v(xchip.vref) - {RF_CURRENT_A * rf:.9g}\n"

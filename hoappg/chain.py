@@ -20,7 +20,7 @@ TONE_HZ = 100e3
 OUT_PEAK_V = 0.2     # 0.4 Vpp at OUT
 PHOTO_DC = 1e-6     # A, unless the corner's header sets .param photo_dc
 START_CODE = 16
-START_S = 0.8e-3
+START_S = 1.2e-3
 # Without a largest step, ngspice takes the smaller of tstep and a fiftieth
 # of the saved span, which held the start ramp to 80 ns. Every transient here
 # therefore names its own.

@@ -14,20 +14,22 @@ XPBD ND IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 AD=0.58 AS=0.58 PD=4.58 P
 XPBU NU IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; 0.25 uA into the tail diode
 
 * DEGENERATED DIODE
-* Five devices on six resistor units. The sink is six devices on five units
-* and the replica's sink five on six, so they carry 1.2 and 1 uA exactly
-* whatever the resistor's corner.
+* Five devices on eight resistor units. The sink is eight devices on five
+* units and the replica's sink five on eight, so they carry 1.6 and 1 uA
+* exactly whatever the resistor's corner.
 XND1 ND ND SD VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XND2 ND ND SD VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XND3 ND ND SD VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XND4 ND ND SD VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XND5 ND ND SD VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XRD1 SD RD1 VSS sky130_fd_pr__res_high_po_0p35 L=100 ; 100 kohm units, 0.6 V at 1 uA
-XRD2 RD1 RD2 VSS sky130_fd_pr__res_high_po_0p35 L=100
-XRD3 RD2 RD3 VSS sky130_fd_pr__res_high_po_0p35 L=100
-XRD4 RD3 RD4 VSS sky130_fd_pr__res_high_po_0p35 L=100
-XRD5 RD4 RD5 VSS sky130_fd_pr__res_high_po_0p35 L=100
-XRD6 RD5 VSS VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRD1 SD RD1 VSS sky130_fd_pr__res_high_po_0p35 L=75 ; 75 kohm units, 0.6 V at 1 uA
+XRD2 RD1 RD2 VSS sky130_fd_pr__res_high_po_0p35 L=75
+XRD3 RD2 RD3 VSS sky130_fd_pr__res_high_po_0p35 L=75
+XRD4 RD3 RD4 VSS sky130_fd_pr__res_high_po_0p35 L=75
+XRD5 RD4 RD5 VSS sky130_fd_pr__res_high_po_0p35 L=75
+XRD6 RD5 RD6 VSS sky130_fd_pr__res_high_po_0p35 L=75
+XRD7 RD6 RD7 VSS sky130_fd_pr__res_high_po_0p35 L=75
+XRD8 RD7 VSS VSS sky130_fd_pr__res_high_po_0p35 L=75
 
 * The standing sink's gates see the diode through 10 Mohm and 2 pF, so that
 * the noise of XPBD stays out of IN. No DC flows here. The replica's sink
@@ -41,19 +43,24 @@ XRF5 RF4 NF VSS sky130_fd_pr__res_xhigh_po_0p35 L=271.3
 XCNF NF VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 ; 2 pF
 
 * STANDING SINK AT IN
-* 1.2 uA, so that the source still carries 0.2 uA with no photocurrent and
-* Rf's 1 uA returned into IN.
+* 1.6 uA, so that the source still carries 0.6 uA with no photocurrent and
+* Rf's 1 uA returned into IN. With the source off, TIA_OUT then sits 50 to
+* 70 mV over its target, past the slew path's threshold, so a source that
+* has been driven off, from the supply ramp or a fall in ambient light, is
+* brought back by the slew path rather than the integrator's 0.5 nA.
 XNS1 IN NF SS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XNS2 IN NF SS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XNS3 IN NF SS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XNS4 IN NF SS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XNS5 IN NF SS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XNS6 IN NF SS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XRS1 SS RS1 VSS sky130_fd_pr__res_high_po_0p35 L=100
-XRS2 RS1 RS2 VSS sky130_fd_pr__res_high_po_0p35 L=100
-XRS3 RS2 RS3 VSS sky130_fd_pr__res_high_po_0p35 L=100
-XRS4 RS3 RS4 VSS sky130_fd_pr__res_high_po_0p35 L=100
-XRS5 RS4 VSS VSS sky130_fd_pr__res_high_po_0p35 L=100
+XNS7 IN NF SS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XNS8 IN NF SS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XRS1 SS RS1 VSS sky130_fd_pr__res_high_po_0p35 L=75
+XRS2 RS1 RS2 VSS sky130_fd_pr__res_high_po_0p35 L=75
+XRS3 RS2 RS3 VSS sky130_fd_pr__res_high_po_0p35 L=75
+XRS4 RS3 RS4 VSS sky130_fd_pr__res_high_po_0p35 L=75
+XRS5 RS4 VSS VSS sky130_fd_pr__res_high_po_0p35 L=75
 
 * TARGET
 * A copy of Rf carries 1 uA from SENSE, so that SEN sits at IN when SENSE
@@ -64,12 +71,14 @@ XNR2 SEN ND SR VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.
 XNR3 SEN ND SR VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XNR4 SEN ND SR VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XNR5 SEN ND SR VSS sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XRR1 SR RR1 VSS sky130_fd_pr__res_high_po_0p35 L=100
-XRR2 RR1 RR2 VSS sky130_fd_pr__res_high_po_0p35 L=100
-XRR3 RR2 RR3 VSS sky130_fd_pr__res_high_po_0p35 L=100
-XRR4 RR3 RR4 VSS sky130_fd_pr__res_high_po_0p35 L=100
-XRR5 RR4 RR5 VSS sky130_fd_pr__res_high_po_0p35 L=100
-XRR6 RR5 VSS VSS sky130_fd_pr__res_high_po_0p35 L=100
+XRR1 SR RR1 VSS sky130_fd_pr__res_high_po_0p35 L=75
+XRR2 RR1 RR2 VSS sky130_fd_pr__res_high_po_0p35 L=75
+XRR3 RR2 RR3 VSS sky130_fd_pr__res_high_po_0p35 L=75
+XRR4 RR3 RR4 VSS sky130_fd_pr__res_high_po_0p35 L=75
+XRR5 RR4 RR5 VSS sky130_fd_pr__res_high_po_0p35 L=75
+XRR6 RR5 RR6 VSS sky130_fd_pr__res_high_po_0p35 L=75
+XRR7 RR6 RR7 VSS sky130_fd_pr__res_high_po_0p35 L=75
+XRR8 RR7 VSS VSS sky130_fd_pr__res_high_po_0p35 L=75
 
 * SIGNAL FILTER
 * TIA_OUT carries the whole 0.4 Vpp tone, which would overdrive the
@@ -126,9 +135,9 @@ XCI VDD INT sky130_fd_pr__cap_mim_m3_1 W=56.6 L=56.6 ; 6.4 pF, on VDD so that th
 * SLEW PATH
 * A second pair of 200 nA whose side currents reach INT only beyond the
 * 150 nA that a sink takes first, so it acts when SF is more than about
-* 40 mV from IN, past the tone's ripple there. Its outputs are a quarter
-* of the excess, about 2 V/ms at INT: faster, and the gate overshoots by
-* what it moves while the signal filter lags.
+* 40 mV from IN, past the tone's ripple there. Its outputs are half the
+* excess, which moves INT at about 1.3 V/ms (1.8 V, 27 C): faster, and the
+* gate overshoots by what it moves while the signal filter lags.
 XNT3 TS NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; four units
 XNT4 TS NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XNT5 TS NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
@@ -146,11 +155,11 @@ XNK2A K2 NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2
 XNK2B K2 NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XNK2C K2 NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XND6 K1 K1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XND6O INT K1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 AD=0.145 AS=0.145 PD=1.58 PS=1.58 ; SENSE high, INT down
+XND6O INT K1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; SENSE high, INT down
 XND7 K2 K2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XND7O PU K2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XPU PU PU VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XPUO INT PU VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 AD=0.145 AS=0.145 PD=1.58 PS=1.58 ; SENSE low, INT up
+XPUO INT PU VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=2 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; SENSE low, INT up
 
 * SOURCE INTO IN
 * 30 kohm drops 0.3 V at 10 uA, the most that leaves the device 50 mV of
