@@ -740,3 +740,26 @@ extracted core, after trim, unless said otherwise.
   its target fell from -6.9 to -4.6 mV at tt (dc_range). The replica's sink
   also moved from the filtered gate line to its diode, so that its drain
   cannot couple TIA_OUT into the standing sink's gates.
+- The first full `signoff run signoff/hoappg.toml` with the ALC (e78e503,
+  whose later commits up to 68d6df3 changed only names and docs) lost
+  three figures to false operating points: the dc_range bench at slow_cold
+  at 0 uA, the step bench at slow_cold, and mismatch sample 30 at the
+  search conditions. Each came after a start ramp that ended before the
+  ALC had turned its source on. The step bench at fast also ended its
+  10 uA hold 280 mV off its target; that wave was not looked into, and the
+  bench met its row at fast once the changes below were made. With 1.2 uA in the
+  standing sink, a source that is off leaves TIA_OUT only 0.2 uA x Rf, 17
+  to 23 mV, over its target, inside the slew path's dead zone, so the
+  integrator's 0.5 nA had to bring the gate down from VDD at about
+  0.08 V/ms (0.8 ms into the ramp the gate still sat at 1.59 V at
+  slow_cold, 0 uA, against 1.11 V at its operating point). The sink is now
+  1.6 uA (eight devices on five resistor units against the diode's five on
+  eight), so a source that is off leaves 50 to 70 mV, past the threshold,
+  and the slew path's outputs are half the excess in place of a quarter.
+  The ramp of sample 30 at 1.8 V and 27 C, run by hand, then reached a gate
+  of 1.216 V at 0.8 ms against 1.336 V before, with 1.193 V at its end. The
+  chain's start ramp now runs 1.2 ms.
+- The ALC's step bench at slow_hot then ran away on the step down at its
+  2 us step (TIA_OUT above VDD for the rest of the run). It integrates by
+  Gear's method now, like the start ramp; at tt the settling times moved
+  from 0.2263 and 0.2509 ms (trapezoidal) to 0.2265 and 0.2510 ms.
