@@ -207,8 +207,9 @@ Findings of the review of the third revision
 
 The third revision compensates the array units' temperature coefficient,
 adds the ambient-light cancellation (ALC) loop and draws the rest of the
-macro. The compensated units are built. U1 to U3 concern the ALC, which is
-not built yet, so their runs are not made.
+macro. The compensated units and the ALC are built; the rest of the macro
+is not drawn yet. The runs of U1 to U3 are from `signoff run
+signoff/hoappg.toml` on 9d4725e, outside CI, and `make dc-range`.
 
 .. list-table::
    :header-rows: 1
@@ -224,10 +225,13 @@ not built yet, so their runs are not made.
      - With TIA_OUT held at VREF, G3 and G2 carry no DC and the X shunt and
        Z copy fall to 3.3 uA at the signal peak: -42.3 dBc at slow_cold.
      - blocks the THD budget
-     - The ALC holds TIA_OUT at VREF plus 1 uA across a replica of Rf.
+     - The ALC holds TIA_OUT at IN, which the TIA holds at VREF, plus 1 uA
+       across a replica of Rf.
      - thd with the ALC on; THD with a photocurrent that never goes below
        zero; `make dc-range` to 10 uA; crossings
-     - no; the ALC is not built
+     - yes; thd -52.3 and -51.0 dBc, thd_physical (2.0 uA of DC) -52.4
+       and -51.0 dBc, thd_top (10 uA) -52.7 and -51.2 dBc at slow_cold and
+       slow_hot (chain, extracted core, after trim); doc/dc_range.md
    * - U2
      - The ALC's high-pass breaks the model's TIA fit (Cf fits negative) and
        reads tia_bw's reference 1 to 7 dB low.
@@ -235,7 +239,12 @@ not built yet, so their runs are not made.
      - The fit and tia_loop hold the ALC's gate; its unity-gain frequency is
        fitted on its own.
      - model at four corners; tia_loop with the ALC on
-     - no; the ALC is not built
+     - yes; Cf fits at 0.93 to 1.14 pF and model_f0 at -0.28 to +0.01 %
+       (1.03 pF and -0.23 % at tt before the ALC); tia_bw 1.56 MHz at
+       slow_hot with the gate held by 1 F to VDD in tia_loop. Holding the
+       gate was not enough at first: the ALC's pairs coupled TIA_OUT into
+       VREF and the fit took 0.24 pF more of Cf until they compared with IN
+       (doc/design_notes.md)
    * - U3
      - The integrator slews at about 0.33 V/ms, so a 0 to 10 uA step takes 1.7
        to 3 ms, and stepping down the source's 10 uA exceeds the TIA's 9 uA
@@ -244,7 +253,11 @@ not built yet, so their runs are not made.
      - Integrator capacitor on VDD, a slew path that does not scale with
        gm, and a TIA sink of 14 uA or more.
      - ALC step bench; tone with TIA_OUT printed; power
-     - no; the ALC is not built
+     - yes; TIA_OUT within 25 mV in 0.22 to 0.38 ms after 0 to 10 uA and
+       back (alc_step), within 25 mV of its level 364 to 589 us after the
+       supply ramp (tone), power 225.6 uW at tt. With a 1.2 uA standing
+       sink a source driven off sat inside the slew path's dead zone; the
+       sink is 1.6 uA (doc/design_notes.md)
    * - U4
      - Units sized from drawn widths are 621 kohm, not 525, so f0 falls 15 %
        and the slow corners run out of trim. At res high x = 1/2 moves f0

@@ -24,60 +24,71 @@ and the limits of the kit.
 
 ## Results
 
-Every figure below was made by `signoff run signoff/hoappg.toml` in the CI
-run of commit 564bd29 (`.ci/run` on a fresh clone), whose spec/values.csv
-and spec/table.md under build/signoff/hoappg hold every corner, unless its
-line says otherwise. "Extraction" means that the core is simulated from the
-extraction of its layout (Magic, capacitance only) while the TIA, the
-references and the bias come from their schematics with junction areas;
+Every figure below was made by `signoff run signoff/hoappg.toml -j 7` on
+commit 9d4725e (SIGNOFF PASS, run outside CI; spec/values.csv and
+spec/table.md under build/signoff/hoappg hold every corner), unless its line
+says otherwise. "Extraction" means that the core is simulated from the
+extraction of its layout (Magic, capacitance only) while the TIA, the ALC,
+the references and the bias come from their schematics with junction areas;
 "schematic" means that no extraction enters the figure; "model" means the
 Verilog-A model fitted at the corner from runs of the chain with the core
-from its extraction. "tt" is 1.8 V, 27 C, and the worst of the four corners
-(tt, slow_cold, slow_hot, fast) is named. "After trim" means the code that
-the trim procedure found at 1.8 V and 27 C on the corner's process, held at
-the corner's supply and temperature. The last column but one gives the same
-figures from the CI run of the previous landing (af9a888), whose array
-units were single res_xhigh_po pieces.
+from its extraction. No figure comes from an extraction of the whole macro,
+which is not drawn yet. "tt" is 1.8 V, 27 C, and the worst of the four
+corners (tt, slow_cold, slow_hot, fast) is named. "After trim" means the
+code that the trim procedure found at 1.8 V and 27 C on the corner's
+process, held at the corner's supply and temperature. The photodiode carries
+1 uA of DC unless a line says otherwise, and the ALC is on. The last column
+but one gives the same figures from the CI run of the previous landing
+(564bd29), which had no ALC.
 
-| Figure | tt | Worst corner | Limit | Single xhigh_po units | Bench, trim | View |
+| Figure | tt | Worst corner | Limit | Before the ALC | Bench, trim | View |
 |---|---|---|---|---|---|---|
-| f0 | 98.1 kHz | | | 98.3 kHz at tt | trim_map, before trim (code 13) | extraction |
-| f0 | 100.4 kHz (code 14) | 98.4 kHz, slow_hot (code 25) | 92 to 108 kHz | 100.6 kHz (code 14); 99.4 kHz, slow_hot | trim, after trim | extraction |
-| Q | 1.012 | 1.036, slow_hot; 0.992, fast | 0.88 to 1.12 | 1.02; 1.04, slow_hot | trim, after trim | extraction |
-| Gain at f0 | 100.1 dBohm | 98.5 dBohm, fast | 97 to 103 dBohm | 100.2; 98.6 dBohm, fast | trim, after trim | extraction (1) |
-| Gain of a tone through the chain, from a supply ramp | 100.1 dBohm | 98.5 dBohm, fast | 97 to 103 dBohm | 100.2; 98.6 dBohm, fast | tone, after trim | extraction |
-| f0 with the kit's resistor coefficients, at the corner's temperature | 100.4 kHz | 103.3 kHz, slow_hot (70 C); 97.2 kHz, slow_cold (0 C) | own row, 92 to 108 kHz | 111.2 kHz, slow_hot (4) | model, trimmed on the model at 1.8 V and 27 C and held | model (4) |
-| Gain with the kit's resistor coefficients | 100.0 dBohm | 98.9 dBohm, fast; 101.8 dBohm, slow_cold | own row, 97 to 103 dBohm | 100.9 dBohm, slow_hot (4) | model, as above | model (4) |
-| Input noise at 100 kHz | 1.87 pA/rtHz | 1.56 pA/rtHz at slow_hot; 2.39 at fast (2) | 2.0 pA/rtHz at slow_hot | 1.87; 1.55 at slow_hot | noise, after trim | extraction |
-| THD at 0.4 Vpp | | -51.8 dBc, slow_hot; -53.9 dBc, slow_cold | -40 dBc at slow_cold and slow_hot | -51.2; -54.5 dBc | thd, after trim | extraction |
-| Power, 1 uA photocurrent | 207.0 uW | | 250 uW at tt | 207.0 uW | power, before trim (code 13) | extraction |
-| TIA phase margin, worst of codes 0 and 31 | | 67.5 deg, slow_hot | 50 deg at slow_cold and slow_hot | 67.8 deg | tia_loop, codes 0 and 31, no trim | schematic, with the G3 array's schematic as load |
-| TIA closed-loop bandwidth | 2.03 MHz | 1.57 MHz, slow_hot | 1 MHz | 2.02; 1.57 MHz | tia_loop, codes 0 and 31, no trim | schematic |
-| Follower and VCM buffer phase margin | 72.4 deg | 72.1 deg, slow_cold | 45 deg | 72.6; 72.2 deg | follower_loop (VCM with 0 and 10 pF and with -2 and +2 uA), before trim (code 13) | schematic, with the node capacitances of the extraction (3) |
-| Core Q, driven by the TIA, 2 pF on OUT | 1.006 | 0.961 to 1.057 over the corners | own row, 0.88 to 1.12 | 1.01; 0.96 to 1.07 | core_ac, before trim (code 13) | extraction |
-| Trim step, spans | 2.46 %, -31.0 %, +41.9 % | 2.46 % (slow_cold), -30.9 % and +40.9 % (fast) | 2.5 %, -30 %, +30 % | 2.45 %, -30.7 %, +40.7 % | trim_map, every code | extraction |
+| f0 | 100.3 kHz (code 14) | 98.4 kHz, slow_hot (code 25) | 92 to 108 kHz | 100.4 kHz; 98.4 kHz, slow_hot | trim, after trim | extraction |
+| Q | 1.012 | 1.037, slow_hot; 0.991, fast | 0.88 to 1.12 | 1.012; 1.036, slow_hot | trim, after trim | extraction |
+| Gain at f0 | 100.1 dBohm | 98.5 dBohm, fast | 97 to 103 dBohm | 100.1; 98.5 dBohm, fast | trim, after trim | extraction (1) |
+| Gain of a tone through the chain, from a supply ramp | 100.1 dBohm | 98.5 dBohm, fast | 97 to 103 dBohm | 100.1; 98.5 dBohm, fast | tone, after trim | extraction |
+| f0 with the kit's resistor coefficients, at the corner's temperature | 100.3 kHz | 103.2 kHz, slow_hot (70 C); 97.2 kHz, slow_cold (0 C) | own row, 92 to 108 kHz | 103.3; 97.2 kHz | model, trimmed on the model at 1.8 V and 27 C and held | model (4) |
+| Gain with the kit's resistor coefficients | 100.0 dBohm | 98.9 dBohm, fast; 101.8 dBohm, slow_cold | own row, 97 to 103 dBohm | 98.9; 101.8 dBohm | model, as above | model (4) |
+| Input noise at 100 kHz | 1.93 pA/rtHz | 1.64 pA/rtHz at slow_hot; 2.44 at fast (2) | 2.0 pA/rtHz at slow_hot | 1.87; 1.56 at slow_hot | noise, after trim | extraction |
+| THD at 0.4 Vpp | | -51.0 dBc, slow_hot; -52.3 dBc, slow_cold | -40 dBc at slow_cold and slow_hot | -51.8; -53.9 dBc | thd, after trim | extraction |
+| Power, 1 uA photocurrent | 225.6 uW | | 250 uW at tt | 207.0 uW | power, before trim (code 13) | extraction |
+| TIA phase margin, worst of codes 0 and 31 | | 69.8 deg, slow_hot | 50 deg at slow_cold and slow_hot | 67.5 deg | tia_loop, codes 0 and 31, ALC's gate held | schematic, with the G3 array's schematic as load |
+| TIA closed-loop bandwidth | 2.02 MHz | 1.56 MHz, slow_hot | 1 MHz | 2.03; 1.57 MHz | tia_loop, as above | schematic |
+| Follower and VCM buffer phase margin | | 72.1 deg, slow_cold | 45 deg | 72.1 deg | follower_loop (VCM with 0 and 10 pF and with -2 and +2 uA), before trim (code 13) | schematic, with the node capacitances of the extraction (3) |
+| Core Q, driven by the TIA, 2 pF on OUT | 1.006 | 0.962 to 1.058 over the corners | own row, 0.88 to 1.12 | 1.006; 0.961 to 1.057 | core_ac, before trim (code 13) | extraction |
+| Trim step, spans | 2.46 %, -31.0 %, +41.8 % | 2.46 % (slow_cold), -30.9 % and +40.8 % (fast) | 2.5 %, -30 %, +30 % | 2.46 %, -30.9 %, +40.9 % | trim_map, every code | extraction |
 | Mismatch yield, 50 samples | | 50 of 50 at slow_hot | 0.96 | 50 of 50 | mismatch, each sample trimmed | extraction |
 | VCM during the tone | 0.551 V | 0.529 V at slow_cold, 0.577 V at slow_hot | own rows, by temperature | the same | tone, after trim | extraction |
 | VCM settled within 25 mV of that level after the ramp | 387 us | 443 us, slow_hot | own row, 1500 us | 387; 443 us | tone, after trim | extraction |
-| Model against transistors on f0 | -0.23 % (code 14) | -0.30 %, slow_hot | 2 % | -0.27; -0.32 % | model, after trim | model and extraction |
-| Model against transistors on f0, 20 mismatch samples at slow_hot | | -0.47 to -0.03 % | own row, -2 to 2 % | -0.46 to -0.12 % | model, after trim | model and extraction |
-| MCFOA tracking, alpha1, alpha2, beta1, beta2 | 0.9995, 0.9975, 0.9873, 0.9870 | 0.9946 (alpha2, slow_cold) to 0.9865 (beta2, fast) | own rows, 0.98 to 1.02 | the same to 0.0001 | model, before trim (code 13) | fitted on the extraction |
+| Model against transistors on f0 | -0.22 % (code 14) | -0.28 %, slow_hot | 2 % | -0.23; -0.30 % | model, after trim | model and extraction |
+| Model against transistors on f0, 20 mismatch samples at slow_hot | | -0.45 to -0.06 % | own row, -2 to 2 % | -0.47 to -0.03 % | model, after trim | model and extraction |
+| MCFOA tracking, alpha1, alpha2, beta1, beta2 | 0.9995, 0.9975, 0.9873, 0.9870 | 0.9945 (alpha2, slow_hot) to 0.9865 (beta2, fast) | own rows, 0.98 to 1.02 | the same to 0.0001 | model, before trim (code 13) | fitted on the extraction |
+| TIA_OUT against VREF + 1 uA x Rf, worst of 0, 1 and 10 uA of DC | -4.2 mV | -10.1 mV, slow_cold | own row, -25 to 25 mV | no ALC | dc_range, after trim | extraction |
+| f0, Q, gain over 0, 1 and 10 uA of DC | 100.31 to 100.32 kHz, 1.012, 100.09 dBohm | 98.35 kHz, 1.037 and 101.55 dBohm at slow_hot; 98.46 dBohm at fast | own rows, the specification's limits | held to 2 uA, THD to 1.5 uA | dc_range, after trim | extraction |
+| The same at 20 uA, a goal | +1.7 mV, 100.32 kHz, 1.014, 100.08 dBohm | tt only | own stretch rows | | dc_range, after trim | extraction |
+| TIA_OUT within 25 mV after a 0 to 10 uA step and back | 0.25 ms | 0.38 ms, slow_hot | own row, 2 ms | no ALC | alc_step, after trim | extraction |
+| TIA_OUT within 25 mV after the supply ramp, mean over each tone period | 449 us | 589 us, slow_hot | own row, 1500 us | | tone, after trim | extraction |
+| ALC loop phase margin, unity-gain frequency, at 0.5 and 10 uA | 80.3 deg, 0.39 to 0.77 kHz | 78.1 deg, slow_cold; 0.32 to 0.91 kHz | own rows, 60 deg, 0.1 to 2 kHz | no ALC | alc_loop, code 13 | schematic |
+| ALC's share of the input noise; input noise at 10 uA of DC | 0.51 pA/rtHz | 0.51 at slow_hot; 1.71 pA/rtHz at 10 uA, slow_hot, ALC's share 0.69 | own rows, 0.6 pA/rtHz; 2.0 and 1.0 pA/rtHz at 10 uA | no ALC | noise and noise_top, after trim | extraction |
+| THD on a DC of the tone's peak plus 0.3 uA (2.0 uA) | | -51.0 dBc, slow_hot; -52.4 dBc, slow_cold | own row, -40 dBc (stretch -50) | -39.3 dBc at 1.75 uA, slow_cold | thd_physical, after trim | extraction |
+| THD on 10 uA of DC | | -51.2 dBc, slow_hot; -52.7 dBc, slow_cold | own row, -46 dBc | | thd_top, after trim | extraction |
 
 (1) The trim bench, which gives the f0, q and gain rows, lists only the
-core as its cell and takes the TIA, the bias and the references from their
-schematics as fixtures, so spec/table.md marks those three rows as met on
+core as its cell and takes the TIA, the ALC, the bias and the references
+from their schematics as fixtures, so spec/table.md marks those three rows as met on
 the extracted core. Rf, which sets the gain, is the TIA's schematic
 resistor.
 
 (2) The noise row judges slow_hot only. An own stretch row holds the same
 figure to 2.0 pA/rtHz at every corner and is missed at fast, where the
-referral to IN scales with 1/(R C); slow_cold gives 1.39 pA/rtHz. The
+referral to IN scales with 1/(R C); slow_cold gives 1.47 pA/rtHz. The
 noise bench also prints each device's share at IN (dev_INSTANCE_pa, from
 ngspice's device noise) and the share of each res_xhigh_po body that it
 adds (rf_pa, and g1_pa, g2_pa, g3_pa for the xhigh_po share of the units).
-It prints the units' res_high_po pieces from ngspice's own device noise,
-0.368 pA/rtHz at slow_hot, against 4kT G of their share (high_po_pa and
-high_po_expected_pa). The stretch goal of 1.2 pA/rtHz at slow_hot is
+It prints the units' res_high_po pieces from ngspice's own device noise
+against 4kT G of their share (high_po_pa and high_po_expected_pa), and the
+ALC's source, standing sink and whole block (alc_source_pa, alc_sink_pa,
+alc_pa). The stretch goal of 1.2 pA/rtHz at slow_hot is
 missed; the stretch goal of -50 dBc THD is met.
 
 (3) A loop cannot be broken inside an extraction, so the followers run from
@@ -89,14 +100,16 @@ row sees it. The model bench finds the units in the extracted netlist
 (96 units, x = 0.444 to 0.464 of each in res_xhigh_po over the corners),
 trims the model fitted at 1.8 V and 27 C on the corner's process, and runs
 the model fitted at the corner with res_xhigh_po's tc1 and tc2 on Rf and on
-that share of every unit. The figure for single xhigh_po units is the same
-bench run on the extraction of the layout of commit 1b61ff8.
+that share of every unit.
 
-The blocks' shortest benches were also run at the crossings of process
-against passives (`make crossings`), with the core from its extraction;
-doc/crossings.md records them and the view of each bench. The records too long for CI are made on the
-model (`make trim-map`, `make yield`, `make f0-temperature`) or on the chain
-(`make dc-range`) and kept in doc/ with the command that made them.
+The blocks' shortest benches, the ALC's loop among them, were also run at
+the crossings of process against passives (`make crossings`), with the core
+from its extraction; doc/crossings.md records them and the view of each
+bench. The records too long for CI are made on the model (`make trim-map`,
+`make yield`, `make f0-temperature`) or on the chain (`make dc-range`) and
+kept in doc/ with the command that made them. The model records were made
+before the ALC was added and name their commit. The supply rejection,
+which no row holds yet, is in the datasheet.
 doc/design_notes.md records the design failures met and the attempts on
 each missed row.
 
@@ -120,12 +133,24 @@ temperature coefficients nearly cancel and f0 moves about +3 % at 70 C and
 coefficient, so the transistor rows cannot show this; the model carries it
 and gives the own rows f0_kit_tc and gain_kit_tc.
 
+The ambient-light cancellation loop (ALC, spice/alc.sp) sits beside the
+TIA. An integrator compares TIA_OUT, less 1 uA across a copy of Rf, with
+IN, and drives a PMOS source with 30 kohm of degeneration that supplies the
+photodiode's DC into IN. A standing sink of 1.6 uA at IN keeps the source
+conducting with no photocurrent. Rf and G3 therefore keep the operating
+point of 1 uA whatever the ambient, where the MCFOA's distortion is lowest.
+The integrator sees TIA_OUT through 8 Mohm and 4 pF, which leaves about
+10 mV of the tone at its input, and a second pair moves the gate when the
+error exceeds about 40 mV. The loop's unity-gain frequency stays at 0.3 to
+0.9 kHz, so it leaves the band-pass alone, and its capacitor is tied to
+VDD, so the source starts off from a supply ramp.
+
 ## Ports
 
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| IN | analog input | photodiode cathode, held at VREF (about 1.05 V); anode on VSS |
+| IN | analog input | photodiode cathode, held at VREF (about 1.05 V); anode on VSS; the ALC supplies its DC from 0 to 10 uA and leaves 1 uA in Rf |
 | OUT | analog output | band-pass output, read against VCM, for 2 pF |
 | VCM | analog output | filter reference, 0.53 V at 0 C, 0.55 V at 27 C and 0.58 V at 70 C; the next stage may add at most 10 pF and push or pull at most 2 uA; no decoupling capacitor beyond that |
 | IREF | analog input | 5 uA bias current into the macro |

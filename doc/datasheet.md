@@ -8,11 +8,12 @@ the 100 kHz modulation. The channel gives 100 dBohm at its centre with a Q
 of 1. A 5-bit code trims the centre frequency in production, and the code
 is held over supply and temperature.
 
-- 100 dBohm at f0, Q of 1, f0 trimmed to within 1.6 % of 100 kHz at every corner
+- 100 dBohm at f0, Q of 1, f0 trimmed to within 1.7 % of 100 kHz at every corner
 - f0 held within 92 to 108 kHz from 0 to 70 C with the kit's resistor coefficients
-- 1.56 pA/rtHz input noise at 100 kHz (1.62 V, slow, 70 C)
-- -52 dBc THD at 0.4 Vpp output
-- 207 uW from 1.8 V
+- ambient-light cancellation at IN from 0 to 10 uA of DC photocurrent, every row held
+- 1.64 pA/rtHz input noise at 100 kHz (1.62 V, slow, 70 C)
+- -51 dBc THD at 0.4 Vpp output, also on a photocurrent that never goes below zero
+- 226 uW from 1.8 V
 - 1.62 to 1.98 V, 0 to 70 C
 - drawn core 196,406 um2
 
@@ -48,7 +49,7 @@ of the filter loop.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| IN | analog input | photodiode cathode, held at VREF (about 1.05 V); anode on VSS |
+| IN | analog input | photodiode cathode, held at VREF (about 1.05 V); anode on VSS; the ALC supplies its DC from 0 to 10 uA and leaves 1 uA in Rf |
 | OUT | analog output | band-pass output, read against VCM, for 2 pF |
 | VCM | analog output | filter reference, 0.53 V at 0 C, 0.55 V at 27 C, 0.58 V at 70 C; the next stage may add up to 10 pF and push or pull up to 2 uA |
 | IREF | analog input | 5 uA bias current into the macro |
@@ -60,7 +61,7 @@ of the filter loop.
 |---|---|
 | Supply | 1.62 to 1.98 V |
 | Temperature | 0 to 70 C |
-| Photodiode | 10 pF, 1 uA DC (see "DC photocurrent" for the range) |
+| Photodiode | 10 pF, 0 to 10 uA DC (20 uA at tt as a goal); the specification's rows are judged at 1 uA |
 | IREF | 5 uA from a source of 10 Mohm and 1 pF |
 | OUT load | 2 pF to VSS |
 | VCM load | 0 to 10 pF, -2 to +2 uA |
@@ -72,53 +73,69 @@ capacitors low, 1.98 V, 0 C).
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run of commit 564bd29 (`signoff run
-signoff/hoappg.toml` and, for core Q, also `signoff run
-signoff/bpcore.toml`), except the records named in their own sections.
+Every figure below comes from `signoff run signoff/hoappg.toml -j 7` on
+commit 9d4725e (SIGNOFF PASS, run outside CI; its spec/values.csv holds
+every corner), except the records named in their own sections.
 The View column says what was simulated: "extraction" is the drawn core
-alone from its extraction with the TIA, bias and references as schematic
-fixtures; "chain" is the whole channel with the core from its extraction
-and the TIA, bias and references from their schematics; "schematic" has no
-extracted part; "model" is the Verilog-A model fitted on the chain at the
-corner. Rf, which sets the gain, is always the TIA's schematic resistor.
-"After trim" means the code found by the trim search at 1.8 V and 27 C and
-held at the corner.
+alone from its extraction with the TIA, ALC, bias and references as
+schematic fixtures; "chain" is the whole channel with the core from its
+extraction and the TIA, ALC, bias and references from their schematics;
+"schematic" has no extracted part; "model" is the Verilog-A model fitted on
+the chain at the corner. Rf, which sets the gain, is always the TIA's
+schematic resistor. "After trim" means the code found by the trim search at
+1.8 V and 27 C and held at the corner. Unless a row says otherwise, the
+photodiode carries 1 uA of DC and the ALC is on.
 
 | Parameter | Limit | Typical (tt) | Worst (corner) | View | Trim | Bench |
 |---|---|---|---|---|---|---|
-| f0 | 92 to 108 kHz | 100.4 kHz (code 14) | 98.4 kHz (slow_hot, code 25) | extraction | after | trim |
-| Q | 0.88 to 1.12 | 1.012 | 0.992 (fast) to 1.036 (slow_hot) | extraction | after | trim |
-| Transimpedance at f0 | 97 to 103 dBohm | 100.09 dBohm | 98.46 (fast) to 101.54 dBohm (slow_hot) | extraction | after | trim |
-| Transimpedance of a tone, from a supply ramp | 97 to 103 dBohm | 100.09 dBohm | 98.45 dBohm (fast) | chain | after | tone |
+| f0 | 92 to 108 kHz | 100.3 kHz (code 14) | 98.4 kHz (slow_hot, code 25) | extraction | after | trim |
+| Q | 0.88 to 1.12 | 1.012 | 0.991 (fast) to 1.037 (slow_hot) | extraction | after | trim |
+| Transimpedance at f0 | 97 to 103 dBohm | 100.09 dBohm | 98.46 (fast) to 101.55 dBohm (slow_hot) | extraction | after | trim |
+| Transimpedance of a tone, from a supply ramp | 97 to 103 dBohm | 100.09 dBohm | 98.46 dBohm (fast) | chain | after | tone |
 | Trim span, code 0 | -30 % or lower | -31.0 % | -30.9 % (fast) | chain | before | trim_map |
-| Trim span, code 31 | +30 % or higher | +41.9 % | +40.9 % (fast) | chain | before | trim_map |
+| Trim span, code 31 | +30 % or higher | +41.8 % | +40.8 % (fast) | chain | before | trim_map |
 | Trim step | 2.5 % or less | 2.46 % | 2.46 % (slow_cold) | chain | before | trim_map |
-| Input noise at 100 kHz | 2.0 pA/rtHz at slow_hot (stretch 1.2) | 1.87 pA/rtHz | 1.56 pA/rtHz (slow_hot) | chain | after | noise |
-| THD at 0.4 Vpp out | -40 dBc at slow_cold and slow_hot (stretch -50) | | -53.9 (slow_cold), -51.8 dBc (slow_hot) | chain | after | thd |
+| Input noise at 100 kHz | 2.0 pA/rtHz at slow_hot (stretch 1.2) | 1.93 pA/rtHz | 1.64 pA/rtHz (slow_hot) | chain | after | noise |
+| THD at 0.4 Vpp out | -40 dBc at slow_cold and slow_hot (stretch -50) | | -52.3 (slow_cold), -51.0 dBc (slow_hot) | chain | after | thd |
 | Yield, 50 mismatch samples at slow_hot | 0.96 | | 50 of 50 | chain | after | mismatch |
-| Power, 1 uA photocurrent | 250 uW at tt | 207.0 uW | | chain | before (code 13) | power |
-| TIA phase margin, codes 0 and 31 | 50 deg at slow_cold and slow_hot | | 67.5 deg (slow_hot) | schematic | none | tia_loop |
-| TIA closed-loop bandwidth | 1 MHz | 2.03 MHz | 1.57 MHz (slow_hot) | schematic | none | tia_loop |
-| Follower and VCM loop phase margin | 45 deg | 72.4 deg | 72.1 deg (slow_cold) | schematic with extracted node capacitance | before (code 13) | follower_loop |
-| Model against transistors on f0 | 2 % | -0.23 % | -0.30 % (slow_hot) | model and chain | after | model |
-| f0 with the kit's resistor coefficients, at the corner's temperature | 92 to 108 kHz | 100.4 kHz | 97.2 (slow_cold, 0 C) to 103.3 kHz (slow_hot, 70 C) | model | trimmed at 1.8 V and 27 C, held | model |
+| Power, 1 uA photocurrent | 250 uW at tt | 225.6 uW | | chain | before (code 13) | power |
+| TIA phase margin, codes 0 and 31, ALC's gate held | 50 deg at slow_cold and slow_hot | | 69.8 deg (slow_hot) | schematic | none | tia_loop |
+| TIA closed-loop bandwidth, ALC's gate held | 1 MHz | 2.02 MHz | 1.56 MHz (slow_hot) | schematic | none | tia_loop |
+| Follower and VCM loop phase margin | 45 deg | | 72.1 deg (slow_cold) | schematic with extracted node capacitance | before (code 13) | follower_loop |
+| Model against transistors on f0 | 2 % | -0.22 % | -0.28 % (slow_hot) | model and chain | after | model |
+| f0 with the kit's resistor coefficients, at the corner's temperature | 92 to 108 kHz | 100.3 kHz | 97.2 (slow_cold, 0 C) to 103.2 kHz (slow_hot, 70 C) | model | trimmed at 1.8 V and 27 C, held | model |
 | Transimpedance with the kit's resistor coefficients | 97 to 103 dBohm | 100.0 dBohm | 98.9 (fast) to 101.8 dBohm (slow_cold) | model | trimmed at 1.8 V and 27 C, held | model |
-| Core Q, driven by the TIA, 2 pF on OUT | 0.88 to 1.12 | 1.006 | 0.961 (slow_cold) to 1.057 (fast) | chain | before (code 13) | core_ac |
-| Core Q with OUT open | 0.88 to 1.12 | 1.007 | 0.962 to 1.058 | chain | before (code 13) | core_ac |
+| Core Q, driven by the TIA, 2 pF on OUT | 0.88 to 1.12 | 1.006 | 0.962 (slow_cold) to 1.058 (fast) | chain | before (code 13) | core_ac |
+| Core Q with OUT open | 0.88 to 1.12 | 1.007 | 0.962 to 1.059 | chain | before (code 13) | core_ac |
 | Change of core Q with 2 pF on OUT | -3 to 3 % | -0.09 % | -0.11 % (fast) | chain | before (code 13) | core_ac |
-| OUT against VCM, DC | -100 to 100 mV | 8.3 mV | 8.3 mV (slow_hot) | chain | before (code 13) | core_ac |
+| OUT against VCM, DC | -100 to 100 mV | 8.2 mV | 8.2 mV (tt) | chain | before (code 13) | core_ac |
 | VCM during the tone | 0.51 to 0.56 V at 0 C, 0.53 to 0.57 V at 27 C, 0.555 to 0.60 V at 70 C | 0.551 V | 0.529 V (slow_cold), 0.577 V (slow_hot) | chain | after | tone |
 | VCM settled within 25 mV after the supply ramp | 1500 us | 387 us | 443 us (slow_hot) | chain | after | tone |
-| alpha1, Z over X current | 0.98 to 1.02 | 0.9995 | 0.9984 (slow_hot) | chain, fitted | before (code 13) | model |
-| alpha2, Y over W current, inverted | 0.98 to 1.02 | 0.9975 | 0.9946 (slow_cold) | chain, fitted | before (code 13) | model |
+| TIA_OUT settled within 25 mV after the supply ramp, mean over each tone period | 1500 us | 449 us | 589 us (slow_hot) | chain | after | tone |
+| alpha1, Z over X current | 0.98 to 1.02 | 0.9995 | 0.9985 (slow_hot) | chain, fitted | before (code 13) | model |
+| alpha2, Y over W current, inverted | 0.98 to 1.02 | 0.9975 | 0.9945 (slow_hot) | chain, fitted | before (code 13) | model |
 | beta1, X over Y voltage, unloaded | 0.98 to 1.02 | 0.9873 | 0.9868 (fast) | chain, fitted | before (code 13) | model |
 | beta2, W over Z voltage, unloaded | 0.98 to 1.02 | 0.9870 | 0.9865 (fast) | chain, fitted | before (code 13) | model |
-| Model against transistors on f0, 20 mismatch samples at slow_hot | -2 to 2 % | | -0.47 to -0.03 % | model and chain | after | model |
+| Model against transistors on f0, 20 mismatch samples at slow_hot | -2 to 2 % | | -0.45 to -0.06 % | model and chain | after | model |
+| TIA_OUT against VREF + 1 uA x Rf, worst of 0, 1 and 10 uA of DC | -25 to 25 mV | -4.2 mV (0 uA) | -10.1 mV (slow_cold, 0 uA) | chain | after | dc_range |
+| f0, Q and gain over 0, 1 and 10 uA of DC | the f0, Q and gain limits | 100.31 to 100.32 kHz, 1.012, 100.09 dBohm | 98.35 kHz, 1.037, 101.55 dBohm (slow_hot); 98.46 dBohm (fast) | chain | after | dc_range |
+| The same at 20 uA of DC, a goal | as above, stretch | -4.2 to +1.7 mV, 100.32 kHz, 1.014, 100.08 dBohm | tt only | chain | after | dc_range |
+| TIA_OUT within 25 mV after a 0 to 10 uA step and back, slower edge | 2 ms | 0.25 ms | 0.38 ms (slow_hot) | chain | after | alc_step |
+| ALC loop phase margin at 0.5 and 10 uA | 60 deg | 80.3 deg | 78.1 deg (slow_cold) | schematic | code 13 | alc_loop |
+| ALC loop unity-gain frequency at 0.5 and 10 uA | 0.1 to 2 kHz | 0.39 to 0.77 kHz | 0.32 (slow_hot) to 0.91 kHz (fast) | schematic | code 13 | alc_loop |
+| ALC's share of the input noise at 100 kHz, 1 uA | 0.6 pA/rtHz at slow_hot | 0.51 pA/rtHz | 0.51 pA/rtHz (slow_hot) | chain | after | noise |
+| Input noise at 100 kHz, 10 uA of DC | 2.0 pA/rtHz at slow_hot | | 1.71 pA/rtHz (slow_hot), ALC's share 0.69 | chain | after | noise_top |
+| THD, DC of the tone's peak plus 0.3 uA | -40 dBc at slow_cold and slow_hot (stretch -50) | | -52.4 (slow_cold), -51.0 dBc (slow_hot) | chain | after | thd_physical |
+| THD, 10 uA of DC | -46 dBc at slow_cold and slow_hot | | -52.7 (slow_cold), -51.2 dBc (slow_hot) | chain | after | thd_top |
 
 The limits are the specification's, and the rows from "f0 with the kit's
 resistor coefficients" down are the project's own. The stretch goals are a
-noise of 1.2 pA/rtHz, which is missed (1.56), and a THD of -50 dBc, which
-is met.
+noise of 1.2 pA/rtHz, which is missed (1.64), and a THD of -50 dBc, which
+is met, also on a photocurrent that never goes below zero. The ALC's loop
+bench (alc_loop) breaks the loop between the integrator and the source with
+ideal references, the TIA and the G3 array at code 13, and reads the
+unity-gain frequency at 0.5 and 10 uA, where the source's gain is lowest and
+highest in the range judged.
 
 ## Typical curves
 
@@ -152,20 +169,26 @@ MCFOA from west to east.
 
 The noise row of the specification judges slow_hot only. The referral of a
 current noise at Z to IN scales with 1 / (R C) of the corner, so fast is the
-noisiest corner and slow the quietest.
+noisiest corner and slow the quietest. The ALC's source and standing sink
+add a current noise at IN that the referral does not scale.
 
-| Corner | Code | Input noise at 100 kHz |
-|---|---|---|
-| tt | 14 | 1.87 pA/rtHz |
-| slow_cold | 25 | 1.39 pA/rtHz |
-| slow_hot | 25 | 1.56 pA/rtHz |
-| fast | 4 | 2.39 pA/rtHz |
+| Corner | Code | Input noise at 100 kHz | ALC's share (source, sink) |
+|---|---|---|---|
+| tt | 14 | 1.93 pA/rtHz | 0.51 (0.45, 0.21) pA/rtHz |
+| slow_cold | 25 | 1.47 pA/rtHz | 0.47 (0.43, 0.19) pA/rtHz |
+| slow_hot | 25 | 1.64 pA/rtHz | 0.51 (0.47, 0.21) pA/rtHz |
+| fast | 4 | 2.44 pA/rtHz | 0.51 (0.45, 0.21) pA/rtHz |
 
-These are from the chain after trim (noise bench, CI run of 564bd29). The
-own stretch row that holds 2.0 pA/rtHz at every corner is missed at fast.
-ngspice's .noise gives the units' res_high_po pieces their own noise (0.368
-pA/rtHz at IN at slow_hot, within 0.1 % of 4kT G of their share), and the
-bench adds the res_xhigh_po bodies that it leaves silent.
+These are from the chain after trim with 1 uA of DC (noise bench, run of
+9d4725e). With 10 uA of DC the input noise at slow_hot is 1.71 pA/rtHz, of
+which the ALC gives 0.69 (noise_top bench, same run), under the photodiode's
+own shot noise of 1.8 pA/rtHz at that current. Before the ALC the same bench
+gave 1.56 pA/rtHz at slow_hot. The own stretch row that holds 2.0 pA/rtHz at
+every corner is missed at fast. ngspice's .noise gives the units' res_high_po
+pieces their own noise, and the bench adds the res_xhigh_po bodies that it
+leaves silent. The ALC's degeneration resistors are res_high_po, so .noise
+sees them; its filter resistors are res_xhigh_po and silent, behind
+capacitors that leave their noise far under these figures.
 
 ## Supply rejection
 
@@ -176,25 +199,29 @@ source and the trim pins stay quiet. "Through TIA_OUT" is the ripple of
 TIA_OUT against VCM carried by the core's own transfer, over the same
 transimpedance. The figures are from the psrr bench (`signoff sim
 signoff/hoappg.toml psrr --corner tt,slow_cold,slow_hot,fast --samples 0`
-on 1d21fc3, chain with the core from its extraction and the TIA, ALC, bias
-and references from their schematics, after trim). No row judges them yet.
+on 9d4725e, chain with the core from its extraction and the TIA, ALC, bias
+and references from their schematics, after trim, 1 uA of DC). No row judges
+them yet.
 
-| Corner | Code | f0 | At IN, 10 kHz | At IN, f0 | At IN, 1 MHz | Through TIA_OUT, f0 | OUT against VCM, f0 | TIA_OUT against VCM, f0 and 1 MHz |
+| Corner | Code | f0 | At IN, 10 kHz | At IN, f0 | At IN, 1 MHz | Through TIA_OUT, 10 kHz, f0 | OUT against VCM, f0 | TIA_OUT against VCM, f0 and 1 MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | 14 | 100.3 kHz | 1.48 uA/V | 165 nA/V | 2.49 uA/V | 96 nA/V | -35.6 dB | -40.4, -12.4 dB |
-| slow_cold | 25 | 100.4 kHz | 1.53 uA/V | 191 nA/V | 2.67 uA/V | 98 nA/V | -33.0 dB | -39.0, -11.4 dB |
-| slow_hot | 25 | 98.3 kHz | 1.62 uA/V | 203 nA/V | 3.07 uA/V | 94 nA/V | -32.3 dB | -39.3, -9.9 dB |
-| fast | 4 | 100.8 kHz | 1.90 uA/V | 194 nA/V | 2.12 uA/V | 93 nA/V | -35.8 dB | -42.0, -15.1 dB |
+| tt | 14 | 100.3 kHz | 1.51 uA/V | 166 nA/V | 2.45 uA/V | 28, 57 nA/V | -35.5 dB | -44.9, -12.6 dB |
+| slow_cold | 25 | 100.4 kHz | 1.61 uA/V | 195 nA/V | 2.63 uA/V | 161, 60 nA/V | -32.8 dB | -43.2, -11.5 dB |
+| slow_hot | 25 | 98.4 kHz | 1.70 uA/V | 211 nA/V | 3.04 uA/V | 214, 64 nA/V | -32.0 dB | -42.6, -10.0 dB |
+| fast | 4 | 100.8 kHz | 1.92 uA/V | 200 nA/V | 2.08 uA/V | 37, 54 nA/V | -35.5 dB | -46.8, -15.3 dB |
 
-The dB figures are against VDD. At f0 about half of the ripple comes
-through TIA_OUT, and most of that from the ALC, whose source into IN hangs
-from VDD: with the ALC alone on a quiet supply (the same decks, run by
-hand) TIA_OUT falls to 45 to 47 dB under VDD, its share to 47 to 51 nA/V
-and the total to 120 to 168 nA/V, the figures of the chain before the ALC.
-The rest comes from inside the core. At 10 kHz the band-pass gain is 20 dB
-down while the core's own ripple is not, so the sensitivity at IN is eight
-to ten times that at f0. At 1 MHz the TIA's loop no longer rejects the
-supply, and TIA_OUT carries 2.0 to 3.0 uA/V of it.
+The dB figures are against VDD. The same bench on the chain before the ALC
+(6ecaa91) gave 123 nA/V at f0 at tt and 133 at slow_hot, with 47 to 51
+nA/V through TIA_OUT. With the ALC the share through TIA_OUT at f0 is 54 to
+64 nA/V and the total 166 to 211 nA/V. The ALC's source hangs from VDD, and
+its output conductance lets about 58 nA/V of the supply into IN at tt
+(measured with a zero-volt source in its drain); the rest of the rise was
+not traced. At 10 kHz the slow corners show 161 and 214 nA/V through
+TIA_OUT, against 28 and 37 at tt and fast, which was not traced either.
+At 10 kHz the band-pass gain is 20 dB down while the
+core's own ripple is not, so the sensitivity at IN is eight to ten times
+that at f0. At 1 MHz the TIA's loop no longer rejects the supply, and
+TIA_OUT carries 1.9 to 3.0 uA/V of it.
 
 ## Trim
 
@@ -260,41 +287,55 @@ model/hoappg_channel.va is a Verilog-A model of the channel for OpenVAF. It
 holds the photodiode capacitance, Rf, Cf and a one-pole op-amp, C1, C2, the
 lead capacitance on X and W, G1, G2 and G3 on the trim law, and the MCFOA's
 tracking errors alpha1, alpha2, beta1 and beta2, with each follower's output
-impedance and each copy's lag. With res_xhigh_po's tc1 and tc2 given, it
-applies them to Rf and to the xhigh_po share of every unit, and nothing to
-the high_po share, whose coefficient ngspice already applied in the runs the
-model is fitted from. The model bench fits it at each corner from runs of
-the chain with the core held at its operating point, at code 13, then runs
-the model and the transistors at the trimmed code (CI run of 564bd29):
+impedance and each copy's lag. The ALC enters as a current into IN of
+wu v(TIA_OUT) / (Rf (s + wl) (1 + s / wp)): its integrator with the leak of
+its output devices, behind its signal filter. With res_xhigh_po's tc1 and
+tc2 given, the model applies them to Rf and to the xhigh_po share of every
+unit, and nothing to the high_po share, whose coefficient ngspice already
+applied in the runs the model is fitted from. The model bench fits it at
+each corner from runs of the chain with the core held at its operating
+point and the ALC's gate held, at code 13; the ALC's terms come from the
+TIA's response between 100 Hz and 5 kHz with the gate free and held. It then
+runs the model and the transistors at the trimmed code (run of 9d4725e):
 
 | Parameter | tt | slow_cold | slow_hot | fast |
 |---|---|---|---|---|
-| Rf (kohm) | 99.56 | 114.56 | 114.47 | 84.59 |
-| Cf (pF) | 1.030 | 1.135 | 1.137 | 0.939 |
-| op-amp unity gain (Mrad/s) | 147.4 | 143.2 | 120.1 | 172.5 |
-| C1, C2 (pF) | 63.07, 32.32 | 70.67, 36.17 | 70.67, 36.16 | 55.87, 28.68 |
+| Rf (kohm) | 99.65 | 114.63 | 114.56 | 84.68 |
+| Cf (pF) | 1.028 | 1.136 | 1.138 | 0.934 |
+| op-amp unity gain (Mrad/s) | 155.3 | 149.0 | 125.8 | 183.1 |
+| ALC fu, leak, filter pole (Hz) | 458, 1.9, 4419 | 475, 1.8, 3502 | 380, 1.6, 3451 | 529, 2.4, 5772 |
+| C1, C2 (pF) | 63.06, 32.32 | 70.67, 36.17 | 70.67, 36.16 | 55.87, 28.68 |
 | X, W lead capacitance (pF) | 5.81, 2.60 | 6.45, 2.93 | 6.46, 2.93 | 5.19, 2.29 |
-| G1, G2, G3 at code 13 (uS) | 20.02, 39.98, 19.97 | 17.95, 35.83, 17.91 | 17.59, 35.11, 17.55 | 23.24, 46.42, 23.20 |
-| alpha1, alpha2 | 0.9995, 0.9975 | 0.9985, 0.9946 | 0.9984, 0.9946 | 0.9993, 0.9985 |
-| beta1, beta2 | 0.9873, 0.9870 | 0.9875, 0.9873 | 0.9876, 0.9874 | 0.9868, 0.9865 |
-| X port (ohm, mH) | 287, 0.95 | 305, 0.95 | 343, 1.14 | 252, 0.83 |
+| G1, G2, G3 at code 13 (uS) | 20.02, 39.98, 19.97 | 17.95, 35.83, 17.91 | 17.59, 35.12, 17.55 | 23.24, 46.43, 23.20 |
+| alpha1, alpha2 | 0.9995, 0.9975 | 0.9986, 0.9945 | 0.9985, 0.9945 | 0.9993, 0.9985 |
+| beta1, beta2 | 0.9873, 0.9870 | 0.9874, 0.9873 | 0.9876, 0.9874 | 0.9868, 0.9865 |
+| X port (ohm, mH) | 288, 0.96 | 308, 0.95 | 347, 1.15 | 254, 0.83 |
 | W port (ohm, mH) | 323, 1.06 | 338, 1.04 | 385, 1.26 | 284, 0.92 |
 | xhigh_po share of a unit | 0.450 | 0.464 | 0.455 | 0.444 |
 | code | 14 | 25 | 25 | 4 |
-| f0 transistors, model (kHz) | 100.37, 100.14 | 100.50, 100.24 | 98.41, 98.11 | 100.89, 100.89 |
-| Q transistors, model | 1.012, 1.014 | 1.017, 1.016 | 1.036, 1.034 | 0.992, 0.996 |
-| f0, gain with the kit's coefficients | 100.36 kHz, 100.03 dBohm | 97.25 kHz, 101.82 dBohm | 103.27 kHz, 100.59 dBohm | 98.32 kHz, 98.92 dBohm |
+| f0 transistors, model (kHz) | 100.32, 100.10 | 100.45, 100.20 | 98.35, 98.07 | 100.84, 100.85 |
+| Q transistors, model | 1.012, 1.014 | 1.018, 1.016 | 1.037, 1.035 | 0.991, 0.996 |
+| f0, gain with the kit's coefficients | 100.32 kHz, 100.04 dBohm | 97.21 kHz, 101.83 dBohm | 103.23 kHz, 100.61 dBohm | 98.27 kHz, 98.93 dBohm |
 
-The X and W port impedances are 663 and 740 ohm at 100 kHz at tt, above the
-500 ohm of the design plan, which no row holds.
+The ALC moves the model's f0 and Q by -0.013 to -0.030 % and its gain by
+under 0.003 dB. The fitted fu is that of the whole chain at 1 uA, above the
+0.39 kHz that alc_loop reads at 0.5 uA with ideal references. The X and W
+port impedances are about 660 and 740 ohm at 100 kHz at tt, above the 500
+ohm of the design plan, which no row holds.
 
 ## Area and power
 
 | Item | Value |
 |---|---|
-| bpcore (MCFOA, C1, C2, lead capacitors, trim arrays, switches, drivers) | 196,406 um2 (`signoff run signoff/bpcore.toml`, CI run of 564bd29) |
-| TIA, bias, references | not drawn |
-| Power at 1.8 V, tt, 1 uA of photocurrent | 207.0 uW (power bench, chain) |
+| bpcore (MCFOA, C1, C2, lead capacitors, trim arrays, switches, drivers) | 196,406 um2 (`signoff run signoff/bpcore.toml`) |
+| TIA, ALC, bias, references | not drawn |
+| Power at 1.8 V, tt, 1 uA of photocurrent | 225.6 uW (power bench, chain, run of 9d4725e); 207.0 uW before the ALC |
+
+The ALC takes 1 uA from the bias block, 1 uA in its degenerated diode and
+1 uA in the copy of Rf, 0.6 uA more in its source than the photocurrent
+needs, and about 0.7 uA in its pairs and mirrors, and the TIA's class-A
+sink grew from 9 to 14 uA so that it can take the source's 10 uA back
+through Rf while the gate follows a fall in ambient light.
 
 ## Not run
 
