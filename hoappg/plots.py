@@ -19,7 +19,7 @@ STYLES = {"tt": dict(color="black"), "slow_cold": dict(color="tab:blue", linesty
           "slow_hot": dict(color="tab:red"), "fast": dict(color="tab:green")}
 SIZE_IN = (6.4, 4.0)
 DPI = 100       # 640 x 400 px
-NETLISTS = "Schematic TIA and references, core from its extraction, after trim."
+NETLISTS = "Schematic TIA, ALC and references, core from its extraction, after trim, 1 uA of DC."
 BODIES = "Device noise from .noise, with the thermal noise of Rf and of the xhigh_po pieces of G1, G2 and G3 added."
 RUNS_SOURCE = "signoff sim runs"
 SPECTRUM_HEADER = ["frequency", "total_a_rthz", "devices_a_rthz"]

@@ -205,7 +205,8 @@ listed in `signoff/pending` with their reasons and best figures.
 | `make trim-map` | fits the model at the four corners, runs its 32-code trim map beside the transistors', and writes doc/trim_map.md and doc/trim_map.csv |
 | `make yield` | fits the model at the corners, at the trim conditions and on 50 transistor mismatch samples, and writes the 500-sample yield to doc/yield.md |
 | `make f0-temperature` | fits the model from 0 to 70 C and runs it with the kit's res_xhigh_po coefficients on Rf and on the units' xhigh_po share, beside single xhigh_po units, into doc/f0_temperature.md |
-| `make dc-range` | sweeps the DC photocurrent at the slow corners through the trim and thd benches, into doc/dc_range.md |
+| `make dc-range` | sweeps the DC photocurrent from 0 to 20 uA at the slow corners through the trim and thd benches, with the ALC on, into doc/dc_range.md |
+| `signoff sim signoff/hoappg.toml psrr --corner tt,slow_cold,slow_hot,fast --samples 0` | the supply rejection after trim, which no row holds yet, so `signoff run` leaves it out |
 | `make plots` | runs trim and noise at every corner and draws the datasheet's curves into doc/ |
 
 | Folder | Contents |

@@ -141,21 +141,21 @@ highest in the range judged.
 
 ![Transimpedance after trim at each corner](transimpedance.png)
 
-Transimpedance OUT/IN after trim at each corner (trim bench of `make plots` on f4cb121,
-chain with the core from its extraction). The peak sits within 1.6 % of
-100 kHz at every corner, and the gain spread follows Rf.
+Transimpedance OUT/IN after trim at each corner (trim bench of `make plots` on fd9d023,
+chain with the core from its extraction and the ALC on). The peak sits
+within 1.7 % of 100 kHz at every corner, and the gain spread follows Rf.
 
 ![Input noise after trim at each corner](noise.png)
 
-Input-referred current noise after trim (noise bench of `make plots` on f4cb121,
-chain). ngspice's device noise, which includes the res_high_po pieces of
+Input-referred current noise after trim (noise bench of `make plots` on fd9d023,
+chain with the ALC on). ngspice's device noise, which includes the res_high_po pieces of
 the array units, is shown with the thermal noise of the res_xhigh_po bodies
 of Rf and of the units' xhigh_po pieces added at every frequency, because
 ngspice's .noise leaves them silent.
 
 ![f0 against trim code](trim_map.png)
 
-f0 at every code before trim (`make trim-map` on f4cb121): the model as lines, the
+f0 at every code before trim (`make trim-map` on f4cb121, before the ALC): the model as lines, the
 transistors as markers. The model's worst error over all 32 codes and four
 corners is -0.75 % (fast).
 
@@ -339,20 +339,24 @@ through Rf while the gate follows a fall in ambient light.
 
 ## Not run
 
-- The TIA, the bias and the references are not drawn, so every chain
-  figure holds them as schematics, and Rf is the schematic resistor.
-- The follower loops are judged on their schematics with the extracted
-  node capacitances, because a loop cannot be broken inside an extraction.
+- The TIA, the ALC, the bias and the references are not drawn, so every
+  chain figure holds them as schematics, and Rf is the schematic resistor.
+- The follower loops and the ALC's loop are judged on their schematics,
+  because a loop cannot be broken inside an extraction; the followers take
+  the extracted node capacitances.
 - The crossings of process against the passives (doc/crossings.md) were run
   once outside CI, with the core from its extraction.
-- Mismatch was run at slow_hot only (50 samples for the yield row, 20 for
-  the model's own row, 50 for the model's yield record). The model's yield
-  draws the mismatch of slow_hot at every corner.
+- Mismatch was run at slow_hot only, at 1 uA of DC (50 samples for the yield
+  row, 20 for the model's own row, 50 for the model's yield record). The
+  model's yield draws the mismatch of slow_hot at every corner. The ALC's
+  offset under mismatch was not run.
+- The ALC's DC range, step and loop were run at the four sign-off corners;
+  20 uA of DC only at tt.
 - No transient noise and no start-up over supply ramps slower than 20 us.
 - f0 over temperature with res_xhigh_po's coefficient comes from the model
-  alone, because ngspice drops it.
-- The DC photocurrent sweep (doc/dc_range.md) was made with the single
-  xhigh_po units and not run again with the compensated ones.
+  alone, because ngspice drops it. The model records (`make trim-map`,
+  `make yield`, `make f0-temperature`) were made before the ALC was added
+  and name their commit.
 
 ## Limits of the kit
 
