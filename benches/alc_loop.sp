@@ -33,7 +33,12 @@ VZ1 z1 0 1.07
 * The xhigh_po resistors can pull Newton onto a false operating point, so the
 * loop nodes start near their levels.
 .nodeset v(out0)=1.17 v(in0)=1.07 v(out1)=1.17 v(in1)=1.07
-.nodeset v(int0)=1.3 v(xalc0.sf)=1.07 v(int1)=0.8 v(xalc1.sf)=1.07
+.nodeset v(int0)=1.15 v(xalc0.sf)=1.07 v(xalc0.sen)=1.07 v(xalc0.src)=1.6 v(xalc0.k1)=0.05 v(xalc0.k2)=0.05
+.nodeset v(xalc0.dm1)=1.3 v(xalc0.dm2)=1.3 v(xalc0.n3)=0.3 v(xalc0.tm)=0.6 v(xalc0.ts)=0.6
+.nodeset v(xalc0.pu)=1.6 v(xalc0.ds1)=1.3 v(xalc0.ds2)=1.3 v(xalc0.nd)=1.25 v(xalc0.nf)=1.25 v(xalc0.nu)=0.55
+.nodeset v(int1)=0.75 v(xalc1.sf)=1.07 v(xalc1.sen)=1.07 v(xalc1.src)=1.3 v(xalc1.k1)=0.05 v(xalc1.k2)=0.05
+.nodeset v(xalc1.dm1)=1.3 v(xalc1.dm2)=1.3 v(xalc1.n3)=0.3 v(xalc1.tm)=0.6 v(xalc1.ts)=0.6
+.nodeset v(xalc1.pu)=1.6 v(xalc1.ds1)=1.3 v(xalc1.ds2)=1.3 v(xalc1.nd)=1.25 v(xalc1.nf)=1.25 v(xalc1.nu)=0.55
 
 * Gmin stepping can land the ALC's loop on a false point with its source
 * fully on, IN near 1.7 V and TIA_OUT above VDD (slow_cold), so the
@@ -49,6 +54,12 @@ let gatev0 = v(int0)
 let gatev1 = v(int1)
 echo "tia_out_mv = $&offset0"
 echo "tia_out_mv = $&offset1"
+
+* TIA_OUT sits 85 to 115 mV over VREF on the ALC's target. Far from that the
+* operating point is a false one, whose loop gain means nothing, so the
+* margins are then left unprinted and their rows fail.
+let plausible = (offset0 gt 40) and (offset0 lt 200) and (offset1 gt 40) and (offset1 lt 200)
+set plausible = "$&plausible"
 echo "gate_v = $&gatev0"
 echo "gate_v = $&gatev1"
 
@@ -85,12 +96,16 @@ meas ac fc1 when loopdb1=0
 meas ac phase1 find loopph1 at=fc1
 let pm0 = 180 + phase0
 let pm1 = 180 + phase1
-echo "pm_deg = $&pm0"
-echo "pm_deg = $&pm1"
 let fckhz0 = fc0/1e3
 let fckhz1 = fc1/1e3
-echo "fu_khz = $&fckhz0"
-echo "fu_khz = $&fckhz1"
+if $plausible
+  echo "pm_deg = $&pm0"
+  echo "pm_deg = $&pm1"
+  echo "fu_khz = $&fckhz0"
+  echo "fu_khz = $&fckhz1"
+else
+  echo "implausible operating point: TIA_OUT outside 40 to 200 mV over VREF"
+end
 .endc
 
 .end

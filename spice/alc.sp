@@ -144,10 +144,10 @@ XNT5 TS NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.
 XNT6 TS NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XMS1 DS1 SF TS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XMS2 DS2 IN TS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XPS1 DS1 DS1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XPS1C K1 DS1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XPS2 DS2 DS2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XPS2C K2 DS2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XPS1 DS1 DS1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58 ; L = 8 keeps the copy at 1.4 V from carrying more than its diode, which moved the threshold to 23 mV at ff, 1.62 V, 70 C
+XPS1C K1 DS1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XPS2 DS2 DS2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XPS2C K2 DS2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XNK1A K1 NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; three units
 XNK1B K1 NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XNK1C K1 NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
