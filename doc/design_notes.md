@@ -763,3 +763,17 @@ extracted core, after trim, unless said otherwise.
   2 us step (TIA_OUT above VDD for the rest of the run). It integrates by
   Gear's method now, like the start ramp; at tt the settling times moved
   from 0.2263 and 0.2509 ms (trapezoidal) to 0.2265 and 0.2510 ms.
+- `make crossings` on fd9d023 (circuit of 9d4725e) found the ALC's loop
+  at ff, res and cap high, 1.62 V, 70 C with a unity-gain frequency of
+  3.3 kHz and 47 deg of margin at 10 uA (0.64 kHz and 80 deg at 0.5 uA).
+  TIA_OUT sat 15 mV over its target there, and the slew path's pull-down
+  diode carried current at the operating point (its node at 0.21 V): the
+  slew pair's mirror copies (2/2) sat at 1.4 V of drain voltage against
+  0.5 V on their diodes and carried about 15 % more, which moved the dead
+  zone's edge from about 42 to 23 mV, so the slew pair's gain joined the
+  integrator's. The same run found a false operating point of alc_loop at
+  ss, res and cap low, 1.62 V, 0 C (TIA_OUT 531 mV over VREF) whose margins
+  still printed. The mirrors are now 8/8; at the crossing the loop reads
+  0.26 to 0.74 kHz and 78.5 to 86.7 deg, and at the sign-off corners it
+  moved by under 0.1 deg. alc_loop now seeds every node of the ALC and
+  prints no margin when TIA_OUT is not within 40 to 200 mV of VREF.
