@@ -763,7 +763,7 @@ extracted core, after trim, unless said otherwise.
   2 us step (TIA_OUT above VDD for the rest of the run). It integrates by
   Gear's method now, like the start ramp; at tt the settling times moved
   from 0.2263 and 0.2509 ms (trapezoidal) to 0.2265 and 0.2510 ms.
-- `make crossings` on fd9d023 (circuit of 9d4725e) found the ALC's loop
+- `make crossings` on 8537104 (circuit of 9d4725e) found the ALC's loop
   at ff, res and cap high, 1.62 V, 70 C with a unity-gain frequency of
   3.3 kHz and 47 deg of margin at 10 uA (0.64 kHz and 80 deg at 0.5 uA).
   TIA_OUT sat 15 mV over its target there, and the slew path's pull-down
