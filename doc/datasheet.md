@@ -236,21 +236,52 @@ search, all meet the f0, Q and gain rows (`make yield` on f4cb121, doc/yield.md)
 f0 spans 97.5 to 102.3 kHz, Q 0.96 to 1.07 and the gain 97.88 to
 102.02 dBohm over the four corners, and the codes used run from 3 to 27.
 
-## DC photocurrent
+## Ambient-light cancellation
 
-The rows are judged with 1 uA of DC photocurrent. A sweep at slow_cold and
-slow_hot (`make dc-range`, doc/dc_range.md, chain, after trim, made with the
-single xhigh_po units and not run again since) holds f0, Q
-and gain from 0 to 2 uA (f0 99.2 to 99.6 kHz, Q 1.02 to 1.05, gain 101.4 to
-101.7 dBohm) and THD from 0 to 1.5 uA. Above 1.5 uA the top of TIA_OUT
-clips (-39.3 dBc at 1.75 uA at slow_cold).
+The photodiode's DC (ambient light and the LED's mean) is supplied at IN by
+the ALC, so that Rf carries 1 uA and TIA_OUT sits 1 uA x Rf over VREF
+whatever the DC. G3 and the MCFOA then keep the operating point at which
+the rows were first met, and the top of TIA_OUT no longer rises with the
+DC. An integrator compares TIA_OUT, less 1 uA across a copy of Rf, with IN
+and drives a degenerated PMOS source into IN; a standing sink of 1.6 uA at
+IN keeps the source conducting with no photocurrent. Its capacitor is tied
+to VDD, so the source starts off from a supply ramp. The loop's figures are
+in the table above; at the sign-off corners (run of 9d4725e, chain, after
+trim):
 
-The THD bench's tone is 1.64 to 1.70 uA peak for 0.4 Vpp at OUT, which is
-more than the DC over the whole range where THD holds. The bench's current
-source then swings below zero, which a photodiode cannot do. With a real
-photodiode, a 0.4 Vpp output therefore needs at least 1.7 uA of DC, where
-the channel misses the THD limit. At 1 uA of DC the largest tone a
-photodiode can deliver is 1 uA peak, about 0.23 Vpp at OUT.
+| Corner | TIA_OUT against target at 0, 1, 10 uA | Gate at 0 and 10 uA | Step 0 to 10 uA and back | Loop at 0.5 and 10 uA |
+|---|---|---|---|---|
+| tt | -4.2, -3.6, -1.0 mV | 1.37, 0.80 V | 0.23, 0.25 ms | 0.39, 0.77 kHz, 85.3 and 80.3 deg |
+| slow_cold | -10.1, -9.6, -6.8 mV | 1.06, 0.46 V | 0.32, 0.36 ms | 0.41, 0.75 kHz, 83.7 and 78.1 deg |
+| slow_hot | -9.4, -8.8, -5.7 mV | 1.19, 0.55 V | 0.34, 0.38 ms | 0.32, 0.58 kHz, 85.0 and 80.7 deg |
+| fast | -2.7, -2.3, +0.1 mV | 1.58, 1.06 V | 0.22, 0.18 ms | 0.45, 0.91 kHz, 85.9 and 81.2 deg |
+
+The target is VREF + 1 uA x Rf with Rf read from a biased copy of the TIA's
+resistor. The bias block's copy gives the ALC 0.96 uA in place of 1 uA (at
+tt, measured on the bias block alone) and the integrator's pair adds its
+offset, so TIA_OUT sits 1 to 10 mV low. The loop settles a step in under 0.4 ms, and after the
+step down its gate overshoots into the range where the source is off and
+then creeps back over about 1 ms, inside the 25 mV band. At 20 uA at tt
+TIA_OUT is 1.7 mV over its target, and f0, Q and gain are within 0.01 %,
+0.2 % and 0.02 dB of their values at 1 uA.
+
+The DC range at the slow corners was swept from 0 to 20 uA (`make
+dc-range` on 8537104, doc/dc_range.md, chain, after trim; the circuit is
+that of 9d4725e). Every row holds from 0 to 15 uA at both corners, with f0,
+Q and gain within 0.02 %, 0.006 and 0.06 dB of their values at 1 uA and
+THD -52.3 to -53.5 dBc at slow_cold and -45.8 to -51.2 dBc at slow_hot; at
+15 uA at slow_hot the source nears the end of its room at 1.62 V and TIA_OUT
+has risen 57 mV. At 20 uA the source runs out of room at both slow corners,
+TIA_OUT leaves its target and OUT sits 0.43 to 0.49 V from VCM, which the
+benches refuse as an operating point, so 20 uA has no figures there. The
+range at 1.62 V is therefore 0 to 15 uA, and 20 uA holds at tt only.
+
+The THD of the specification's row is read with 1 uA of DC under a tone of
+1.67 to 1.71 uA peak, so the bench's source swings below zero, which a
+photodiode's current never does. The thd_physical bench therefore puts the
+same tone on 2.0 uA of DC (its peak plus 0.3 uA): -52.4 dBc at slow_cold
+and -51.0 dBc at slow_hot, and thd_top on 10 uA: -52.7 and -51.2 dBc.
+Before the ALC, THD missed -40 dBc above 1.5 uA of DC.
 
 ## f0 over temperature
 
