@@ -162,8 +162,8 @@ The core, bpcore (the MCFOA, C1, C2, the lead capacitors, the four trim
 arrays with their switches and the trim inverters), is one cell drawn by
 layout/bpcore.tcl from the kit's Magic device generators. `make layout`
 writes build/layout/bpcore.gds, which is not committed; `make layout-plot`
-draws the picture below from it. The TIA, the references and the bias are
-not drawn.
+draws the picture below from it. The TIA, the ALC, the references and the
+bias are not drawn.
 
 ![bpcore, drawn by layout/bpcore.tcl](doc/bpcore_layout.png)
 
@@ -173,14 +173,14 @@ not drawn.
 | capacitor array | 259 x 265 um, over the east 259 um of the resistor row | 81 MIM units of 24.65 um (50 on Y, 25 on Z, 4 on X, 2 on W) in a 9 x 9 common-centroid map, a ring of dummies, Y and Z on the top plates, the VCM bottom plate joined to a metal3 sheet that shields the whole row |
 | MCFOA | 250 x 278 um | each shunt interdigitated with its copy, and the Y mirror pair, as dummy, A, B, B, A, dummy; the five body-on-source devices in isolated p-wells in one deep n-well |
 
-`signoff run signoff/bpcore.toml` in the CI run of commit 564bd29 gives:
+`signoff run signoff/bpcore.toml -j 2` on commit 8537104 (outside CI, with the ALC among the TIA's fixtures) gives:
 
 | Figure | Value |
 |---|---|
 | Area (bpcore.area_um2) | 196,406 um2 (674.5 x 291.2 um), against 198,830 um2 with single res_xhigh_po units and 75,000 um2 in the plan |
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS, netgen | 307 devices and 11 ports match |
-| Core Q at code 13, before trim, extraction (core_q) | 1.006 at tt, 0.961 at slow_cold to 1.057 at fast, against 0.88 to 1.12 |
+| Core Q at code 13, before trim, extraction (core_q) | 1.006 at tt, 0.962 at slow_cold to 1.058 at fast, against 0.88 to 1.12 |
 | Planted layout fault (one Y unit of the array moved to Z) | caught by LVS |
 
 ## Using the repository
