@@ -253,9 +253,10 @@ signoff/hoappg.toml` on 9d4725e, outside CI, and `make dc-range`.
      - Integrator capacitor on VDD, a slew path that does not scale with
        gm, and a TIA sink of 14 uA or more.
      - ALC step bench; tone with TIA_OUT printed; power
-     - yes; TIA_OUT within 25 mV in 0.22 to 0.38 ms after 0 to 10 uA and
-       back (alc_step), within 25 mV of its level 364 to 589 us after the
-       supply ramp (tone), power 225.6 uW at tt. With a 1.2 uA standing
+     - yes; TIA_OUT within 25 mV in 0.20 to 0.48 ms after 0 to 10 uA and
+       back (alc_step), within 25 mV of its level 365 to 614 us after the
+       supply ramp (tone), both from the CI run of 30059d5; power 225.6 uW
+       at tt. With a 1.2 uA standing
        sink a source driven off sat inside the slew path's dead zone; the
        sink is 1.6 uA (doc/design_notes.md)
    * - U4

@@ -66,8 +66,8 @@ but one gives the same figures from the CI run of the previous landing
 | TIA_OUT against VREF + 1 uA x Rf, worst of 0, 1 and 10 uA of DC | -4.2 mV | -10.1 mV, slow_cold | own row, -25 to 25 mV | no ALC | dc_range, after trim | extraction |
 | f0, Q, gain over 0, 1 and 10 uA of DC | 100.31 to 100.32 kHz, 1.012, 100.09 dBohm | 98.35 kHz, 1.037 and 101.55 dBohm at slow_hot; 98.46 dBohm at fast | own rows, the specification's limits | held to 2 uA, THD to 1.5 uA | dc_range, after trim | extraction |
 | The same at 20 uA, a goal | +1.7 mV, 100.32 kHz, 1.014, 100.08 dBohm | tt only | own stretch rows | | dc_range, after trim | extraction |
-| TIA_OUT within 25 mV after a 0 to 10 uA step and back | 0.25 ms | 0.38 ms, slow_hot | own row, 2 ms | no ALC | alc_step, after trim | extraction |
-| TIA_OUT within 25 mV after the supply ramp, mean over each tone period | 449 us | 589 us, slow_hot | own row, 1500 us | | tone, after trim | extraction |
+| TIA_OUT within 25 mV after a 0 to 10 uA step and back (5) | 0.40 ms | 0.48 ms, slow_hot | own row, 2 ms | no ALC | alc_step, after trim | extraction |
+| TIA_OUT within 25 mV after the supply ramp, mean over each tone period (5) | 469 us | 614 us, slow_cold | own row, 1500 us | | tone, after trim | extraction |
 | ALC loop phase margin, unity-gain frequency, at 0.5 and 10 uA | 80.3 deg, 0.39 to 0.77 kHz | 78.1 deg, slow_cold; 0.32 to 0.91 kHz | own rows, 60 deg, 0.1 to 2 kHz | no ALC | alc_loop, code 13 | schematic |
 | ALC's share of the input noise; input noise at 10 uA of DC | 0.51 pA/rtHz | 0.51 at slow_hot; 1.71 pA/rtHz at 10 uA, slow_hot, ALC's share 0.69 | own rows, 0.6 pA/rtHz; 2.0 and 1.0 pA/rtHz at 10 uA | no ALC | noise and noise_top, after trim | extraction |
 | THD on a DC of the tone's peak plus 0.3 uA (2.0 uA) | | -51.0 dBc, slow_hot; -52.4 dBc, slow_cold | own row, -40 dBc (stretch -50) | -39.3 dBc at 1.75 uA, slow_cold | thd_physical, after trim | extraction |
@@ -90,6 +90,12 @@ against 4kT G of their share (high_po_pa and high_po_expected_pa), and the
 ALC's source, standing sink and whole block (alc_source_pa, alc_sink_pa,
 alc_pa). The stretch goal of 1.2 pA/rtHz at slow_hot is
 missed; the stretch goal of -50 dBc THD is met.
+
+(5) From the CI run of 30059d5 (`.ci/run` on a fresh clone, SIGNOFF PASS),
+made after the slew pair's mirrors in the ALC were lengthened (8/8 in place
+of 2/2, doc/design_notes.md). That run gives every other figure of the table
+within 0.75 % of the run of 9d4725e; these two grew with the larger mirrors
+(0.22 to 0.38 ms and 364 to 589 us before).
 
 (3) A loop cannot be broken inside an extraction, so the followers run from
 their schematic with each node's wiring capacitance taken from the

@@ -75,7 +75,10 @@ capacitors low, 1.98 V, 0 C).
 
 Every figure below comes from `signoff run signoff/hoappg.toml -j 7` on
 commit 9d4725e (SIGNOFF PASS, run outside CI; its spec/values.csv holds
-every corner), except the records named in their own sections.
+every corner), except the records named in their own sections and the two
+rows that name the CI run of 30059d5. That CI run (`.ci/run` on a fresh
+clone, SIGNOFF PASS) came after the slew pair's mirrors in the ALC were
+lengthened, and gives every other figure within 0.75 % of these.
 The View column says what was simulated: "extraction" is the drawn core
 alone from its extraction with the TIA, ALC, bias and references as
 schematic fixtures; "chain" is the whole channel with the core from its
@@ -111,7 +114,7 @@ photodiode carries 1 uA of DC and the ALC is on.
 | OUT against VCM, DC | -100 to 100 mV | 8.2 mV | 8.2 mV (tt) | chain | before (code 13) | core_ac |
 | VCM during the tone | 0.51 to 0.56 V at 0 C, 0.53 to 0.57 V at 27 C, 0.555 to 0.60 V at 70 C | 0.551 V | 0.529 V (slow_cold), 0.577 V (slow_hot) | chain | after | tone |
 | VCM settled within 25 mV after the supply ramp | 1500 us | 387 us | 443 us (slow_hot) | chain | after | tone |
-| TIA_OUT settled within 25 mV after the supply ramp, mean over each tone period | 1500 us | 449 us | 589 us (slow_hot) | chain | after | tone |
+| TIA_OUT settled within 25 mV after the supply ramp, mean over each tone period (CI run of 30059d5) | 1500 us | 469 us | 614 us (slow_cold) | chain | after | tone |
 | alpha1, Z over X current | 0.98 to 1.02 | 0.9995 | 0.9985 (slow_hot) | chain, fitted | before (code 13) | model |
 | alpha2, Y over W current, inverted | 0.98 to 1.02 | 0.9975 | 0.9945 (slow_hot) | chain, fitted | before (code 13) | model |
 | beta1, X over Y voltage, unloaded | 0.98 to 1.02 | 0.9873 | 0.9868 (fast) | chain, fitted | before (code 13) | model |
@@ -120,7 +123,7 @@ photodiode carries 1 uA of DC and the ALC is on.
 | TIA_OUT against VREF + 1 uA x Rf, worst of 0, 1 and 10 uA of DC | -25 to 25 mV | -4.2 mV (0 uA) | -10.1 mV (slow_cold, 0 uA) | chain | after | dc_range |
 | f0, Q and gain over 0, 1 and 10 uA of DC | the f0, Q and gain limits | 100.31 to 100.32 kHz, 1.012, 100.09 dBohm | 98.35 kHz, 1.037, 101.55 dBohm (slow_hot); 98.46 dBohm (fast) | chain | after | dc_range |
 | The same at 20 uA of DC, a goal | as above, stretch | -4.2 to +1.7 mV, 100.32 kHz, 1.014, 100.08 dBohm | tt only | chain | after | dc_range |
-| TIA_OUT within 25 mV after a 0 to 10 uA step and back, slower edge | 2 ms | 0.25 ms | 0.38 ms (slow_hot) | chain | after | alc_step |
+| TIA_OUT within 25 mV after a 0 to 10 uA step and back, slower edge (CI run of 30059d5) | 2 ms | 0.40 ms | 0.48 ms (slow_hot) | chain | after | alc_step |
 | ALC loop phase margin at 0.5 and 10 uA | 60 deg | 80.3 deg | 78.1 deg (slow_cold) | schematic | code 13 | alc_loop |
 | ALC loop unity-gain frequency at 0.5 and 10 uA | 0.1 to 2 kHz | 0.39 to 0.77 kHz | 0.32 (slow_hot) to 0.91 kHz (fast) | schematic | code 13 | alc_loop |
 | ALC's share of the input noise at 100 kHz, 1 uA | 0.6 pA/rtHz at slow_hot | 0.51 pA/rtHz | 0.51 pA/rtHz (slow_hot) | chain | after | noise |
@@ -246,20 +249,21 @@ DC. An integrator compares TIA_OUT, less 1 uA across a copy of Rf, with IN
 and drives a degenerated PMOS source into IN; a standing sink of 1.6 uA at
 IN keeps the source conducting with no photocurrent. Its capacitor is tied
 to VDD, so the source starts off from a supply ramp. The loop's figures are
-in the table above; at the sign-off corners (run of 9d4725e, chain, after
+in the table above; at the sign-off corners (run of 9d4725e, the step from
+the CI run of 30059d5, chain, after
 trim):
 
 | Corner | TIA_OUT against target at 0, 1, 10 uA | Gate at 0 and 10 uA | Step 0 to 10 uA and back | Loop at 0.5 and 10 uA |
 |---|---|---|---|---|
-| tt | -4.2, -3.6, -1.0 mV | 1.37, 0.80 V | 0.23, 0.25 ms | 0.39, 0.77 kHz, 85.3 and 80.3 deg |
-| slow_cold | -10.1, -9.6, -6.8 mV | 1.06, 0.46 V | 0.32, 0.36 ms | 0.41, 0.75 kHz, 83.7 and 78.1 deg |
-| slow_hot | -9.4, -8.8, -5.7 mV | 1.19, 0.55 V | 0.34, 0.38 ms | 0.32, 0.58 kHz, 85.0 and 80.7 deg |
-| fast | -2.7, -2.3, +0.1 mV | 1.58, 1.06 V | 0.22, 0.18 ms | 0.45, 0.91 kHz, 85.9 and 81.2 deg |
+| tt | -4.2, -3.6, -1.0 mV | 1.37, 0.80 V | 0.28, 0.40 ms | 0.39, 0.77 kHz, 85.3 and 80.3 deg |
+| slow_cold | -10.1, -9.6, -6.8 mV | 1.06, 0.46 V | 0.37, 0.40 ms | 0.41, 0.75 kHz, 83.7 and 78.1 deg |
+| slow_hot | -9.4, -8.8, -5.7 mV | 1.19, 0.55 V | 0.43, 0.48 ms | 0.32, 0.58 kHz, 85.0 and 80.7 deg |
+| fast | -2.7, -2.3, +0.1 mV | 1.58, 1.06 V | 0.20, 0.33 ms | 0.45, 0.91 kHz, 85.9 and 81.2 deg |
 
 The target is VREF + 1 uA x Rf with Rf read from a biased copy of the TIA's
 resistor. The bias block's copy gives the ALC 0.96 uA in place of 1 uA (at
 tt, measured on the bias block alone) and the integrator's pair adds its
-offset, so TIA_OUT sits 1 to 10 mV low. The loop settles a step in under 0.4 ms, and after the
+offset, so TIA_OUT sits 1 to 10 mV low. The loop settles a step in under 0.5 ms, and after the
 step down its gate overshoots into the range where the source is off and
 then creeps back over about 1 ms, inside the 25 mV band. At 20 uA at tt
 TIA_OUT is 1.7 mV over its target, and f0, Q and gain are within 0.01 %,

@@ -776,4 +776,8 @@ extracted core, after trim, unless said otherwise.
   still printed. The mirrors are now 8/8; at the crossing the loop reads
   0.26 to 0.74 kHz and 78.5 to 86.7 deg, and at the sign-off corners it
   moved by under 0.1 deg. alc_loop now seeds every node of the ALC and
-  prints no margin when TIA_OUT is not within 40 to 200 mV of VREF.
+  prints no margin when TIA_OUT is not within 40 to 200 mV of VREF. The
+  larger mirrors slowed the slew path: in the CI run of 30059d5 the step
+  settles in 0.20 to 0.48 ms (0.22 to 0.38 before) and TIA_OUT after the
+  supply ramp in 365 to 614 us (364 to 589), while every other row of
+  signoff/hoappg.toml moved by under 0.75 %.
