@@ -3,7 +3,7 @@
 import math
 import os
 
-from . import chain, simulate, spectrum
+from . import biquad, chain, simulate, spectrum
 
 RF_CURRENT_A = 1e-6     # the loop holds this current in Rf
 TOLERANCE_V = 0.025
@@ -151,17 +151,6 @@ def rf_ohm(line, code):
     return 1 / conductance
 
 
-def loop_levels(line, code):
-    """TIA_OUT, VREF and the source's gate at the operating point."""
-    name = f"alc_op_{code}"
-    deck = line.head(f"hoappg ALC operating point, code {code}", code)
-    deck += f"Vdd VDD 0 {{vdd}}\nIph IN 0 dc {line.photo_dc}\n.control\nop\n"
-    for label, node in (("tia_out", "xchip.tia_out"), ("vref", "xchip.vref"), ("alc_gate", "xchip.alc_gate")):
-        deck += f"let {label}_op = v({node})\necho \"{label}_v = $&{label}_op\"\n"
-    deck += 'echo "run_done = 1"\n.endc\n.end\n'
-    return simulate.run(deck, line.folder, name)
-
-
 def offset_mv(levels, rf):
     return 1e3 * (levels["tia_out_v"] - levels["vref_v"] - RF_CURRENT_A * rf)
 
@@ -177,8 +166,9 @@ def bench_dc_range(line, code):
     for amperes in DC_POINTS_A + ((GOAL_DC_A,) if goal else ()):
         label = dc_label(amperes)
         held = line.at_photocurrent(amperes)
-        levels = loop_levels(held, code)
-        bandpass = held.bandpass(code)
+        data, levels, _ = held.ac_run(code)
+        chain.check_operating_point(levels, f"AC at code {code}, {label}")
+        bandpass = biquad.measure_bandpass(data)
         results[amperes] = (offset_mv(levels, rf), bandpass)
         show(f"tia_out_offset_mv_{label}", results[amperes][0])
         show(f"alc_gate_v_{label}", levels["alc_gate_v"])

@@ -171,14 +171,16 @@ def read_input_noise(path, points):
 
 def operating_point_lines(suffix=""):
     lines = "op\nlet vcm_op = v(VCM)\nlet out_op = v(OUT)\nlet tia_out_op = v(xchip.tia_out)\n"
+    lines += f"let vref_op = v(xchip.vref)\nlet alc_gate_op = v({ALC_GATE})\n"
     lines += (f'echo "vcm_v{suffix} = $&vcm_op"\necho "out_v{suffix} = $&out_op"\n'
-              f'echo "tia_out_v{suffix} = $&tia_out_op"\n')
+              f'echo "tia_out_v{suffix} = $&tia_out_op"\n'
+              f'echo "vref_v{suffix} = $&vref_op"\necho "alc_gate_v{suffix} = $&alc_gate_op"\n')
     for node in CORE_NODES:
         lines += f'let {node}_op = v(xchip.xcore.{node})\necho "core_{node}_v{suffix} = $&{node}_op"\n'
     return lines
 
 
-OPERATING_POINT_NAMES = ["vcm_v", "out_v", "tia_out_v"] + [f"core_{node}_v" for node in CORE_NODES]
+OPERATING_POINT_NAMES = ["vcm_v", "out_v", "tia_out_v", "vref_v", "alc_gate_v"] + [f"core_{node}_v" for node in CORE_NODES]
 
 
 def check_operating_point(figures, where):
