@@ -4,6 +4,7 @@ import math
 import os
 
 from . import biquad, chain, simulate, spectrum
+from .simulate import show
 
 RF_CURRENT_A = 1e-6     # the loop holds this current in Rf
 TOLERANCE_V = 0.025
@@ -28,9 +29,6 @@ STEP_MAX_S = 2e-6
 class SettleError(ValueError):
     pass
 
-
-def show(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def dc_label(amperes):

@@ -12,6 +12,7 @@ import tomllib
 from . import biquad, chain, model, noise, simulate, spectrum, trim, units
 from . import ambient
 from .psrr import bench_psrr
+from .simulate import show
 
 LIMITS = simulate.ROOT / "signoff" / "hoappg.limits.toml"
 TONE_PEAK_A = 0.5e-6
@@ -42,9 +43,6 @@ ALC_PATH = "xchip.xalc."
 ALC_GROUPS = {"alc_source": r"xmsrc|xrsrc", "alc_sink": r"xns\d+|xrs\d+", "alc": r".+"}
 ARRAY_PARTS = ("g1", "g2", "g3")
 
-
-def show(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def row_limits(names):

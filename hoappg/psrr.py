@@ -4,6 +4,7 @@ import math
 from typing import NamedTuple
 
 from . import chain, simulate
+from .simulate import show
 
 LOW_HZ = 10e3
 HIGH_HZ = 1e6
@@ -21,9 +22,6 @@ class Rejection(NamedTuple):
     tia_out_vdd_db: float   # |TIA_OUT - VCM| / |VDD| in dB
     transimpedance: float   # |OUT - VCM| / photocurrent in ohm
 
-
-def show(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def rejection(supply_out, supply_tia, photo_out, photo_tia):

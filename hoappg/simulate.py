@@ -29,6 +29,11 @@ def _recovered(lines, number):
     return any(RECOVERED.search(line) for line in lines[number + 1:])
 
 
+def show(name, value):
+    """One figure line, as signoff reads it from a command bench."""
+    print(f"{name} = {value:.6g}", flush=True)
+
+
 def run(deck, folder, name, osdi=()):
     """Run one deck in folder; return its figures printed as name = number.
 
