@@ -1,52 +1,4 @@
-# DRAWING HELPERS
-# Coordinates are in microns, rounded to the 5 nm grid. A contact is painted
-# over the overlap less its metal enclosure, and Magic writes the cut arrays
-# itself.
-proc grid {v} {
-    return [expr {round($v * 200) / 200.0}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
-    paint $layer
-}
-
-set metal_stack {li m1 m2 m3 m4 m5}
-set contact_stack {viali 0.08 via1 0.09 via2 0.09 via3 0.09 via4 0.32}
-
-proc vias {from to x0 y0 x1 y1} {
-    global metal_stack contact_stack
-    set i [lsearch $metal_stack $from]
-    set j [lsearch $metal_stack $to]
-    for {set k $i} {$k <= $j} {incr k} {
-        rect [lindex $metal_stack $k] $x0 $y0 $x1 $y1
-    }
-    for {set k $i} {$k < $j} {incr k} {
-        set cut [lindex $contact_stack [expr {2 * $k}]]
-        set inset [lindex $contact_stack [expr {2 * $k + 1}]]
-        rect $cut [expr {$x0 + $inset}] [expr {$y0 + $inset}] \
-            [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-    }
-}
-
-# Square via stack of the given size centred on a point.
-proc via_at {from to x y size} {
-    set h [expr {$size / 2.0}]
-    vias $from $to [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc pin {name layer x0 y0 x1 y1 index} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name FreeSans 0.3um 0 0 0 c $layer
-    port $name make $index
-}
-
-proc device {gen name x y args} {
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::$gen $name {*}$args
-    select clear
-    edit
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # CAPACITOR ARRAY
 
@@ -721,236 +673,12 @@ proc draw_bpcore_trim {} {
 # MCFOA
 # Drawn flat, with the three followers of fvf.sp inside it.
 
-# DEVICE HELPERS
-# Generator cells are placed by their lower-left corner. The geometry kept in
-# mcfoa_geo follows the generators' own arithmetic, so terminals can be found
-# without reading the cells back.
-proc mcfoa_mos {name gen x y w l nf} {
-    global mcfoa_geo
-    if {[string match *pfet* $gen]} {
-        set edge 0.83
-        set gate 0.205
-    } else {
-        set edge 0.785
-        set gate 0.16
-    }
-    set pitch [expr {$l + 0.29}]
-    set hw [expr {$nf * $pitch / 2.0 + 0.57}]
-    set hh [expr {$w / 2.0 + $edge}]
-    device sky130_fd_pr__$gen $name $x $y w $w l $l nf $nf
-    set cx [expr {$x + $hw}]
-    set cy [expr {$y + $hh}]
-    set mcfoa_geo($name) [list $cx $cy $hw $hh $w $pitch $nf $gate]
-
-    # gate contacts joined on m1
-    set x0 [expr {$cx - $nf * $pitch / 2.0 + 0.165}]
-    set x1 [expr {$cx + $nf * $pitch / 2.0 - 0.165}]
-    set y0 [expr {$w / 2.0 + $gate}]
-    rect m1 $x0 [expr {$cy + $y0}] $x1 [expr {$cy + $y0 + 0.23}]
-    rect m1 $x0 [expr {$cy - $y0 - 0.23}] $x1 [expr {$cy - $y0}]
-    return [expr {$x + 2 * $hw}]
-}
-
-proc mcfoa_col {name k} {
-    lassign $::mcfoa_geo($name) cx cy hw hh w pitch nf
-    return [expr {$cx + ($k - $nf / 2.0) * $pitch}]
-}
-
-# Source or drain columns of one parity, strapped on m2 at cy + dy.
-proc mcfoa_sd {pt name parity dy} {
-    lassign $::mcfoa_geo($name) cx cy hw hh w pitch nf
-    set y [expr {$cy + $dy}]
-    set xs {}
-    for {set k $parity} {$k <= $nf} {incr k 2} {
-        set x [mcfoa_col $name $k]
-        via_at m1 m2 $x $y 0.5
-        lappend xs $x
-    }
-    rect m2 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.25}] \
-        [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.25}]
-    set ::mcfoa_pt($pt) [list m2 [lindex $xs 0] [lindex $xs end] $y]
-}
-
-# Gate tap above (side 1) or below (side -1) the gate contacts.
-proc mcfoa_gate {pt name side x} {
-    lassign $::mcfoa_geo($name) cx cy hw hh w pitch nf gate
-    set y0 [expr {$cy + $side * ($w / 2.0 + $gate)}]
-    set y1 [expr {$y0 + $side * 0.9}]
-    set ym [expr {$y0 + $side * 0.65}]
-    rect m1 [expr {$x - 0.25}] [expr {min($y0, $y1)}] [expr {$x + 0.25}] [expr {max($y0, $y1)}]
-    via_at m1 m2 $x $ym 0.5
-    set ::mcfoa_pt($pt) [list m2 $x $x $ym]
-}
-
-# Guard ring tap, drawn outward from the top or bottom side of the ring.
-proc mcfoa_ring {pt name side x} {
-    lassign $::mcfoa_geo($name) cx cy hw hh
-    set y0 [expr {$cy + $side * ($hh - 0.085)}]
-    set y1 [expr {$cy + $side * ($hh + 0.415)}]
-    vias li m2 [expr {$x - 0.25}] [expr {min($y0, $y1)}] [expr {$x + 0.25}] [expr {max($y0, $y1)}]
-    set ::mcfoa_pt($pt) [list m2 $x $x [expr {($y0 + $y1) / 2.0}]]
-}
-
-# Dummy finger with source, drain and gate on its own ring.
-proc mcfoa_dummy {name} {
-    lassign $::mcfoa_geo($name) cx cy hw hh
-    mcfoa_sd strap $name 0 0
-    mcfoa_sd strap $name 1 0
-    rect m2 [expr {[mcfoa_col $name 0] - 0.25}] [expr {$cy - 0.25}] \
-        [expr {[mcfoa_col $name 1] + 0.25}] [expr {$cy + 0.25}]
-    mcfoa_gate strap $name 1 $cx
-    mcfoa_ring ${name}.ring $name 1 $cx
-    rect m2 [expr {$cx - 0.25}] $cy [expr {$cx + 0.25}] [expr {$cy + $hh + 0.415}]
-}
-
-# Row of one-finger units in the order given by roles (D for a dummy, else
-# the device it belongs to). The left and right columns of each device are
-# strapped on m2 at cy plus the offsets in dys (points tag.A0, tag.A1), and
-# the gates of all active units are joined on m1 across the rings between
-# them.
-proc mcfoa_units {tag gen x y w l roles gside dys} {
-    global mcfoa_geo
-    set names {}
-    foreach role $roles {
-        set name mcfoa_${tag}[llength $names]
-        set x [mcfoa_mos $name $gen $x $y $w $l 1]
-        if {$role eq "D"} {
-            mcfoa_dummy $name
-        } else {
-            lappend units($role) $name
-        }
-        lappend names $name
-    }
-    foreach {role offsets} $dys {
-        foreach parity {0 1} dy $offsets {
-            set xs {}
-            foreach name $units($role) {
-                mcfoa_sd strap $name $parity $dy
-                lappend xs [mcfoa_col $name $parity]
-            }
-            set yb [expr {[lindex $mcfoa_geo($name) 1] + $dy}]
-            rect m2 [expr {[lindex $xs 0] - 0.25}] [expr {$yb - 0.25}] \
-                [expr {[lindex $xs end] + 0.25}] [expr {$yb + 0.25}]
-            set ::mcfoa_pt(${tag}.$role$parity) [list m2 [lindex $xs 0] [lindex $xs end] $yb]
-        }
-    }
-    set active [lsearch -all -not $roles D]
-    set first [lindex $names [lindex $active 0]]
-    set last [lindex $names [lindex $active end]]
-    lassign $mcfoa_geo($first) cx cy hw hh w pitch nf gate
-    set yg [expr {$cy + $gside * ($w / 2.0 + $gate)}]
-    rect m1 [expr {[mcfoa_col $first 0] + 0.165}] [expr {min($yg, $yg + $gside * 0.23)}] \
-        [expr {[mcfoa_col $last 1] - 0.165}] [expr {max($yg, $yg + $gside * 0.23)}]
-    return $x
-}
-
-# Bridge between the bottom ring sides of two devices placed a gap apart.
-proc mcfoa_bridge {left right} {
-    lassign $::mcfoa_geo($left) cx cy hw hh
-    set x0 [expr {$cx + $hw}]
-    set y [expr {$cy - $hh}]
-    lassign $::mcfoa_geo($right) cx cy hw hh
-    rect li [expr {$x0 - 0.085}] [expr {$y - 0.085}] [expr {$cx - $hw + 0.085}] [expr {$y + 0.085}]
-}
-
-# RESISTOR HELPERS
-# Resistors are straight fingers from the generator, chained in series by
-# m1 links between neighbouring end contacts.
-proc mcfoa_res {name x y l nx} {
-    device sky130_fd_pr__res_high_po_0p35 $name $x $y l $l nx $nx
-    set hw [expr {($nx - 1) * 0.415 + 0.74}]
-    set hh [expr {$l / 2.0 + 2.645}]
-    set ::mcfoa_geo($name) [list [expr {$x + $hw}] [expr {$y + $hh}] $hw $hh $l $nx]
-}
-
-proc mcfoa_end {name f side} {
-    lassign $::mcfoa_geo($name) cx cy hw hh l nx
-    list [expr {$cx + ($f - ($nx - 1) / 2.0) * 0.83}] [expr {$cy + $side * ($l / 2.0 + 1.0)}]
-}
-
-proc mcfoa_link {name f side} {
-    lassign [mcfoa_end $name $f $side] x0 y
-    rect m1 [expr {$x0 - 0.125}] [expr {$y - 0.25}] [expr {$x0 + 0.955}] [expr {$y + 0.25}]
-}
-
-# Chain of n fingers from finger s, both ends at the bottom (n even).
-proc mcfoa_chain {name s n} {
-    for {set i 0} {$i < $n - 1} {incr i} {
-        mcfoa_link $name [expr {$s + $i}] [expr {$i % 2 ? -1 : 1}]
-    }
-}
-
-proc mcfoa_rterm {pt name f side} {
-    lassign [mcfoa_end $name $f $side] x y
-    via_at m1 m2 $x $y 0.5
-    set ::mcfoa_pt($pt) [list m2 $x $x $y]
-}
-
-# End contact tied to the guard ring, which is then tapped up to m2.
-proc mcfoa_rtie {pt name f side} {
-    lassign $::mcfoa_geo($name) cx cy hw hh
-    lassign [mcfoa_end $name $f $side] x y
-    set yr [expr {$cy + $side * $hh}]
-    rect m1 [expr {$x - 0.125}] [expr {min($y, $yr)}] [expr {$x + 0.125}] [expr {max($y, $yr)}]
-    via_at li m2 $x $yr 0.5
-    set ::mcfoa_pt($pt) [list m2 $x $x $yr]
-}
-
-# Guard ring tap on the left side, led out on m2.
-proc mcfoa_rside {pt name} {
-    lassign $::mcfoa_geo($name) cx cy hw hh
-    set xr [expr {$cx - $hw}]
-    vias li m2 [expr {$xr - 0.415}] [expr {$cy - 0.25}] [expr {$xr + 0.085}] [expr {$cy + 0.25}]
-    rect m2 [expr {$xr - 1.4}] [expr {$cy - 0.25}] $xr [expr {$cy + 0.25}]
-    set ::mcfoa_pt($pt) [list m2 [expr {$xr - 1.15}] [expr {$xr - 1.15}] $cy]
-}
-
-# MIM unit: bottom plate tapped on m3 at its lower edge, top plate led down
-# on m4 past that edge and dropped to m3.
-proc mcfoa_mim {name x y w top bottom} {
-    device sky130_fd_pr__cap_mim_m3_1 $name $x $y w $w l $w
-    set cx [expr {$x + $w / 2.0 + 0.93}]
-    set cy [expr {$y + $w / 2.0 + 0.2}]
-    if {$top ne ""} {
-        set xt [expr {$cx + $top}]
-        rect m4 [expr {$xt - 0.25}] [expr {$y - 2.05}] [expr {$xt + 0.25}] $cy
-        via_at m3 m4 $xt [expr {$y - 1.8}] 0.5
-        set ::mcfoa_pt(${name}.top) [list m3 $xt $xt [expr {$y - 1.8}]]
-    }
-    set xb [expr {$cx + $bottom}]
-    set ::mcfoa_pt(${name}.bot) [list m3 $xb $xb [expr {$y + 0.3}]]
-}
-
 # WIRING
-# Every net runs as one m4 trunk in a channel between device rows, reached
-# by m3 drops from its terminals. A terminal is a named m2 or m3 point, or
-# a literal {layer x0 x1 y}, taken at dx from its left end. The sensitive
-# trunks (X, W, Y and Z) lie between supplies, bias lines or their own
-# copies.
+# Every net runs as one m4 trunk in a channel between device rows. The
+# sensitive trunks (X, W, Y and Z) lie between supplies, bias lines or their
+# own copies.
 proc mcfoa_net {net channel args} {
-    set track [mcfoa_track $channel $net]
-    set xs {}
-    foreach {pt dx} $args {
-        if {[info exists ::mcfoa_pt($pt)]} {
-            set pt $::mcfoa_pt($pt)
-        }
-        lassign $pt layer x0 x1 y
-        set x [expr {$x0 + $dx}]
-        if {$x > $x1 + 0.001} {
-            error "$net: terminal {$pt} has no room at $dx"
-        }
-        if {$layer eq "m2"} {
-            via_at m2 m3 $x $y 0.5
-        }
-        if {$layer eq "m4"} {
-            via_at m3 m4 $x $y 0.5
-        }
-        rect m3 [expr {$x - 0.15}] [expr {min($y, $track)}] [expr {$x + 0.15}] [expr {max($y, $track)}]
-        via_at m3 m4 $x $track 0.5
-        lappend xs $x
-    }
-    rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$track - 0.25}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$track + 0.25}]
+    trunk $net [mcfoa_track $channel $net] {*}$args
 }
 
 proc mcfoa_track {channel net} {
@@ -969,20 +697,21 @@ proc mcfoa_at {x channel net} {
 }
 
 proc draw_mcfoa {} {
-    global mcfoa_geo mcfoa_pt
+    global geo pt
     cellname create mcfoa
     load mcfoa
-    array unset mcfoa_geo
-    array unset mcfoa_pt
+    array unset geo
+    array unset pt
     set index 0
+    set ::unit_prefix mcfoa_
 
     # ROW A: X AND W SHUNTS WITH THEIR COPIES, O SHUNT
-    set x [mcfoa_units gx nfet_01v8 6 0.3 30 15 {D A B B A D} 1 {A {-12 6} B {-6 12}}]
-    set x [mcfoa_units gw nfet_01v8 $x 0.3 30 15 {D A B B A D} 1 {A {-12 6} B {-6 12}}]
-    mcfoa_units m2o nfet_01v8 $x 0.3 30 15 {A A} 1 {A {-12 6}}
-    mcfoa_gate gx.g mcfoa_gx3 1 64.0
-    mcfoa_gate gw.g mcfoa_gw3 1 162.58
-    mcfoa_gate m2o.g mcfoa_m2o0 1 206.5
+    set x [mos_units gx nfet_01v8 6 0.3 30 15 {D A B B A D} 1 {A {-12 6} B {-6 12}}]
+    set x [mos_units gw nfet_01v8 $x 0.3 30 15 {D A B B A D} 1 {A {-12 6} B {-6 12}}]
+    mos_units m2o nfet_01v8 $x 0.3 30 15 {A A} 1 {A {-12 6}}
+    mos_gate gx.g mcfoa_gx3 1 64.0
+    mos_gate gw.g mcfoa_gw3 1 162.58
+    mos_gate m2o.g mcfoa_m2o0 1 206.5
 
     # ROW B: BODY-ON-SOURCE DEVICES IN DEEP N-WELL
     # Each device sits in its own hole in one n-well over one deep n-well,
@@ -992,14 +721,14 @@ proc draw_mcfoa {} {
     foreach tag {x n3 w n5 o} {
         set name mcfoa_i$tag
         set x [expr {6 + 9.1 * $k}]
-        mcfoa_mos $name nfet_01v8_lvt $x 53.5 5 1 4
-        lassign $mcfoa_geo($name) cx cy
-        mcfoa_sd i${tag}.s $name 0 -1.5
-        mcfoa_sd i${tag}.d $name 1 1.5
-        mcfoa_gate i${tag}.g $name 1 [expr {$cx - 1.0}]
-        mcfoa_ring i${tag}.b $name -1 [expr {$cx - 2.0}]
+        mos $name nfet_01v8_lvt $x 53.5 5 1 4
+        lassign $geo($name) cx cy
+        mos_sd i${tag}.s $name 0 -1.5
+        mos_sd i${tag}.d $name 1 1.5
+        mos_gate i${tag}.g $name 1 [expr {$cx - 1.0}]
+        mos_ring i${tag}.b $name -1 [expr {$cx - 2.0}]
         rect m2 [expr {$cx - 2.25}] [expr {$cy - 3.7}] [expr {$cx - 1.75}] [expr {$cy - 1.25}]
-        set mcfoa_pt(i${tag}.s) [list m2 [expr {$cx - 2.0}] [expr {$cx - 2.0}] [expr {$cy - 1.5}]]
+        set pt(i${tag}.s) [list m2 [expr {$cx - 2.0}] [expr {$cx - 2.0}] [expr {$cy - 1.5}]]
         lappend holes [expr {$x - 0.4}] [expr {$x + 6.7}]
         incr k
     }
@@ -1013,97 +742,97 @@ proc draw_mcfoa {} {
     rect nsubdiffcont 5.13 61.33 49.87 61.77
     rect li 5.0 61.2 50.0 61.9
     via_at li m2 48.0 61.55 0.5
-    set mcfoa_pt(iso.vdd) {m2 48.0 48.0 61.55}
+    set pt(iso.vdd) {m2 48.0 48.0 61.55}
 
     # ROW B: START-UP, SOURCE RESISTORS, XN6, BIAS SINKS
     foreach {tag x} {n7 54 n8 59.5} {
         set name mcfoa_$tag
-        mcfoa_mos $name nfet_01v8 $x 55.3 0.5 1 1
-        lassign $mcfoa_geo($name) cx cy
-        mcfoa_sd ${tag}.s $name 0 0
-        mcfoa_sd ${tag}.d $name 1 0
+        mos $name nfet_01v8 $x 55.3 0.5 1 1
+        lassign $geo($name) cx cy
+        mos_sd ${tag}.s $name 0 0
+        mos_sd ${tag}.d $name 1 0
         rect m2 [expr {$cx - 2.25}] [expr {$cy - 0.25}] [expr {$cx - 0.5}] [expr {$cy + 0.25}]
         rect m2 [expr {$cx + 0.5}] [expr {$cy - 0.25}] [expr {$cx + 2.25}] [expr {$cy + 0.25}]
-        set mcfoa_pt(${tag}.s) [list m2 [expr {$cx - 2.0}] [expr {$cx - 2.0}] $cy]
-        set mcfoa_pt(${tag}.d) [list m2 [expr {$cx + 2.0}] [expr {$cx + 2.0}] $cy]
-        mcfoa_gate ${tag}.g $name 1 $cx
-        mcfoa_ring ${tag}.vss $name -1 [expr {$cx + 0.3}]
+        set pt(${tag}.s) [list m2 [expr {$cx - 2.0}] [expr {$cx - 2.0}] $cy]
+        set pt(${tag}.d) [list m2 [expr {$cx + 2.0}] [expr {$cx + 2.0}] $cy]
+        mos_gate ${tag}.g $name 1 $cx
+        mos_ring ${tag}.vss $name -1 [expr {$cx + 0.3}]
     }
 
     foreach {tag x nx} {rsx 70 2 rsw 76 2 rso 83 1} {
         set name mcfoa_$tag
-        mcfoa_res $name $x 53.3 6 $nx
+        poly_res $name $x 53.3 6 $nx
         for {set f 0} {$f < $nx} {incr f} {
-            mcfoa_rterm ${tag}.$f $name $f -1
-            mcfoa_rtie ${tag}.vss $name $f 1
+            res_term ${tag}.$f $name $f -1
+            res_tie ${tag}.vss $name $f 1
         }
     }
 
-    mcfoa_units n6 nfet_01v8 88 52.8 30 15 {A A} 1 {A {-12 12}}
-    mcfoa_gate n6.g mcfoa_n61 1 110
-    mcfoa_ring n6.vss mcfoa_n60 -1 96
-    mcfoa_res mcfoa_rn6 123 53.3 18.25 2
-    mcfoa_chain mcfoa_rn6 0 2
-    mcfoa_rterm rn6.s mcfoa_rn6 0 -1
-    mcfoa_rtie rn6.vss mcfoa_rn6 1 -1
+    mos_units n6 nfet_01v8 88 52.8 30 15 {A A} 1 {A {-12 12}}
+    mos_gate n6.g mcfoa_n61 1 110
+    mos_ring n6.vss mcfoa_n60 -1 96
+    poly_res mcfoa_rn6 123 53.3 18.25 2
+    res_chain mcfoa_rn6 0 2
+    res_term rn6.s mcfoa_rn6 0 -1
+    res_tie rn6.vss mcfoa_rn6 1 -1
 
     set x 128.5
     foreach tag {m4x m4w m4o} gate {134.0 153.145 169.575} {
         set name mcfoa_$tag
-        set x [mcfoa_mos $name nfet_01v8 $x 52.8 7.5 15 1]
-        mcfoa_sd ${tag}.s $name 0 0
-        mcfoa_sd ${tag}.d $name 1 0
-        mcfoa_gate ${tag}.g $name 1 $gate
+        set x [mos $name nfet_01v8 $x 52.8 7.5 15 1]
+        mos_sd ${tag}.s $name 0 0
+        mos_sd ${tag}.d $name 1 0
+        mos_gate ${tag}.g $name 1 $gate
     }
-    mcfoa_ring m4.vss mcfoa_m4x -1 133
+    mos_ring m4.vss mcfoa_m4x -1 133
     set x [expr {$x + 0.5}]
-    mcfoa_mos mcfoa_n1 nfet_01v8 $x 52.8 15 15 1
-    mcfoa_bridge mcfoa_m4o mcfoa_n1
-    lassign $mcfoa_geo(mcfoa_n1) cx cy
-    set xd [mcfoa_col mcfoa_n1 1]
-    mcfoa_sd n1.s mcfoa_n1 0 0
-    mcfoa_sd n1.d mcfoa_n1 1 0
-    mcfoa_gate n1.g mcfoa_n1 1 [expr {$xd - 0.75}]
+    mos mcfoa_n1 nfet_01v8 $x 52.8 15 15 1
+    mos_bridge mcfoa_m4o mcfoa_n1
+    lassign $geo(mcfoa_n1) cx cy
+    set xd [mos_col mcfoa_n1 1]
+    mos_sd n1.s mcfoa_n1 0 0
+    mos_sd n1.d mcfoa_n1 1 0
+    mos_gate n1.g mcfoa_n1 1 [expr {$xd - 0.75}]
     rect m2 [expr {$xd - 1.0}] [expr {$cy - 0.25}] $xd [expr {$cy + 0.25}]
     rect m2 [expr {$xd - 1.0}] $cy [expr {$xd - 0.5}] [expr {$cy + 8.31}]
 
     # ROW C: Y MIRROR, PMOS SOURCES
     # Devices are set 0.5 um apart, so that rings of unequal height do not
     # overlap, and bridged on li. Their n-wells still merge.
-    set x [mcfoa_units py pfet_01v8_lvt 6 103.3 25 4 {D A B B A D} -1 {A {10 -7} B {7 -10}}]
-    mcfoa_gate py.g mcfoa_py1 -1 13.5
+    set x [mos_units py pfet_01v8_lvt 6 103.3 25 4 {D A B B A D} -1 {A {10 -7} B {7 -10}}]
+    mos_gate py.g mcfoa_py1 -1 13.5
     set left mcfoa_py5
     foreach {tag w nf gate} {p2 48 2 50.5 m3x 54 2 69.0 m3w 54 2 87.5 m3o 54 2 105.5 p0 30 2 123.5 p1 24 1 135.0} {
         set name mcfoa_$tag
-        set x [mcfoa_mos $name pfet_01v8_lvt [expr {$x + 0.5}] 103.3 $w 8 $nf]
-        mcfoa_bridge $left $name
+        set x [mos $name pfet_01v8_lvt [expr {$x + 0.5}] 103.3 $w 8 $nf]
+        mos_bridge $left $name
         set left $name
-        mcfoa_sd ${tag}.s $name 0 [expr {$w / 2.0 - 3}]
-        mcfoa_sd ${tag}.d $name 1 [expr {3 - $w / 2.0}]
-        mcfoa_gate ${tag}.g $name 1 $gate
+        mos_sd ${tag}.s $name 0 [expr {$w / 2.0 - 3}]
+        mos_sd ${tag}.d $name 1 [expr {3 - $w / 2.0}]
+        mos_gate ${tag}.g $name 1 $gate
     }
-    mcfoa_sd p0.d mcfoa_p0 1 5
-    mcfoa_ring pc.vdd1 mcfoa_p2 -1 43.5
-    mcfoa_ring pc.vdd2 mcfoa_m3o -1 99.0
+    mos_sd p0.d mcfoa_p0 1 5
+    mos_ring pc.vdd1 mcfoa_p2 -1 43.5
+    mos_ring pc.vdd2 mcfoa_m3o -1 99.0
 
     # PMOS source resistors, VDD at the bottom
     foreach {tag x l nx} {rp34 143 14 2 rp2 148.5 11.5 1 r3 153.5 10.1 3 rp0 160 19 1 rp1 164.5 24.5 2} {
         set name mcfoa_$tag
-        mcfoa_res $name $x 103.8 $l $nx
-        mcfoa_rside ${tag}.vss $name
+        poly_res $name $x 103.8 $l $nx
+        res_side ${tag}.vss $name
     }
     foreach tag {rp34 rp2 r3 rp0} nx {2 1 3 1} {
         for {set f 0} {$f < $nx} {incr f} {
-            mcfoa_rterm ${tag}.$f mcfoa_$tag $f 1
+            res_term ${tag}.$f mcfoa_$tag $f 1
         }
-        mcfoa_rterm ${tag}.vdd mcfoa_$tag 0 -1
+        res_term ${tag}.vdd mcfoa_$tag 0 -1
         for {set f 0} {$f < $nx - 1} {incr f} {
-            mcfoa_link mcfoa_$tag $f -1
+            res_link mcfoa_$tag $f -1
         }
     }
-    mcfoa_link mcfoa_rp1 0 -1
-    mcfoa_rterm rp1.0 mcfoa_rp1 0 1
-    mcfoa_rterm rp1.vdd mcfoa_rp1 1 1
+    res_link mcfoa_rp1 0 -1
+    res_term rp1.0 mcfoa_rp1 0 1
+    res_term rp1.vdd mcfoa_rp1 1 1
 
     # ROW D: GATE LINE CAPACITORS
     # Fingers stay at 24 um so that no diffusion is more than 15 um from a
@@ -1114,47 +843,47 @@ proc draw_mcfoa {} {
         cfib pfet_01v8_lvt 109.1 175.8 -1 140.0 200 138.0
         cfn nfet_01v8 144 247.3 -1 169.43 200 196.43} {
         set name mcfoa_$tag
-        mcfoa_mos $name $gen $x $y 24 20 5
-        lassign $mcfoa_geo($name) cx cy hw hh
-        mcfoa_sd ${tag}.sd $name 0 0
-        mcfoa_sd ${tag}.sd $name 1 0
-        mcfoa_ring ${tag}.tie $name 1 $tie
+        mos $name $gen $x $y 24 20 5
+        lassign $geo($name) cx cy hw hh
+        mos_sd ${tag}.sd $name 0 0
+        mos_sd ${tag}.sd $name 1 0
+        mos_ring ${tag}.tie $name 1 $tie
         rect m2 [expr {$tie - 0.25}] $cy [expr {$tie + 0.25}] [expr {$cy + $hh}]
-        mcfoa_gate ${tag}.g $name $gside $gate
-        mcfoa_ring ${tag}.tap $name -1 $tap
+        mos_gate ${tag}.g $name $gside $gate
+        mos_ring ${tag}.tap $name -1 $tap
     }
-    mcfoa_bridge mcfoa_cfia mcfoa_cfib
+    mos_bridge mcfoa_cfia mcfoa_cfib
 
     # ROW E: 1 MOHM AND 300 KOHM BANK
     # Every chain has an even number of fingers, so both of its ends are at
     # the bottom, next to the channel. Fingers of 49.85 um make the 300 kohm
     # chains 299.1 um and the 1 Mohm chains 997 um long, within 0.3 %.
-    mcfoa_res mcfoa_bank 6 222.8 49.85 76
+    poly_res mcfoa_bank 6 222.8 49.85 76
     foreach {tag s n} {rfi 0 20 rfn 20 20 r1x 40 6 r4x 46 6 r1w 52 6 r4w 58 6 r1o 64 6 r4o 70 6} {
-        mcfoa_chain mcfoa_bank $s $n
-        mcfoa_rterm ${tag}.a mcfoa_bank $s -1
+        res_chain mcfoa_bank $s $n
+        res_term ${tag}.a mcfoa_bank $s -1
         if {[string match r4? $tag]} {
-            mcfoa_rtie ${tag}.b mcfoa_bank [expr {$s + $n - 1}] -1
+            res_tie ${tag}.b mcfoa_bank [expr {$s + $n - 1}] -1
         } else {
-            mcfoa_rterm ${tag}.b mcfoa_bank [expr {$s + $n - 1}] -1
+            res_term ${tag}.b mcfoa_bank [expr {$s + $n - 1}] -1
         }
     }
-    mcfoa_res mcfoa_rn1 75.5 222.8 37.25 4
-    mcfoa_chain mcfoa_rn1 0 4
-    mcfoa_rterm rn1.a mcfoa_rn1 0 -1
-    mcfoa_rtie rn1.b mcfoa_rn1 3 -1
+    poly_res mcfoa_rn1 75.5 222.8 37.25 4
+    res_chain mcfoa_rn1 0 4
+    res_term rn1.a mcfoa_rn1 0 -1
+    res_tie rn1.b mcfoa_rn1 3 -1
 
     # ROW E: MIM CAPACITORS
     # The four output units share one m3 bottom plate, and their top plates
     # are joined up each column on m4.
     foreach {tag x y top} {co0 83 222.8 -8 co1 112.5 222.8 -8 co2 83 250.3 {} co3 112.5 250.3 {}} {
-        mcfoa_mim mcfoa_$tag $x $y 25 $top 3.57
+        mim mcfoa_$tag $x $y 25 $top 3.57
     }
     rect m3 83 222.8 139.36 275.7
     rect m4 87.43 235.5 89.43 263
     rect m4 116.93 235.5 118.93 263
     foreach {tag x top} {c1x 144 -6 c1w 171 -7 c1o 198 -6} {
-        mcfoa_mim mcfoa_$tag $x 222.8 22 $top 4
+        mim mcfoa_$tag $x 222.8 22 $top 4
     }
 
     # CHANNEL AB
