@@ -167,8 +167,4 @@ XPUO INT PU VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=2 AD=0.29 AS=0.29 PD=2.58 
 XRSRC VDD SRC VSS sky130_fd_pr__res_high_po_0p35 L=30
 XMSRC IN GATE SRC VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=4 AD=23.2 AS=23.2 PD=160.58 PS=160.58 ; L = 4 halves the supply ripple that its output conductance lets into IN
 
-* ESTIMATED WIRE LOADS
-CWIN IN VSS 5f ; 50 um to the TIA's input
-CWSENSE SENSE VSS 5f ; 50 um from TIA_OUT
-
 .ends alc

@@ -24,7 +24,4 @@ XMP1 P1 P1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.
 XMP2 VC P1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XM5 VC VC VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; twice the input density
 
-* WIRING
-CW0 IREF VSS 50f ; estimated wire load, gate line to the three outputs
-CW1 VC VSS 50f ; estimated wire load, gate line to the three outputs
 .ends bias

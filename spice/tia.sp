@@ -48,10 +48,4 @@ XRZ CZ OUT VSS sky130_fd_pr__res_high_po_0p35 L=40
 XRF IN FB VSS sky130_fd_pr__res_xhigh_po_0p35 L=13.59 ; 100 kohm at tt
 XCF IN FB sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 ; 1.0 pF, bottom plate on the driven side
 
-* ESTIMATED WIRE LOADS
-CWIN IN VSS 5f ; 50 um from the pad
-CWN1 N1 VSS 2f ; 20 um
-CWOUT OUT VSS 5f ; 50 um to the G3 array
-CWFB FB VSS 3f ; 30 um
-
 .ends tia

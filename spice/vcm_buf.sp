@@ -113,8 +113,4 @@ XRV6 RV6 RV7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
 XRV7 RV7 VREF VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
 XCV VREF VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45 ; 4 pF, 4.7 kHz with 8.4 Mohm
 
-* WIRING
-CW0 VCM VSS 100f ; estimated wire load, VCM route to the core and the pin
-CW1 DRV VSS 10f ; estimated wire load
-CW2 VREF VSS 50f ; estimated wire load, route to the TIA
 .ends vcm_buf
