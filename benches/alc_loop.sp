@@ -1,44 +1,35 @@
 ALC loop gain at 0.5 and 10 uA of photocurrent
 .include $ROOT/spice/garray_tg.sp
+.include $ROOT/benches/front_case.sp
 
-* SUPPLIES AND REFERENCES
+* SUPPLIES
 VDD vdd 0 {vdd}
 VSS vss 0 0
-VREF vref 0 1.07 ; VCM plus the replica Vgs, 1.05 to 1.1 V over the corners
+
+* FRONT END
+* VCM carries the core's 8.6 pF and 2.7 uA, and TIA_OUT the G3 array at
+* code 13.
+.subckt alc_case IN OUT INT GATE VDD VSS
+XF IN OUT OUT VCM INT GATE DRV DRV VDD VSS front_case
+CVCM VCM VSS 8.6p
+IVCM VCM VSS 2.7u
+XG3 OUT Z VDD VSS VDD VDD VSS VSS VDD VSS VSS VDD VDD VSS garray_tg
+VZ Z 0 1.07
+.ends alc_case
 
 * 0.5 UA
-XTIA0 in0 out0 out0 vref ibt0 vdd vss tia
-XALC0 out0 in0 iba0 int0 gate0 vdd vss alc
+XA0 in0 out0 int0 gate0 vdd vss alc_case
 VBREAK0 gate0 int0 dc 0 ac 0
 IINJECT0 0 int0 dc 0 ac 0
 CPD0 in0 vss 10p
 IPD0 in0 vss dc 0.5u
-IIBT0 ibt0 vss 5u
-IIBA0 iba0 vss 1u
-XG30 out0 z0 vdd vss vdd vdd vss vss vdd vss vss vdd vdd vss garray_tg ; code 13
-VZ0 z0 0 1.07
 
 * 10 UA
-XTIA1 in1 out1 out1 vref ibt1 vdd vss tia
-XALC1 out1 in1 iba1 int1 gate1 vdd vss alc
+XA1 in1 out1 int1 gate1 vdd vss alc_case
 VBREAK1 gate1 int1 dc 0 ac 0
 IINJECT1 0 int1 dc 0 ac 0
 CPD1 in1 vss 10p
 IPD1 in1 vss dc 10u
-IIBT1 ibt1 vss 5u
-IIBA1 iba1 vss 1u
-XG31 out1 z1 vdd vss vdd vdd vss vss vdd vss vss vdd vdd vss garray_tg
-VZ1 z1 0 1.07
-
-* The xhigh_po resistors can pull Newton onto a false operating point, so the
-* loop nodes start near their levels.
-.nodeset v(out0)=1.17 v(in0)=1.07 v(out1)=1.17 v(in1)=1.07
-.nodeset v(int0)=1.15 v(xalc0.sf)=1.07 v(xalc0.sen)=1.07 v(xalc0.src)=1.6 v(xalc0.k1)=0.05 v(xalc0.k2)=0.05
-.nodeset v(xalc0.dm1)=1.3 v(xalc0.dm2)=1.3 v(xalc0.n3)=0.3 v(xalc0.tm)=0.6 v(xalc0.ts)=0.6
-.nodeset v(xalc0.pu)=1.6 v(xalc0.ds1)=1.3 v(xalc0.ds2)=1.3 v(xalc0.nd)=1.25 v(xalc0.nf)=1.25 v(xalc0.nu)=0.55
-.nodeset v(int1)=0.75 v(xalc1.sf)=1.07 v(xalc1.sen)=1.07 v(xalc1.src)=1.3 v(xalc1.k1)=0.05 v(xalc1.k2)=0.05
-.nodeset v(xalc1.dm1)=1.3 v(xalc1.dm2)=1.3 v(xalc1.n3)=0.3 v(xalc1.tm)=0.6 v(xalc1.ts)=0.6
-.nodeset v(xalc1.pu)=1.6 v(xalc1.ds1)=1.3 v(xalc1.ds2)=1.3 v(xalc1.nd)=1.25 v(xalc1.nf)=1.25 v(xalc1.nu)=0.55
 
 * Gmin stepping can land the ALC's loop on a false point with its source
 * fully on, IN near 1.7 V and TIA_OUT above VDD (slow_cold), so the
@@ -48,8 +39,8 @@ VZ1 z1 0 1.07
 .control
 * OPERATING POINT
 op
-let offset0 = 1e3 * (v(out0) - v(vref))
-let offset1 = 1e3 * (v(out1) - v(vref))
+let offset0 = 1e3 * (v(out0) - v(xa0.xf.xfront.vref))
+let offset1 = 1e3 * (v(out1) - v(xa1.xf.xfront.vref))
 let gatev0 = v(int0)
 let gatev1 = v(int1)
 echo "tia_out_mv = $&offset0"

@@ -1,7 +1,7 @@
 follower_loop: loop gain of the X, W and O followers (Tian injection at the M1 drain) and of the VCM buffer with and without its port load
 .include $ROOT/spice/fvf.sp
 .include $ROOT/spice/garray_n.sp
-.include $ROOT/spice/refs.sp
+.include $ROOT/benches/front_case.sp
 
 * Each follower is an fvf cell with the loads it sees inside mcfoa and bpcore.
 * The wiring capacitors are each net's total in the extraction of the drawn
@@ -82,13 +82,19 @@ CO3 go 0 383f
 CLOAD o 0 2p
 
 * VCM BUFFER
+* The front end with its TIA and ALC closed at 1 uA of photocurrent.
+.subckt front_vcm VCM DRV SNS VDD
+XF IN OUT OUT VCM GATE GATE DRV SNS VDD 0 front_case
+CPD IN 0 10p
+IPD IN 0 1u
+.ends front_vcm
+
 * The core is 8.6 pF of lead and bottom-plate capacitance, the G1 and G2
 * returns (60 uS, here 16.7 kohm to an AC ground so that they load only in
 * AC) and 2.7 uA of standing current drawn out of VCM into G2. The port adds
 * up to 10 pF and 2 uA either way.
 .subckt vcm_case VCM DRV SNS VDD cport=0 iport=0
-XBUF VCM VREF IB DRV SNS VDD 0 vcm_buf
-IB IB 0 5u
+XV VCM DRV SNS VDD front_vcm
 CCORE VCM 0 8.6p
 RRET VCM RET 16.7k
 CRET RET 0 1u
@@ -114,9 +120,8 @@ IINJ3 0 ry3 dc 0 ac 0
 VINJ4 ry4 rx4 dc 0 ac 1
 IINJ4 0 ry4 dc 0 ac 0
 
-* The refs block as used, with the core load, for the output impedance
-IBZ rib 0 5u
-XREFS rvcm rvref rib vdd 0 refs
+* The front end as used, with the core load, for the output impedance
+XZ rvcm rdz rdz vdd front_vcm
 CCORE rvcm 0 8.6p
 RRET rvcm rret 16.7k
 CRET rret 0 1u
@@ -124,31 +129,26 @@ ISTD rvcm 0 2.7u
 IZ 0 rvcm dc 0 ac 0
 
 * START-UP
-* Supply and IREF ramp from zero in 20 us. Their DC values serve the
-* operating point of the AC analyses, and the transient runs with uic, so
-* that these copies start unpowered with every node at zero. The core's AC
+* The supply ramps from zero in 20 us and IREF takes its 5 uA from the
+* start, as in the chain. The DC values serve the operating point of the AC
+* analyses, and the transient runs with uic, so that these copies start
+* unpowered with every node at zero. The core's AC
 * return is left out here, because the core's nodes follow VCM and carry no
 * current through it at these rates. The standing current fades out below
 * 0.1 V, and the port current comes from the same supply, so that neither
 * drives the unpowered VCM below ground.
-IREF 0 riref dc 5u pwl(0 0 20u 5u)
-RREF riref 0 10meg
-CREF riref 0 1p
-VDDB rvddb 0 dc {vdd} pwl(0 0 20u {vdd})
-XBIAS riref rib0 rib1 rib2 rib3 rvddb 0 bias
-
 VDDR rvddr 0 dc {vdd} pwl(0 0 20u {vdd})
-XRAMP0 rvcmr0 rvrefr0 rib0 rvddr 0 refs
+XRAMP0 rvcmr0 rdr0 rdr0 rvddr front_vcm
 CRAMP0 rvcmr0 0 8.6p
 BRAMP0 rvcmr0 0 I = 2.7u*tanh(v(rvcmr0)/0.05)
 
 VDDR1 rvddr1 0 dc {vdd} pwl(0 0 20u {vdd})
-XRAMP1 rvcmr1 rvrefr1 rib1 rvddr1 0 refs
+XRAMP1 rvcmr1 rdr1 rdr1 rvddr1 front_vcm
 CRAMP1 rvcmr1 0 18.6p
 BRAMP1 rvcmr1 0 I = 2.7u*tanh(v(rvcmr1)/0.05) - 2u*v(rvddr1)/{vdd}
 
 VDDR2 rvddr2 0 dc {vdd} pwl(0 0 20u {vdd})
-XRAMP2 rvcmr2 rvrefr2 rib2 rvddr2 0 refs
+XRAMP2 rvcmr2 rdr2 rdr2 rvddr2 front_vcm
 CRAMP2 rvcmr2 0 18.6p
 BRAMP2 rvcmr2 0 I = 4.7u*tanh(v(rvcmr2)/0.05)
 
@@ -199,9 +199,9 @@ end
 * VCM LEVEL LAW
 * VCM is the sum of three steps, each an nfet_01v8 Vgs up and one Vgs down.
 op
-let implant = v(xrefs.xbuf.v5) - v(xrefs.xbuf.v3)
-let ptat = v(xrefs.xbuf.v3) - v(xrefs.xbuf.v1)
-let follower = v(xrefs.xbuf.v1) - v(xrefs.xbuf.rf) + v(rvcm)
+let implant = v(xz.xf.xfront.xbuf_v5) - v(xz.xf.xfront.xbuf_v3)
+let ptat = v(xz.xf.xfront.xbuf_v3) - v(xz.xf.xfront.xbuf_v1)
+let follower = v(xz.xf.xfront.xbuf_v1) - v(xz.xf.xfront.xbuf_rf) + v(rvcm)
 echo "vcm_step_implant_v = $&implant"
 echo "vcm_step_ptat_v = $&ptat"
 echo "vcm_step_follower_v = $&follower"
@@ -270,7 +270,7 @@ echo "vcm_noise_100khz_nv = $&vcm_noise"
 * START-UP, LEVELS AND SUPPLY CURRENT
 tran 2u 3m uic
 meas tran vcmv avg v(rvcmr0) from=2.8m to=3m
-meas tran vrefv avg v(rvrefr0) from=2.8m to=3m
+meas tran vrefv avg v(xramp0.xf.xfront.vref) from=2.8m to=3m
 meas tran iddr avg i(vddr) from=2.8m to=3m
 meas tran vcmv1 avg v(rvcmr1) from=2.8m to=3m
 meas tran vcmv2 avg v(rvcmr2) from=2.8m to=3m
@@ -286,7 +286,7 @@ let start2 = 1e6*settle2
 let iddr_ua = -iddr*1e6
 echo "vcm_v = $&vcmv"
 echo "vref_v = $&vrefv"
-echo "refs_idd_ua = $&iddr_ua"
+echo "front_idd_ua = $&iddr_ua"
 echo "start-up within 25 mV, core alone"
 echo "vcm_start_us = $&start0"
 echo "start-up within 25 mV, core with 10 pF and 2 uA pushed in"

@@ -1,8 +1,8 @@
 hoappg supply power at the nominal code with 1 uA of photocurrent
-.include $ROOT/spice/refs.sp
 .include $ROOT/spice/hoappg.sp
 .param code=13
 .include $ROOT/benches/chain_fixture.sp
+Xroutes xchip.tia_out VCM IN OUT xchip.ib_core 0 hoappg_routes
 Vdd VDD 0 pwl(0 0 20u {vdd})
 Iph IN 0 dc 1u
 

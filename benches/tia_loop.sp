@@ -1,53 +1,38 @@
 TIA loop gain and closed-loop bandwidth at trim codes 0 and 31
 .include $ROOT/spice/garray_tg.sp
+.include $ROOT/benches/front_case.sp
 
-* SUPPLIES AND REFERENCES
+* SUPPLIES
 VDD vdd 0 {vdd}
 VSS vss 0 0
-VREF vref 0 1.07 ; VCM plus the replica Vgs, 1.05 to 1.1 V over the corners
 
-* CODE 0 TIA
-XTIA0 in0 out0 fb0 vref ib0 vdd vss tia
+* FRONT END
+* VCM carries the core's 8.6 pF and 2.7 uA. The ALC's gate is held by 1 F,
+* though not in the supply ramp that the bench starts from.
+.subckt tia_case IN OUT FB GATE VDD VSS
+XF IN OUT FB VCM GATE GATE DRV DRV VDD VSS front_case
+CVCM VCM VSS 8.6p
+IVCM VCM VSS 2.7u
+CHOLD GATE VDD {ramp ? 1p : 1}
+.ends tia_case
+
+* CODE 0
+XF0 in0 out0 fb0 gate0 vdd vss tia_case
 VBREAK0 fb0 out0 dc 0 ac 0
 IINJECT0 0 out0 dc 0 ac 0
 CPD0 in0 vss 10p
 IPD0 in0 vss dc 1u ac 0
-IIB0 ib0 vss 5u
-RIB0 ib0 vss 10meg
-CIB0 ib0 vss 1p
-
-* CODE 0 ALC, ITS GATE HELD
-XALC0 out0 in0 iba0 gate0 gate0 vdd vss alc
-CHOLD0 gate0 vdd 1
-IIBA0 iba0 vss 1u
-
-* CODE 0 G3 ARRAY TO THE FILTER NODE
 XG30 out0 z0 vss vss vss vss vss vdd vdd vdd vdd vdd vdd vss garray_tg
 VZ0 z0 0 1.07
 
-* CODE 31 TIA
-XTIA31 in31 out31 fb31 vref ib31 vdd vss tia
+* CODE 31
+XF31 in31 out31 fb31 gate31 vdd vss tia_case
 VBREAK31 fb31 out31 dc 0 ac 0
 IINJECT31 0 out31 dc 0 ac 0
 CPD31 in31 vss 10p
 IPD31 in31 vss dc 1u ac 0
-IIB31 ib31 vss 5u
-RIB31 ib31 vss 10meg
-CIB31 ib31 vss 1p
-
-* CODE 31 ALC, ITS GATE HELD
-XALC31 out31 in31 iba31 gate31 gate31 vdd vss alc
-CHOLD31 gate31 vdd 1
-IIBA31 iba31 vss 1u
-
-* CODE 31 G3 ARRAY TO THE FILTER NODE
 XG331 out31 z31 vdd vdd vdd vdd vdd vss vss vss vss vss vdd vss garray_tg
 VZ31 z31 0 1.07
-
-* The xhigh_po feedback resistor can pull Newton onto a false operating point, so the
-* loop nodes start at their expected levels.
-.nodeset v(out0)=1.17 v(fb0)=1.17 v(in0)=1.07 v(out31)=1.17 v(fb31)=1.17 v(in31)=1.07
-.nodeset v(gate0)=1.3 v(xalc0.sf)=1.07 v(gate31)=1.3 v(xalc31.sf)=1.07
 
 * Gmin stepping can land the ALC's loop on a false point with its source
 * fully on, IN near 1.7 V and TIA_OUT above VDD (slow_cold), so the

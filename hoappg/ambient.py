@@ -190,10 +190,10 @@ def bench_alc_step(line, code):
     name = f"alc_step_{code}"
     deck = dark.head(f"hoappg ALC step of {TOP_DC_A * 1e6:g} uA, code {code}", code)
     deck += f"Vdd VDD 0 {{vdd}}\nIph IN 0 {source}\n.option method=gear\n.control\n"
-    deck += "save xchip.tia_out xchip.vref xchip.alc_gate\n"
+    deck += f"save xchip.tia_out {chain.VREF} {chain.ALC_GATE}\n"
     deck += f"tran {STEP_MAX_S:g} {stop:g} 0 {STEP_MAX_S:g}\n"
-    deck += f"let error = v(xchip.tia_out) - v(xchip.vref) - {RF_CURRENT_A * rf:.9g}\n"
-    for label, node in (("tia_out", "v(xchip.tia_out)"), ("alc_gate", "v(xchip.alc_gate)")):
+    deck += f"let error = v(xchip.tia_out) - v({chain.VREF}) - {RF_CURRENT_A * rf:.9g}\n"
+    for label, node in (("tia_out", "v(xchip.tia_out)"), ("alc_gate", f"v({chain.ALC_GATE})")):
         deck += f"meas tran {label}_max max {node}\necho \"{label}_max_v = $&{label}_max\"\n"
         deck += f"meas tran {label}_min min {node}\necho \"{label}_min_v = $&{label}_min\"\n"
     deck += f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.txt error\n"

@@ -39,8 +39,14 @@ SHARES_TOLERANCE = 0.02
 # their share, or the injection of the xhigh_po share alone counts too little.
 HIGH_PO_TOLERANCE = 0.2
 CORE_PATH = "xchip.xcore."
-ALC_PATH = "xchip.xalc."
+FRONT_PATH = "xchip.xfront."
+ALC_PATH = FRONT_PATH + "xalc."
 ALC_GROUPS = {"alc_source": r"xmsrc|xrsrc", "alc_sink": r"xns\d+|xrs\d+", "alc": r".+"}
+# The front's extraction numbers its devices, so there a device is the ALC's
+# by its nets: one of the ALC's own, or its bias input, and none of another
+# block's.
+ALC_NET_GROUPS = {"alc_source": r"xalc_src", "alc_sink": r"xalc_(ss|rs\d+)", "alc": r"xalc_\w+|ib_alc"}
+BLOCK_NET = re.compile(r"(xtia|xalc|xbias|xbuf)_")
 ARRAY_PARTS = ("g1", "g2", "g3")
 
 
@@ -117,7 +123,7 @@ def bench_noise(line, code):
                 f"the units' high_po pieces give {measured * 1e12:.4g} pA/rtHz in .noise "
                 f"against {expected * 1e12:.4g} from 4kT G")
 
-    for name, share in alc_shares(result.devices).items():
+    for name, share in alc_shares(result.devices, front_nets(line)).items():
         show(f"{name}_pa", share * 1e12)
 
     listed, rest = noise.ranked(result.devices, DEVICE_FLOOR_A)
@@ -141,7 +147,38 @@ def tone_amplitude(line, code):
     return amplitude
 
 
-def alc_shares(devices):
+def alc_groups(instance, front_nets):
+    """The ALC groups that a device of the chain's noise belongs to.
+
+    front_nets maps each device of the front's extraction to its nets, or is
+    None when the front comes from its schematic.
+    """
+    if instance.startswith(ALC_PATH):
+        device = instance[len(ALC_PATH):].split(".")[0]
+        return [name for name, pattern in ALC_GROUPS.items() if re.fullmatch(pattern, device)]
+    device = instance[len(FRONT_PATH):]
+    if front_nets is None or not instance.startswith(FRONT_PATH) or "." in device:
+        return []
+    if device not in front_nets:
+        raise simulate.SimulationError(f"{instance} is no device of the front's netlist")
+    nets = front_nets[device]
+    if {match.group(1) for match in map(BLOCK_NET.match, nets) if match} - {"xalc"}:
+        return []
+    return [name for name, pattern in ALC_NET_GROUPS.items()
+            if any(re.fullmatch(pattern, net) for net in nets)]
+
+
+def front_nets(line):
+    """Nets of each device of the front's extraction, or None for its schematic."""
+    scopes = units.parse([line.netlist, *(simulate.ROOT / path for path in line.fixtures)])
+    front = scopes.get("front")
+    if front is None:
+        raise simulate.SimulationError("the run's netlist has no front")
+    devices = {device.name.lower(): device.nodes for device in front.devices}
+    return None if "xalc" in devices else devices
+
+
+def alc_shares(devices, nets=None):
     """The ALC's source, its standing sink and the whole ALC, each added in power.
 
     The source is its device and degeneration resistor, the sink its devices
@@ -149,12 +186,8 @@ def alc_shares(devices):
     """
     groups = {name: [] for name in ALC_GROUPS}
     for instance, share in devices.items():
-        if not instance.startswith(ALC_PATH):
-            continue
-        device = instance[len(ALC_PATH):].split(".")[0]
-        for name, pattern in ALC_GROUPS.items():
-            if re.fullmatch(pattern, device):
-                groups[name].append(share)
+        for name in alc_groups(instance, nets):
+            groups[name].append(share)
     empty = [name for name, shares in groups.items() if not shares]
     if empty:
         raise simulate.SimulationError(f"no noise from the ALC's {', '.join(empty)} in .noise")
@@ -168,7 +201,7 @@ def bench_noise_top(line, code):
     show("photo_dc_ua", 1e6 * other.photo_dc)
     result = other.noise_at(code, share.mean)
     show("in_noise_pa", result.total * 1e12)
-    for name, value in alc_shares(result.devices).items():
+    for name, value in alc_shares(result.devices, front_nets(line)).items():
         show(f"{name}_pa", value * 1e12)
 
 

@@ -9,7 +9,11 @@ from typing import NamedTuple
 from . import acdata, biquad, noise, simulate, spectrum, trim
 
 ROOT = simulate.ROOT
-PARENTS = ["spice/refs.sp", "spice/hoappg.sp"]
+# The macro above its drawn blocks, with the estimated loads of its routes.
+# A run of the whole macro's extraction has both in its netlist already.
+PARENT = "spice/hoappg.sp"
+ROUTES = "Xroutes xchip.tia_out VCM IN OUT xchip.ib_core 0 hoappg_routes"
+MACRO = re.compile(r"^\.subckt\s+hoappg\s", re.IGNORECASE | re.MULTILINE)
 FIXTURE = ROOT / "benches" / "chain_fixture.sp"
 
 AC_POINTS_PER_DECADE = 100
@@ -34,6 +38,7 @@ START_FINE_STEP_S = 80e-9
 START_WINDOW_V = (-0.5, 2.5)
 VCM_TOLERANCE = 0.025
 ALC_GATE = "xchip.alc_gate"
+VREF = "xchip.xfront.vref"
 # Open at the operating point, and a short to VDD at any frequency of an AC run
 ALC_HOLD_F = 1.0
 
@@ -90,9 +95,16 @@ Vprobe_g3_b probe_g3_b 0 {PROBE_TOP}
 """
 
 
+def macro_drawn(netlist_path):
+    """Whether the run's netlist holds the whole macro's extraction."""
+    return MACRO.search(Path(netlist_path).read_text(errors="replace")) is not None
+
+
 def _head(title, header_path, netlist_path, code, start=None, fixtures=()):
     lines = [f"* {title}", f".include {header_path}", f".include {netlist_path}"]
-    lines += [f".include {ROOT / path}" for path in (*fixtures, *PARENTS)]
+    lines += [f".include {ROOT / path}" for path in fixtures]
+    if not macro_drawn(netlist_path):
+        lines += [f".include {ROOT / PARENT}", ROUTES]
     lines += [f".param code={code}", f".include {FIXTURE}"]
     if start is not None:
         lines.append(f".include {start}")
@@ -123,6 +135,12 @@ def read_last_voltages(path):
     last = [float(number) for number in numbers[-count:]]
     return {name: value for (name, kind), value in zip(names, last)
             if kind == "voltage" and "#" not in name and name != "time"}
+
+
+def write_nodesets(voltages, path):
+    """A .nodeset file of node voltages, such as a supply ramp's end state."""
+    lines = [f".nodeset v({node})={level:.6g}" for node, level in sorted(voltages.items())]
+    Path(path).write_text("* state after a supply ramp, written by hoappg\n" + "\n".join(lines) + "\n")
 
 
 def sweep_points(per_decade):
@@ -171,7 +189,7 @@ def read_input_noise(path, points):
 
 def operating_point_lines(suffix=""):
     lines = "op\nlet vcm_op = v(VCM)\nlet out_op = v(OUT)\nlet tia_out_op = v(xchip.tia_out)\n"
-    lines += f"let vref_op = v(xchip.vref)\nlet alc_gate_op = v({ALC_GATE})\n"
+    lines += f"let vref_op = v({VREF})\nlet alc_gate_op = v({ALC_GATE})\n"
     lines += (f'echo "vcm_v{suffix} = $&vcm_op"\necho "out_v{suffix} = $&out_op"\n'
               f'echo "tia_out_v{suffix} = $&tia_out_op"\n'
               f'echo "vref_v{suffix} = $&vref_op"\necho "alc_gate_v{suffix} = $&alc_gate_op"\n')
@@ -262,9 +280,8 @@ echo "run_done = 1"
             print(f"{name}: the ramp at a {step:g} s step ends with {wild}", file=sys.stderr)
         else:
             raise simulate.SimulationError(f"{name}: the supply ramp ends outside {low} to {high} V")
-        lines = [f".nodeset v({node})={level:.6g}" for node, level in sorted(voltages.items())]
         path = self.folder / f"{name}.spice"
-        path.write_text("* state after the supply ramp, written by hoappg.chain\n" + "\n".join(lines) + "\n")
+        write_nodesets(voltages, path)
         self._starts[key] = path
         return path
 

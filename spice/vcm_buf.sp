@@ -18,7 +18,7 @@
 * cascoded and its shunt XM2 driven through an lvt level shift, so that XM1
 * keeps 0.3 V across it and XM2 can sit in moderate inversion. DRV and SNS
 * are the follower loop, broken here at the level shift's gate and joined
-* in refs.
+* in hoappg.
 
 * MIRROR FROM THE BIAS BLOCK, 5 UA IN
 XP0 IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=16 nf=20 AD=11.6 AS=11.6 PD=80.6 PS=80.6 ; 20 units

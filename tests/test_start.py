@@ -70,10 +70,39 @@ class RecordedRuns:
         self.addCleanup(folder.cleanup)
         self.folder = Path(folder.name)
         self.decks = []
+        (self.folder / "cells.spice").write_text(".subckt front IN OUT\n.ends front\n")
 
     def fake_run(self, deck, folder, name, osdi=()):
         self.decks.append((name, deck))
         return {"run_done": 1}
+
+
+class MacroLevel(RecordedRuns, unittest.TestCase):
+    """The decks take hoappg and its route loads from spice/hoappg.sp unless
+    the run's netlist holds the whole macro's extraction."""
+
+    def ramp_deck(self):
+        line = chain.Chain((CASES / "sample_header.spice").read_text(), self.folder / "cells.spice", self.folder)
+        with mock.patch.object(simulate, "run", self.fake_run), \
+                mock.patch.object(chain, "read_last_voltages", return_value={"vcm": 0.5}):
+            line.start()
+        return self.decks[0][1]
+
+    def test_blocks_take_the_macro_from_its_schematic(self):
+        deck = self.ramp_deck()
+        self.assertIn("spice/hoappg.sp", deck)
+        self.assertIn(chain.ROUTES, deck)
+
+    def test_drawn_macro_takes_neither(self):
+        (self.folder / "cells.spice").write_text("* hoappg, extracted\n.SUBCKT hoappg VDD VSS IN\n.ends hoappg\n")
+        deck = self.ramp_deck()
+        self.assertNotIn("spice/hoappg.sp", deck)
+        self.assertNotIn("hoappg_routes", deck)
+
+    def test_missing_netlist_fails(self):
+        (self.folder / "cells.spice").unlink()
+        with self.assertRaises(OSError):
+            self.ramp_deck()
 
 
 class StartRamp(RecordedRuns, unittest.TestCase):
@@ -138,6 +167,7 @@ class SharedRun(unittest.TestCase):
         self.folder = Path(folder.name)
         self.decks = []
         self.bad_code = None
+        (self.folder / "cells.spice").write_text(".subckt front IN OUT\n.ends front\n")
 
     def fake_run(self, deck, folder, name, osdi=()):
         self.decks.append((name, deck))
