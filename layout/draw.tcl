@@ -279,3 +279,75 @@ proc trunk {net track args} {
     rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$track - 0.25}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$track + 0.25}]
 }
+
+# BLOCKS
+# A drawn cell placed in a cell above it, and its pins there.
+proc block_pin {cell name} {
+    load $cell
+    select clear
+    findlabel $name
+    set result {}
+    foreach value [box values] {
+        lappend result [expr {$value * 0.005}]
+    }
+    return $result
+}
+
+proc block_box {cell} {
+    load $cell
+    select top cell
+    set result {}
+    foreach value [box values] {
+        lappend result [expr {$value * 0.005}]
+    }
+    return $result
+}
+
+# Pins and bounding boxes are read from each block before the top cell
+# exists, because Magic's findlabel no longer moves the box once the block is
+# placed.
+proc block_pins {cell names} {
+    set pins [dict create cell $cell box [block_box $cell]]
+    foreach name $names {
+        dict set pins $name [block_pin $cell $name]
+    }
+    return $pins
+}
+
+# Places a cell with its bounding box's lower-left corner at (x, y), mirrored
+# east-west when flip is 1, and returns what placed_pin needs.
+proc place_block {pins name x y flip} {
+    lassign [dict get $pins box] x0 y0 x1 y1
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell [dict get $pins cell] child ll
+    identify $name
+    if {$flip} {
+        select cell $name
+        sideways
+    }
+    select clear
+    return [list $x $y $x0 $y0 $x1 $flip $pins]
+}
+
+proc placed_pin {name map} {
+    lassign $map x y x0 y0 x1 flip pins
+    lassign [dict get $pins $name] px0 py0 px1 py1
+    if {$flip} {
+        return [list [expr {$x + $x1 - $px1}] [expr {$y + $py0 - $y0}] \
+            [expr {$x + $x1 - $px0}] [expr {$y + $py1 - $y0}]]
+    }
+    return [list [expr {$x + $px0 - $x0}] [expr {$y + $py0 - $y0}] \
+        [expr {$x + $px1 - $x0}] [expr {$y + $py1 - $y0}]]
+}
+
+# Metal4 from a pin to a vertical metal5 track or strap, with the via there.
+proc top_stub {pin track width} {
+    lassign $pin x0 y0 x1 y1
+    rect m4 [expr {min($x0, $track)}] $y0 [expr {max($x1, $track + $width)}] $y1
+    vias m4 m5 $track $y0 [expr {$track + $width}] $y1
+    return [list $y0 $y1]
+}
+
+proc top_track {x width spans} {
+    rect m5 $x [tcl::mathfunc::min {*}$spans] [expr {$x + $width}] [tcl::mathfunc::max {*}$spans]
+}
