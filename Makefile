@@ -11,7 +11,7 @@ CROSSING_CORNERS := ss_rc_low_cold,ss_rc_low_hot,ff_rc_high_hot,slow_cold
 FIGURE_LINE := '^[[:space:]]*[A-Za-z_][A-Za-z0-9_]*[[:space:]]*=[[:space:]]*[-+0-9.eE]+([[:space:]]|$$)'
 comma := ,
 
-.PHONY: all chain test check crossings layout layout-plot model trim-map yield f0-temperature plots dc-range
+.PHONY: all chain test check crossings layout layout-plot views model trim-map yield f0-temperature plots dc-range
 
 all: chain
 
@@ -20,10 +20,10 @@ chain:
 		signoff sim signoff/hoappg.toml $$bench --corner tt || exit 1; \
 	done
 
-test: model
+test: model views
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-check: test layout
+check: test
 	@for config in $(CONFIGS); do \
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done
@@ -97,17 +97,37 @@ plots:
 	$(PLOT_PYTHON) -m hoappg.plots $(RECORDS)/plots doc --trim-map doc/trim_map.csv
 
 # LAYOUT
-# Magic writes its cells into the folder it runs in, so it runs in build/layout.
-# The script exits non-zero on any error, and the GDS is written last.
+# Magic writes its cells into the folder it runs in, so each drawn cell is
+# built in a folder of its own under build/layout, where no cell of another
+# script can be reloaded in place of a new one. The macro's script reads the
+# other two GDS files and also writes the macro's LEF abstract. Each script
+# exits non-zero on any error, and its GDS is written last.
+DRAWN := bpcore front hoappg
+
 layout:
 	@rm -rf build/layout && mkdir -p build/layout
-	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bpcore.tcl \
-		</dev/null >magic.log 2>&1 || { tail -20 magic.log; echo "layout: magic failed"; exit 1; }
-	@test -s build/layout/bpcore.gds || { echo "layout: no GDS written"; exit 1; }
-	@echo "layout: build/layout/bpcore.gds"
+	@for cell in $(DRAWN); do \
+		mkdir -p build/layout/$$cell; \
+		(cd build/layout/$$cell && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$$cell.tcl \
+			</dev/null >magic.log 2>&1) || { tail -20 build/layout/$$cell/magic.log; echo "layout: magic failed on $$cell"; exit 1; }; \
+		test -s build/layout/$$cell/$$cell.gds || { echo "layout: no GDS written for $$cell"; exit 1; }; \
+		cp build/layout/$$cell/$$cell.gds build/layout/$$cell.gds; \
+		echo "layout: build/layout/$$cell.gds"; \
+	done
+	@test -s build/layout/hoappg/hoappg.lef || { echo "layout: no LEF written for hoappg"; exit 1; }
+	@cp build/layout/hoappg/hoappg.lef build/layout/hoappg.lef
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/bpcore.gds doc/bpcore_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/hoappg.gds doc/hoappg_layout.png
+
+# VIEWS
+# The macro's LEF abstract comes from its layout (make layout), its Verilog
+# stub from the ports of spice/hoappg.sp.
+views: layout
+	@mkdir -p build/views
+	cp build/layout/hoappg.lef build/views/hoappg.lef
+	$(PYTHON) -m hoappg.views spice/hoappg.sp build/views/hoappg.v
 
 # CROSSINGS
 # Run once before the corners count as closed, never in CI. signoff exits 1

@@ -14,6 +14,7 @@ ROOT = simulate.ROOT
 PARENT = "spice/hoappg.sp"
 ROUTES = "Xroutes xchip.tia_out VCM IN OUT xchip.ib_core 0 hoappg_routes"
 MACRO = re.compile(r"^\.subckt\s+hoappg\s", re.IGNORECASE | re.MULTILINE)
+INNER = re.compile(r"\bxchip\.((?:x\w+\.)+\w+)")
 FIXTURE = ROOT / "benches" / "chain_fixture.sp"
 
 AC_POINTS_PER_DECADE = 100
@@ -98,6 +99,12 @@ Vprobe_g3_b probe_g3_b 0 {PROBE_TOP}
 def macro_drawn(netlist_path):
     """Whether the run's netlist holds the whole macro's extraction."""
     return MACRO.search(Path(netlist_path).read_text(errors="replace")) is not None
+
+
+def flattened(deck):
+    """A chain deck for the macro's flat extraction, whose inner nets are
+    named like xcore_z rather than xcore.z."""
+    return INNER.sub(lambda match: "xchip." + match.group(1).replace(".", "_"), deck)
 
 
 def _head(title, header_path, netlist_path, code, start=None, fixtures=()):
@@ -226,7 +233,12 @@ class Chain:
         self.search_header = self.folder / "search_header.spice"
         self.search_header.write_text(trim.search_header(header))
         self.photo_dc = header_param(header, "photo_dc", PHOTO_DC)
+        self.flat = macro_drawn(netlist)
         self._starts = {}
+
+    def run(self, deck, name):
+        """Run a deck of this chain in its folder, its probes named for its netlist."""
+        return simulate.run(flattened(deck) if self.flat else deck, self.folder, name)
 
     def at_photocurrent(self, current):
         """The same corner and sample with another DC photocurrent, in a subfolder."""
@@ -271,7 +283,7 @@ echo "run_done = 1"
 .endc
 .end
 """
-            simulate.run(deck, self.folder, name)
+            self.run(deck, name)
             voltages = read_last_voltages(self.folder / f"{name}.raw")
             low, high = START_WINDOW_V
             wild = {node: level for node, level in voltages.items() if not low <= level <= high}
@@ -327,7 +339,7 @@ wrdata {name}.txt h
 .endc
 .end
 """
-        figures = simulate.run(deck, self.folder, name)
+        figures = self.run(deck, name)
         points = sweep_points(AC_POINTS_PER_DECADE)
         data = acdata.read_wrdata(self.folder / f"{name}.txt", points, AC_START, AC_STOP)
         tia_data = acdata.read_wrdata(self.folder / f"{name}_tia_out.txt", points, AC_START, AC_STOP) if tia else None
@@ -351,7 +363,7 @@ wrdata {name}.txt h
             deck += f"ac dec {AC_POINTS_PER_DECADE} {AC_START} {AC_STOP}\nlet h = v(OUT) - v(VCM)\n"
             deck += f"wrdata {name}_{code}.txt h\ndestroy all\n"
         deck += 'echo "run_done = 1"\n.endc\n.end\n'
-        figures = simulate.run(deck, self.folder, name)
+        figures = self.run(deck, name)
         points = sweep_points(AC_POINTS_PER_DECADE)
         data = {}
         for code in codes:
@@ -427,7 +439,7 @@ echo "input_noise = $&input_noise"
             deck += f"ac dec {NOISE_POINTS_PER_DECADE} {AC_START} {AC_STOP}\nlet h = v(OUT) - v(VCM)\n"
             deck += f"wrdata {name}_{source.lower()}.txt h\n"
         deck += 'echo "run_done = 1"\n.endc\n.end\n'
-        figures = simulate.run(deck, self.folder, name)
+        figures = self.run(deck, name)
         check_operating_point(figures, name)
         silent = {part: conductance[f"g_{part}"] * (1 if part == "rf" else xhigh_share) for part in BODY_PARTS}
         parts = {part: (conductance[f"g_{part}"], figures[f"z_iinj_{part}"] / figures["z_iph"])
@@ -492,5 +504,5 @@ echo "input_noise = $&input_noise"
             deck += f"meas tran {label}_max max {node}\necho \"{label}_max = $&{label}_max\"\n"
             deck += f"meas tran {label}_min min {node}\necho \"{label}_min = $&{label}_min\"\n"
         deck += "echo \"run_done = 1\"\n.endc\n.end\n"
-        figures = simulate.run(deck, self.folder, name)
+        figures = self.run(deck, name)
         return spectrum.read_wave(self.folder / f"{name}.txt"), figures

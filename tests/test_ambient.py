@@ -143,6 +143,7 @@ class PhotoDcHeader(unittest.TestCase):
     def chain_with(self, header, amperes):
         folder = Path(tempfile.mkdtemp())
         self.addCleanup(shutil.rmtree, folder)
+        (folder / "netlist.spice").write_text(".subckt front IN OUT\n.ends front\n")
         line = chain.Chain(header, folder / "netlist.spice", folder / "run")
         return line.at_photocurrent(amperes)
 

@@ -99,6 +99,11 @@ class MacroLevel(RecordedRuns, unittest.TestCase):
         self.assertNotIn("spice/hoappg.sp", deck)
         self.assertNotIn("hoappg_routes", deck)
 
+    def test_drawn_macro_probes_its_flat_names(self):
+        deck = "let z = v(xchip.xcore.z)\nlet g = v(xchip.alc_gate)\nlet s = v(xchip.xfront.xalc.sf)\n"
+        self.assertEqual(chain.flattened(deck),
+                         "let z = v(xchip.xcore_z)\nlet g = v(xchip.alc_gate)\nlet s = v(xchip.xfront_xalc_sf)\n")
+
     def test_missing_netlist_fails(self):
         (self.folder / "cells.spice").unlink()
         with self.assertRaises(OSError):
