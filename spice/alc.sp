@@ -40,7 +40,10 @@ XRF2 RF1 RF2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=271.3
 XRF3 RF2 RF3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=271.3
 XRF4 RF3 RF4 VSS sky130_fd_pr__res_xhigh_po_0p35 L=271.3
 XRF5 RF4 NF VSS sky130_fd_pr__res_xhigh_po_0p35 L=271.3
-XCNF NF VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 ; 2 pF
+XCNFA NF VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 ; 2 pF in four units
+XCNFB NF VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+XCNFC NF VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+XCNFD NF VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 
 * STANDING SINK AT IN
 * 1.6 uA, so that the source still carries 0.6 uA with no photocurrent and
@@ -89,7 +92,10 @@ XRI1 SEN RI1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=271.3
 XRI2 RI1 RI2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=271.3
 XRI3 RI2 RI3 VSS sky130_fd_pr__res_xhigh_po_0p35 L=271.3
 XRI4 RI3 SF VSS sky130_fd_pr__res_xhigh_po_0p35 L=271.3
-XCSF SF VSS sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7 ; 4 pF
+XCSFA SF VSS sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35 ; 4 pF in four units
+XCSFB SF VSS sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35
+XCSFC SF VSS sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35
+XCSFD SF VSS sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35
 
 * TAIL LINE, 50 NA A UNIT
 XNU1 NU NU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
@@ -130,7 +136,10 @@ XP2H DM2 DM2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.29 AS=0.29 PD=2.58
 XP2I DM2 DM2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XP2J DM2 DM2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XP2O INT DM2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XCI VDD INT sky130_fd_pr__cap_mim_m3_1 W=56.6 L=56.6 ; 6.4 pF, on VDD so that the source starts off
+XCIA VDD INT sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3 ; 6.4 pF in four units, on VDD so that the source starts off
+XCIB VDD INT sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3
+XCIC VDD INT sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3
+XCID VDD INT sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3
 
 * SLEW PATH
 * A second pair of 200 nA whose side currents reach INT only beyond the
