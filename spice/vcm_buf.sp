@@ -111,6 +111,9 @@ XRV4 RV4 RV5 VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
 XRV5 RV5 RV6 VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
 XRV6 RV6 RV7 VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
 XRV7 RV7 VREF VSS sky130_fd_pr__res_xhigh_po_0p35 L=142.4
-XCV VREF VSS sky130_fd_pr__cap_mim_m3_1 W=45 L=45 ; 4 pF, 4.7 kHz with 8.4 Mohm
+XCV0 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5 ; 4 pF, 4.7 kHz with 8.4 Mohm
+XCV1 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XCV2 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XCV3 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
 
 .ends vcm_buf
