@@ -37,6 +37,10 @@ IPD1 in1 vss dc 10u
 .option gminsteps=0
 
 .control
+* Only the vectors read below are kept; the front's copies are large.
+save v(out0) v(int0) v(gate0) i(vbreak0) v(xa0.xf.xfront.vref)
+save v(out1) v(int1) v(gate1) i(vbreak1) v(xa1.xf.xfront.vref)
+
 * OPERATING POINT
 op
 let offset0 = 1e3 * (v(out0) - v(xa0.xf.xfront.vref))

@@ -128,32 +128,13 @@ CRET rret 0 1u
 ISTD rvcm 0 2.7u
 IZ 0 rvcm dc 0 ac 0
 
-* START-UP
-* The supply ramps from zero in 20 us and IREF takes its 5 uA from the
-* start, as in the chain. The DC values serve the operating point of the AC
-* analyses, and the transient runs with uic, so that these copies start
-* unpowered with every node at zero. The core's AC
-* return is left out here, because the core's nodes follow VCM and carry no
-* current through it at these rates. The standing current fades out below
-* 0.1 V, and the port current comes from the same supply, so that neither
-* drives the unpowered VCM below ground.
-VDDR rvddr 0 dc {vdd} pwl(0 0 20u {vdd})
-XRAMP0 rvcmr0 rdr0 rdr0 rvddr front_vcm
-CRAMP0 rvcmr0 0 8.6p
-BRAMP0 rvcmr0 0 I = 2.7u*tanh(v(rvcmr0)/0.05)
-
-VDDR1 rvddr1 0 dc {vdd} pwl(0 0 20u {vdd})
-XRAMP1 rvcmr1 rdr1 rdr1 rvddr1 front_vcm
-CRAMP1 rvcmr1 0 18.6p
-BRAMP1 rvcmr1 0 I = 2.7u*tanh(v(rvcmr1)/0.05) - 2u*v(rvddr1)/{vdd}
-
-VDDR2 rvddr2 0 dc {vdd} pwl(0 0 20u {vdd})
-XRAMP2 rvcmr2 rdr2 rdr2 rvddr2 front_vcm
-CRAMP2 rvcmr2 0 18.6p
-BRAMP2 rvcmr2 0 I = 4.7u*tanh(v(rvcmr2)/0.05)
-
-
 .control
+* Only the vectors read below are kept; the front's copies are large.
+save v(sx) v(sw) v(so) i(vpx) i(vpw) i(vpo) v(rvcm)
+save v(rx0) v(ry0) v(rx1) v(ry1) v(rx2) v(ry2) v(rx3) v(ry3) v(rx4) v(ry4)
+save i(vinj0) i(vinj1) i(vinj2) i(vinj3) i(vinj4)
+save v(xz.xf.xfront.xbuf_v5) v(xz.xf.xfront.xbuf_v3) v(xz.xf.xfront.xbuf_v1) v(xz.xf.xfront.xbuf_rf)
+
 * Two runs per loop, voltage then current injection, in plots ac1 to ac6
 let k = 0
 foreach name x w o
@@ -267,31 +248,5 @@ setplot previous
 let vcm_noise = onoise_spectrum[10]*1e9
 echo "vcm_noise_100khz_nv = $&vcm_noise"
 
-* START-UP, LEVELS AND SUPPLY CURRENT
-tran 2u 3m uic
-meas tran vcmv avg v(rvcmr0) from=2.8m to=3m
-meas tran vrefv avg v(xramp0.xf.xfront.vref) from=2.8m to=3m
-meas tran iddr avg i(vddr) from=2.8m to=3m
-meas tran vcmv1 avg v(rvcmr1) from=2.8m to=3m
-meas tran vcmv2 avg v(rvcmr2) from=2.8m to=3m
-let off0 = abs(v(rvcmr0) - vcmv) - 0.025
-let off1 = abs(v(rvcmr1) - vcmv1) - 0.025
-let off2 = abs(v(rvcmr2) - vcmv2) - 0.025
-meas tran settle0 when off0=0 cross=last
-meas tran settle1 when off1=0 cross=last
-meas tran settle2 when off2=0 cross=last
-let start0 = 1e6*settle0
-let start1 = 1e6*settle1
-let start2 = 1e6*settle2
-let iddr_ua = -iddr*1e6
-echo "vcm_v = $&vcmv"
-echo "vref_v = $&vrefv"
-echo "front_idd_ua = $&iddr_ua"
-echo "start-up within 25 mV, core alone"
-echo "vcm_start_us = $&start0"
-echo "start-up within 25 mV, core with 10 pF and 2 uA pushed in"
-echo "vcm_start_us = $&start1"
-echo "start-up within 25 mV, core with 10 pF and 2 uA pulled out"
-echo "vcm_start_us = $&start2"
 .endc
 .end

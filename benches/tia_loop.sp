@@ -40,6 +40,9 @@ VZ31 z31 0 1.07
 .option gminsteps=0
 
 .control
+* Only the vectors read below are kept; the front's copies are large.
+save v(out0) v(fb0) i(vbreak0) v(out31) v(fb31) i(vbreak31)
+
 * OPERATING POINT
 op
 let outdc0 = v(out0)

@@ -144,6 +144,36 @@ def read_last_voltages(path):
             if kind == "voltage" and "#" not in name and name != "time"}
 
 
+def ramp_lines(step, name):
+    """The control block of a supply ramp that writes its end state to NAME.raw."""
+    return f"""
+.option method=gear
+.control
+tran {step:g} {START_S} {START_S - 2 * step} {step:g} uic
+set filetype=ascii
+write {name}.raw
+echo "run_done = 1"
+.endc
+"""
+
+
+def ramp_state(deck, run, raw):
+    """Node voltages at the end of a supply ramp.
+
+    deck gives the ramp's deck at a step, and run runs it. A ramp that ends
+    outside START_WINDOW_V on any node runs again at the fine step.
+    """
+    low, high = START_WINDOW_V
+    for step in (START_STEP_S, START_FINE_STEP_S):
+        run(deck(step))
+        voltages = read_last_voltages(raw)
+        wild = {node: level for node, level in voltages.items() if not low <= level <= high}
+        if not wild:
+            return voltages
+        print(f"{Path(raw).stem}: the ramp at a {step:g} s step ends with {wild}", file=sys.stderr)
+    raise simulate.SimulationError(f"{Path(raw).stem}: the supply ramp ends outside {low} to {high} V")
+
+
 def write_nodesets(voltages, path):
     """A .nodeset file of node voltages, such as a supply ramp's end state."""
     lines = [f".nodeset v({node})={level:.6g}" for node, level in sorted(voltages.items())]
@@ -258,7 +288,7 @@ class Chain:
         Newton from zero fails on the chain, and gmin stepping can settle on
         a false point, with core nodes beyond the rails, that no supply ramp
         reaches. Every operating point therefore starts from the end of a
-        ramp at the same header, 0.3 ms on. VCM is then still settling
+        ramp at the same header, START_S on. VCM is then still settling
         through its filter, but the state is near enough for Newton to
         converge from it. The code is the middle one; the state moves little
         with it. A search at the corner's own supply and temperature (tt)
@@ -269,29 +299,14 @@ class Chain:
             return self._starts[key]
         header = self.search_header if key == "search" else self.corner_header
         name = f"start_{key}"
-        for step in (START_STEP_S, START_FINE_STEP_S):
-            deck = _head(f"hoappg chain start from a supply ramp, {key} header", header, self.netlist,
-                         START_CODE, fixtures=self.fixtures)
-            deck += f"""Vdd VDD 0 pwl(0 0 20u {{vdd}})
+
+        def deck(step):
+            return _head(f"hoappg chain start from a supply ramp, {key} header", header, self.netlist,
+                         START_CODE, fixtures=self.fixtures) + f"""Vdd VDD 0 pwl(0 0 20u {{vdd}})
 Iph IN 0 dc {self.photo_dc}
-.option method=gear
-.control
-tran {step:g} {START_S} {START_S - 2 * step} {step:g} uic
-set filetype=ascii
-write {name}.raw
-echo "run_done = 1"
-.endc
-.end
+{ramp_lines(step, name)}.end
 """
-            self.run(deck, name)
-            voltages = read_last_voltages(self.folder / f"{name}.raw")
-            low, high = START_WINDOW_V
-            wild = {node: level for node, level in voltages.items() if not low <= level <= high}
-            if not wild:
-                break
-            print(f"{name}: the ramp at a {step:g} s step ends with {wild}", file=sys.stderr)
-        else:
-            raise simulate.SimulationError(f"{name}: the supply ramp ends outside {low} to {high} V")
+        voltages = ramp_state(deck, lambda text: self.run(text, name), self.folder / f"{name}.raw")
         path = self.folder / f"{name}.spice"
         write_nodesets(voltages, path)
         self._starts[key] = path

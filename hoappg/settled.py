@@ -32,15 +32,15 @@ def split(text):
 
 
 def decks(text, header, netlist, nodesets):
-    """The ramp deck and the bench deck, the latter starting from nodesets."""
+    """The ramp deck at a step, and the bench deck starting from nodesets."""
     title, circuit, control = split(text.replace("$ROOT", str(simulate.ROOT)))
     if len(SUPPLY.findall(circuit)) != 1:
         raise simulate.SimulationError("the deck must set its supply once as VDD vdd 0 {vdd}")
     head = f"* {title}\n.include {header}\n.include {netlist}\n"
-    step = chain.START_STEP_S
-    ramp = (head + ".param ramp=1\n" + SUPPLY.sub(lambda match: match.group(1) + RAMP, circuit)
-            + f"\n.option method=gear\n.control\ntran {step:g} {chain.START_S} {chain.START_S - 2 * step} {step:g} uic\n"
-            + "set filetype=ascii\nwrite ramp.raw\necho \"run_done = 1\"\n.endc\n.end\n")
+
+    def ramp(step):
+        return (head + ".param ramp=1\n" + SUPPLY.sub(lambda match: match.group(1) + RAMP, circuit)
+                + chain.ramp_lines(step, "ramp") + ".end\n")
     bench = (head + ".param ramp=0\n" + circuit + f"\n.include {nodesets}\n.control{control}"
              + "echo \"run_done = 1\"\n.endc\n.end\n")
     return ramp, bench
@@ -57,12 +57,7 @@ def main(argv):
     nodesets = folder / "ramp.spice"
     ramp, bench = decks(deck.read_text(), header, netlist, nodesets)
 
-    simulate.run(ramp, folder, "ramp")
-    voltages = chain.read_last_voltages(folder / "ramp.raw")
-    low, high = chain.START_WINDOW_V
-    wild = {node: level for node, level in voltages.items() if not low <= level <= high}
-    if wild:
-        raise simulate.SimulationError(f"the supply ramp ends outside {low} to {high} V: {wild}")
+    voltages = chain.ramp_state(ramp, lambda text: simulate.run(text, folder, "ramp"), folder / "ramp.raw")
     chain.write_nodesets(voltages, nodesets)
 
     name = deck.stem

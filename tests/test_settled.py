@@ -17,7 +17,8 @@ echo "out_v = 1"
 
 class Decks(unittest.TestCase):
     def decks(self, text=DECK):
-        return settled.decks(text, "header.spice", "cells.spice", "ramp.spice")
+        ramp, bench = settled.decks(text, "header.spice", "cells.spice", "ramp.spice")
+        return ramp(2e-6), bench
 
     def test_ramp_deck_ramps_the_supply_and_writes_its_end(self):
         ramp, _ = self.decks()
