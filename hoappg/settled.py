@@ -15,7 +15,9 @@ from pathlib import Path
 from . import chain, simulate
 
 SUPPLY = re.compile(r"(?im)^(VDD\s+vdd\s+0\s+)\{vdd\}\s*$")
-RAMP = "pwl(0 0 20u {vdd})"
+# Over 20 us, as in the chain, the ramp's 2 us steps left a TIA copy latched
+# at -0.7 V at slow_hot; over 100 us it ends where a 0.5 us step does.
+RAMP = "pwl(0 0 100u {vdd})"
 
 
 def split(text):

@@ -22,7 +22,7 @@ class Decks(unittest.TestCase):
 
     def test_ramp_deck_ramps_the_supply_and_writes_its_end(self):
         ramp, _ = self.decks()
-        self.assertIn("VDD vdd 0 pwl(0 0 20u {vdd})", ramp)
+        self.assertIn("VDD vdd 0 pwl(0 0 100u {vdd})", ramp)
         self.assertIn(".param ramp=1", ramp)
         self.assertIn("write ramp.raw", ramp)
         self.assertNotIn("out_v", ramp)
