@@ -92,12 +92,13 @@ IPD IN 0 1u
 * The core is 8.6 pF of lead and bottom-plate capacitance, the G1 and G2
 * returns (60 uS, here 16.7 kohm to an AC ground so that they load only in
 * AC) and 2.7 uA of standing current drawn out of VCM into G2. The port adds
-* up to 10 pF and 2 uA either way.
+* up to 10 pF and 2 uA either way. The return is left out of the supply ramp
+* that the bench starts from, where it would hold VCM down for milliseconds.
 .subckt vcm_case VCM DRV SNS VDD cport=0 iport=0
 XV VCM DRV SNS VDD front_vcm
 CCORE VCM 0 8.6p
 RRET VCM RET 16.7k
-CRET RET 0 1u
+CRET RET 0 {ramp ? 1p : 1u}
 ISTD VCM 0 2.7u
 CPORT VCM 0 {cport+1f} ; 1 fF keeps the case without port load legal
 IPORT 0 VCM {iport}
@@ -124,7 +125,7 @@ IINJ4 0 ry4 dc 0 ac 0
 XZ rvcm rdz rdz vdd front_vcm
 CCORE rvcm 0 8.6p
 RRET rvcm rret 16.7k
-CRET rret 0 1u
+CRET rret 0 {ramp ? 1p : 1u}
 ISTD rvcm 0 2.7u
 IZ 0 rvcm dc 0 ac 0
 
