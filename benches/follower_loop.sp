@@ -92,49 +92,26 @@ IPD IN 0 1u
 * The core is 8.6 pF of lead and bottom-plate capacitance, the G1 and G2
 * returns (60 uS, here 16.7 kohm to an AC ground so that they load only in
 * AC) and 2.7 uA of standing current drawn out of VCM into G2. The port adds
-* up to 10 pF and 2 uA either way. The return is left out of the supply ramp
-* that the bench starts from, where it would hold VCM down for milliseconds.
-.subckt vcm_case VCM DRV SNS VDD cport=0 iport=0
-XV VCM DRV SNS VDD front_vcm
-CCORE VCM 0 8.6p
-RRET VCM RET 16.7k
-CRET RET 0 {ramp ? 1p : 1u}
-ISTD VCM 0 2.7u
-CPORT VCM 0 {cport+1f} ; 1 fF keeps the case without port load legal
-IPORT 0 VCM {iport}
-.ends vcm_case
-
-* Five copies with the loop broken between DRV and SNS
-XOPEN0 rvcm0 rx0 ry0 vdd vcm_case
-XOPEN1 rvcm1 rx1 ry1 vdd vcm_case cport=10p iport=2u
-XOPEN2 rvcm2 rx2 ry2 vdd vcm_case cport=10p iport=-2u
-XOPEN3 rvcm3 rx3 ry3 vdd vcm_case iport=2u
-XOPEN4 rvcm4 rx4 ry4 vdd vcm_case iport=-2u
-VINJ0 ry0 rx0 dc 0 ac 1
-IINJ0 0 ry0 dc 0 ac 0
-VINJ1 ry1 rx1 dc 0 ac 1
-IINJ1 0 ry1 dc 0 ac 0
-VINJ2 ry2 rx2 dc 0 ac 1
-IINJ2 0 ry2 dc 0 ac 0
-VINJ3 ry3 rx3 dc 0 ac 1
-IINJ3 0 ry3 dc 0 ac 0
-VINJ4 ry4 rx4 dc 0 ac 1
-IINJ4 0 ry4 dc 0 ac 0
-
-* The front end as used, with the core load, for the output impedance
-XZ rvcm rdz rdz vdd front_vcm
+* up to 10 pF and 2 uA either way, set case by case with alterparam, so that
+* one copy of the front end serves every case. The return is left out of the
+* supply ramp that the bench starts from, where it would hold VCM down for
+* milliseconds. The loop is broken between DRV and SNS by VINJ, a short at DC.
+.param cport=0 iport=0
+XV rvcm rx ry vdd front_vcm
 CCORE rvcm 0 8.6p
 RRET rvcm rret 16.7k
 CRET rret 0 {ramp ? 1p : 1u}
 ISTD rvcm 0 2.7u
+CPORT rvcm 0 {cport+1f} ; 1 fF keeps the case without port load legal
+IPORT 0 rvcm {iport}
+VINJ ry rx dc 0 ac 0
+IINJ 0 ry dc 0 ac 0
 IZ 0 rvcm dc 0 ac 0
 
 .control
 * Only the vectors read below are kept; the front's copies are large.
-save v(sx) v(sw) v(so) i(vpx) i(vpw) i(vpo) v(rvcm)
-save v(rx0) v(ry0) v(rx1) v(ry1) v(rx2) v(ry2) v(rx3) v(ry3) v(rx4) v(ry4)
-save i(vinj0) i(vinj1) i(vinj2) i(vinj3) i(vinj4)
-save v(xz.xf.xfront.xbuf_v5) v(xz.xf.xfront.xbuf_v3) v(xz.xf.xfront.xbuf_v1) v(xz.xf.xfront.xbuf_rf)
+save v(sx) v(sw) v(so) i(vpx) i(vpw) i(vpo) v(rvcm) v(rx) v(ry) i(vinj)
+save v(xv.xf.xfront.xbuf_v5) v(xv.xf.xfront.xbuf_v3) v(xv.xf.xfront.xbuf_v1) v(xv.xf.xfront.xbuf_rf)
 
 * Two runs per loop, voltage then current injection, in plots ac1 to ac6
 let k = 0
@@ -181,9 +158,9 @@ end
 * VCM LEVEL LAW
 * VCM is the sum of three steps, each an nfet_01v8 Vgs up and one Vgs down.
 op
-let implant = v(xz.xf.xfront.xbuf_v5) - v(xz.xf.xfront.xbuf_v3)
-let ptat = v(xz.xf.xfront.xbuf_v3) - v(xz.xf.xfront.xbuf_v1)
-let follower = v(xz.xf.xfront.xbuf_v1) - v(xz.xf.xfront.xbuf_rf) + v(rvcm)
+let implant = v(xv.xf.xfront.xbuf_v5) - v(xv.xf.xfront.xbuf_v3)
+let ptat = v(xv.xf.xfront.xbuf_v3) - v(xv.xf.xfront.xbuf_v1)
+let follower = v(xv.xf.xfront.xbuf_v1) - v(xv.xf.xfront.xbuf_rf) + v(rvcm)
 echo "vcm_step_implant_v = $&implant"
 echo "vcm_step_ptat_v = $&ptat"
 echo "vcm_step_follower_v = $&follower"
@@ -192,17 +169,32 @@ echo "vcm_step_follower_v = $&follower"
 * Tian double injection: Tv = -v(x)/v(y) with the voltage probe,
 * Ti = i(x side)/i(y side) with the current probe. Each case prints its own
 * margin.
-ac dec 40 1e3 1e9
-set vplot = $curplot
 foreach case 0 1 2 3 4
-  let tv{$case} = -v(rx{$case})/v(ry{$case})
-  alter @vinj{$case}[acmag] = 0
-  alter @iinj{$case}[acmag] = 1
-end
-ac dec 40 1e3 1e9
-foreach case 0 1 2 3 4
-  let ti = i(vinj{$case})/(1 - i(vinj{$case}))
-  let tv = {$vplot}.tv{$case}
+  if $case = 1
+    alterparam cport=10e-12
+    alterparam iport=2e-6
+  end
+  if $case = 2
+    alterparam iport=-2e-6
+  end
+  if $case = 3
+    alterparam cport=0
+    alterparam iport=2e-6
+  end
+  if $case = 4
+    alterparam iport=-2e-6
+  end
+  reset
+  alter @vinj[acmag] = 1
+  ac dec 40 1e3 1e9
+  let tv = -v(rx)/v(ry)
+  set vplot = $curplot
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 40 1e3 1e9
+  alter @iinj[acmag] = 0
+  let ti = i(vinj)/(1 - i(vinj))
+  let tv = {$vplot}.tv
   let tl = (tv*ti - 1)/(tv + ti + 2)
   let tldb = db(tl)
   let tlph = 180/pi*cph(tl)
@@ -228,8 +220,9 @@ foreach case 0 1 2 3 4
   echo "vcm_loop_dc_db = $&dcv"
   echo "vcm_ugf_hz = $&fuv"
   echo "pm_deg = $&pmv"
-  alter @iinj{$case}[acmag] = 0
 end
+alterparam iport=0
+reset
 
 * OUTPUT IMPEDANCE
 alter @iz[acmag] = 1
