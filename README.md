@@ -164,32 +164,37 @@ VDD, so the source starts off from a supply ramp.
 
 ## Layout
 
-The core, bpcore (the MCFOA, C1, C2, the lead capacitors, the four trim
-arrays with their switches and the trim inverters), is one cell drawn by
-layout/bpcore.tcl from the kit's Magic device generators. `make layout`
-writes build/layout/bpcore.gds, which is not committed; `make layout-plot`
-draws the picture below from it. The TIA, the ALC, the references and the
-bias are not drawn.
+The macro is drawn in three cells, each by one short Magic script from the
+kit's device generators: bpcore (the MCFOA, C1, C2, the lead capacitors,
+the four trim arrays with their switches and inverters) by
+layout/bpcore.tcl, front (the TIA with Rf and Cf, the ALC with its
+integrator capacitor, the bias mirrors and the references) by
+layout/front.tcl, and the macro, hoappg, by layout/hoappg.tcl, which places
+front south of bpcore, joins them and the front's three loops in a channel
+of metal4 tracks with metal5 risers, and pins the macro. layout/draw.tcl
+holds the drawing helpers that the three scripts share. `make layout`
+writes build/layout/bpcore.gds, front.gds, hoappg.gds and the macro's LEF
+abstract, none of which is committed; `make views` adds the Verilog stub
+under build/views; `make layout-plot` draws the pictures below.
+
+![hoappg, drawn by layout/hoappg.tcl: bpcore north, front south](doc/hoappg_layout.png)
 
 ![bpcore, drawn by layout/bpcore.tcl](doc/bpcore_layout.png)
 
 | Block (west to east) | Size | Matching |
 |---|---|---|
-| trim block | 378 x 180 um | 96 units of G1, G2A, G2B and G3 interleaved common-centroid in one horizontal row, a dummy line at each end; each unit a res_xhigh_po_0p35 finger in series with a res_high_po_0p35 finger, the two pieces in two generated cells side by side; every second unit of a string turned, so that its joints stay at one end of the row; switches and inverters south-west of the row |
-| capacitor array | 259 x 265 um, over the east 259 um of the resistor row | 81 MIM units of 24.65 um (50 on Y, 25 on Z, 4 on X, 2 on W) in a 9 x 9 common-centroid map, a ring of dummies, Y and Z on the top plates, the VCM bottom plate joined to a metal3 sheet that shields the whole row |
-| MCFOA | 250 x 278 um | each shunt interdigitated with its copy, and the Y mirror pair, as dummy, A, B, B, A, dummy; the five body-on-source devices in isolated p-wells in one deep n-well |
+| trim block (bpcore) | 378 x 180 um | 96 units of G1, G2A, G2B and G3 interleaved common-centroid in one horizontal row, a dummy line at each end; each unit a res_xhigh_po_0p35 finger in series with a res_high_po_0p35 finger, the two pieces in two generated cells side by side; every second unit of a string turned, so that its joints stay at one end of the row; switches and inverters south-west of the row |
+| capacitor array (bpcore) | 259 x 265 um, over the east 259 um of the resistor row | 81 MIM units of 24.65 um (50 on Y, 25 on Z, 4 on X, 2 on W) in a 9 x 9 common-centroid map, a ring of dummies, Y and Z on the top plates, the VCM bottom plate joined to a metal3 sheet that shields the whole row |
+| MCFOA (bpcore) | 250 x 278 um | each shunt interdigitated with its copy, and the Y mirror pair, as dummy, A, B, B, A, dummy; the five body-on-source devices in isolated p-wells in one deep n-well |
+| tia (front) | 169.5 x 38.0 um | input pair in four 7.5 um units each, D A B B A A B B A D; the mirror rows interdigitated with dummies at the ends; Rf vertical at the east edge, Cf beside it |
+| alc (front) | 178.8 x 137.2 um | the copy of Rf at the west edge, 4 um from Rf across the boundary; both pairs A B B A with dummies; diode, standing sink and replica sink units interleaved in one row and their 75 kohm units in one resistor row with dummies, so that every centroid is the row's centre; MIM units of 15.8 to 28.3 um over the poly resistors |
+| bias (front) | 125.7 x 35.0 um | the mirror devices in one row, D M0 M1 M2 M3 M6 M4 M3 M2 M1 M0 D, the copies of XM0 to XM3 sharing one centroid; the cascodes in a row with dummies |
+| vcm_buf (front) | 276.2 x 121.0 um | the PMOS mirror of 90 units on one gate line, symmetric about its middle row; every device whose body is not VSS in its own isolated p-well in one deep n-well, the VREF replica among them, 7 um from the north edge under the core's MCFOA |
 
-`signoff run signoff/bpcore.toml -j 2` on commit 8537104 (outside CI, with the ALC among the TIA's fixtures) gives:
+Each cell has its own configuration of kind analog with one locked row on
+that cell alone. FIGURES_LAYOUT
 
-| Figure | Value |
-|---|---|
-| Area (bpcore.area_um2) | 196,406 um2 (674.5 x 291.2 um), against 198,830 um2 with single res_xhigh_po units and 75,000 um2 in the plan |
-| DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS, netgen | 307 devices and 11 ports match |
-| Core Q at code 13, before trim, extraction (core_q) | 1.006 at tt, 0.962 at slow_cold to 1.058 at fast, against 0.88 to 1.12 |
-| Planted layout fault (one Y unit of the array moved to Z) | caught by LVS |
-
-## Using the repository
+## Using the repository## Using the repository
 
 The project needs ngspice 45, Magic 8.3, OpenVAF, the SKY130 kit under
 `$PDK_ROOT`, Python 3.11 or newer, and `signoff`, the project's sign-off
@@ -202,10 +207,11 @@ listed in `signoff/pending` with their reasons and best figures.
 | Command | What it does |
 |---|---|
 | `make` | simulates the chain at the typical corner and prints its figures |
-| `make test` | compiles the model and runs the tests of the trim, measurement and model code |
+| `make test` | compiles the model, builds the views and runs the tests of the trim, measurement, model and view code |
 | `make model` | compiles model/hoappg_channel.va with OpenVAF into build/model |
-| `make layout` | draws the core from layout/bpcore.tcl into build/layout/bpcore.gds |
-| `make layout-plot` | draws the layout again and redraws doc/bpcore_layout.png from it |
+| `make layout` | draws bpcore, front and the macro from their scripts into build/layout, with the macro's LEF abstract |
+| `make views` | the layout, then the macro's LEF abstract and Verilog stub under build/views |
+| `make layout-plot` | draws the layout again and redraws doc/bpcore_layout.png and doc/hoappg_layout.png from it |
 | `make check` | the tests, the layout, then `signoff run` on every configuration in signoff/ (this is what CI runs) |
 | `make crossings` | runs the short benches once at the crossings of process against the passives, outside CI, and writes every run's figures to build/crossings.log |
 | `make trim-map` | fits the model at the four corners, runs its 32-code trim map beside the transistors', and writes doc/trim_map.md and doc/trim_map.csv |
@@ -217,12 +223,12 @@ listed in `signoff/pending` with their reasons and best figures.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file, hand-written; hoappg.sp is the top cell |
-| layout/ | the Magic script that draws the core, and the script of its plot |
+| spice/ | one block a file, hand-written; front.sp is the front end's cell and hoappg.sp the macro, with the estimated loads of its routes for runs of the blocks' extractions |
+| layout/ | the Magic scripts that draw bpcore, front and the macro, their shared helpers, and the script of the plots |
 | model/ | the Verilog-A model of the channel |
 | benches/ | ngspice testbenches and the chain fixture |
 | hoappg/ | trim procedure, measurement code, the model's fit and records, and the plots (Python) |
 | tests/ | tests of that code; tests/cases holds their inputs, tests/faults the planted faults |
-| signoff/ | sign-off configurations (hoappg.toml for the chain, bpcore.toml for the drawn core), locked limits and the pending list |
+| signoff/ | sign-off configurations (hoappg.toml for the chain, bpcore.toml, front.toml and macro.toml for the drawn cells), locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, which reuses the benches of signoff/hoappg.toml |
 | doc/ | the datasheet and its curves, design review, design notes, and the records of the crossings, trim map, yield, f0 over temperature and DC range |

@@ -46,14 +46,20 @@ of the filter loop.
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V |
-| IN | analog input | photodiode cathode, held at VREF (about 1.05 V); anode on VSS; the ALC supplies its DC from 0 to 10 uA and leaves 1 uA in Rf |
-| OUT | analog output | band-pass output, read against VCM, for 2 pF |
-| VCM | analog output | filter reference, 0.53 V at 0 C, 0.55 V at 27 C, 0.58 V at 70 C; the next stage may add up to 10 pF and push or pull up to 2 uA |
-| IREF | analog input | 5 uA bias current into the macro |
-| TRIM[4:0] | digital input | static trim code, 1.8 V CMOS; 13 is nominal |
+Every pin is a metal4 rectangle on the macro's edge, in the macro's own
+coordinates (756.1 x 538.0 um, origin at the lower-left corner). The LEF
+abstract (`make views`) gives the same rectangles with the rest of every
+layer as obstruction.
+
+| Pin | Direction | Layer, side | Position (um) | Function |
+|---|---|---|---|---|
+| VDD | supply | metal4, west | y 528.0 to 532.0 | 1.62 to 1.98 V; the core's north bus |
+| VSS | supply | metal4, west | y 534.0 to 538.0, north-west corner | ground; the core's north bus |
+| IN | analog input | metal4, west | y 202.2 to 204.2 | photodiode cathode, held at VREF (about 1.05 V); anode on VSS; the ALC supplies its DC from 0 to 10 uA and leaves 1 uA in Rf |
+| IREF | analog input | metal4, west | y 205.8 to 207.8 | 5 uA bias current into the macro |
+| VCM | analog output | metal4, west | y 220.2 to 222.2 | filter reference, 0.53 V at 0 C, 0.55 V at 27 C, 0.58 V at 70 C; the next stage may add up to 10 pF and push or pull up to 2 uA |
+| TRIM0 to TRIM4 | digital input | metal4, west | y 227.4 to 243.8, 3.6 um pitch, TRIM0 lowest | static trim code, 1.8 V CMOS; 13 is nominal |
+| OUT | analog output | metal4, east | y 292.2 to 295.2 | band-pass output, read against VCM, for 2 pF |
 
 ## Operating conditions
 

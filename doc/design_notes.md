@@ -781,3 +781,58 @@ extracted core, after trim, unless said otherwise.
   settles in 0.20 to 0.48 ms (0.22 to 0.38 before) and TIA_OUT after the
   supply ramp in 365 to 614 us (364 to 589), while every other row of
   signoff/hoappg.toml moved by under 0.75 %.
+
+## Front end and macro drawn
+
+The TIA, the ALC, the bias block and the references are one drawn cell,
+front (spice/front.sp), by layout/front.tcl: four block cells stand on one
+south edge, west to east tia, alc, bias and vcm_buf, each with its pins on
+metal4 along its north edge, under a channel of metal4 tracks joined to the
+pins by metal5 risers. The front's three loops (the TIA at FB, the ALC
+between INT and GATE, the VCM follower between DRV and SNS) are broken at
+its ports and joined in hoappg, so the loop benches open them on the
+extraction. layout/hoappg.tcl places front south of bpcore, runs the joins,
+TIA_OUT, VCM, IB_CORE and the pins' nets in a second channel, carries the
+supplies straight up to the core's west straps, and pins the macro on
+metal4 at its west and east edges. Every figure below names its run.
+
+- The estimated wire loads left the block files. The routes between the
+  blocks keep theirs in spice/hoappg.sp as a subcircuit of their own,
+  hoappg_routes, which the chain adds beside the macro; the drawn macro
+  cannot carry ideal capacitors, which LVS refuses, and the macro's own
+  configuration leaves the subcircuit out.
+- The kit's MIM generator stops at 30 um a side, so the ALC's three
+  capacitors and VREF's are four square units each of the same total area
+  (spice/alc.sp and spice/vcm_buf.sp changed with them). The perimeter term
+  adds 0.7 to 1.2 % at tt. The MIM top-plate contacts cover a fifth of each
+  unit, as in the core, because with the generator's full contact Magic
+  extracted about 430 fF more on INT.
+- XN4 of vcm_buf has its body on NS, so it sits in an isolated p-well with
+  the other body-on-source devices.
+- The split MIM units of VREF each have their own drop; a metal4 bar across
+  their top plates shorted VREF to VSS through the bottom-plate contacts at
+  the generator cells' sides.
+- The loop benches cannot start from nodesets typed into the deck: with the
+  references and the bias in the same extraction, Newton from them found
+  TIA_OUT at -0.94 V at slow_cold (tia_loop). They now run through
+  hoappg.settled, which first ramps the deck's own supply and then runs the
+  deck from the ramp's end state, as the chain does. Over the chain's 20 us
+  the ramp's 2 us steps left one TIA copy latched at -0.7 V at slow_hot
+  (front.toml); over 100 us it ends where a 0.5 us step does. Elements that
+  only make sense in AC (the ALC's 1 F hold, the VCM loop's 1 uF return)
+  are 1 pF in the ramp, or VCM sat at 0.25 V at the ramp's end and the
+  operating point took several minutes.
+- Six copies of the extracted front end in the follower bench (five VCM
+  loop cases and the output impedance) made one operating point take 50 s,
+  most of it in loading the devices; the cases now run one after another on
+  one copy by alterparam, and the bench takes about a minute a corner. The
+  VCM start-up copies left that bench; the tone bench holds VCM's start-up
+  on the chain.
+- The two planted faults that edited schematics (Cf sized at half density,
+  the ALC's pair swapped) no longer reach the benches once the front is
+  simulated from its extraction. The ALC's swap is now a slip in the layout
+  script. A 31.4 um Cf has no room in the TIA cell, so the TIA's fault is
+  now Cc's top plate dropped onto OUT, which tia_pm catches at 1.3 to 7.9
+  deg (tt and slow_cold, signoff sim on the patched layout). The front's
+  own configuration plants the east dummy of the input pair wired in as an
+  XMN1 unit, which LVS refuses.
