@@ -551,23 +551,61 @@ proc alc_res {gen name x y l nx} {
     set ::geo($name) [list [expr {$x + $hw}] [expr {$y + $hh}] $hw $hh $l $nx]
 }
 
-# Top end of a finger led north on m1 to an m2 point at y
-proc alc_lead {pt name f y} {
-    lassign [res_end $name $f 1] x y0
-    rect m1 [expr {$x - 0.125}] $y0 [expr {$x + 0.125}] $y
-    via_at m1 m2 $x $y 0.5
-    set ::pt($pt) [list m2 $x $x $y]
+# Fingers turned to run east-west, rows counted from the south. The cell is
+# placed by the centre of its bounding box, which is the centre of the array.
+proc alc_hres {gen name x y l nx} {
+    set hw [expr {$l / 2.0 + 2.645}]
+    set hh [expr {($nx - 1) * 0.415 + 0.74}]
+    set cx [expr {$x + $hw}]
+    set cy [expr {$y + $hh}]
+    device sky130_fd_pr__$gen $name 0 0 l $l nx $nx
+    select cell $name
+    clockwise 90
+    select cell $name
+    set b [box values]
+    move e [expr {round($cx * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]i
+    move n [expr {round($cy * 200) - ([lindex $b 1] + [lindex $b 3]) / 2}]i
+    select clear
+    edit
+    set ::geo($name) [list $cx $cy $hw $hh $l $nx]
 }
 
-# Top ends of two fingers joined on m2 at y
-proc alc_join {name f0 f1 y} {
-    foreach f [list $f0 $f1] {
-        alc_lead join $name $f $y
-    }
-    set x0 [lindex [res_end $name $f0 1] 0]
-    set x1 [lindex [res_end $name $f1 1] 0]
-    rect m2 [expr {min($x0, $x1) - 0.25}] [expr {$y - 0.25}] [expr {max($x0, $x1) + 0.25}] [expr {$y + 0.25}]
-    return [expr {($x0 + $x1) / 2.0}]
+# West (side -1) or east end contact of a row
+proc alc_hend {name row side} {
+    lassign $::geo($name) cx cy hw hh l nx
+    list [expr {$cx + $side * ($l / 2.0 + 1.0)}] [expr {$cy + ($row - ($nx - 1) / 2.0) * 0.83}]
+}
+
+# Ends of a row and the row north of it joined on m1
+proc alc_hlink {name row side} {
+    lassign [alc_hend $name $row $side] x y
+    rect m1 [expr {$x - 0.25}] [expr {$y - 0.125}] [expr {$x + 0.25}] [expr {$y + 0.955}]
+}
+
+# End of a row led out along the row on m1 to an m2 via at x
+proc alc_hout {name row side x} {
+    lassign [alc_hend $name $row $side] x0 y
+    rect m1 [expr {min($x0, $x) - 0.125}] [expr {$y - 0.125}] [expr {max($x0, $x) + 0.125}] [expr {$y + 0.125}]
+    via_at m1 m2 $x $y 0.5
+    return $y
+}
+
+# End of a row tied to the guard ring beyond it
+proc alc_htie {name row side} {
+    lassign $::geo($name) cx cy hw
+    lassign [alc_hend $name $row $side] x0 y
+    set xr [expr {$cx + $side * $hw}]
+    rect m1 [expr {min($x0, $xr) - 0.125}] [expr {$y - 0.125}] [expr {max($x0, $xr) + 0.125}] [expr {$y + 0.125}]
+    via_at li m1 $xr $y 0.5
+}
+
+# m2 path from a via at (x0, y0) north to yh, across to x1 and north to y,
+# ending at point pt
+proc alc_hlead {pt x0 y0 yh x1 y} {
+    rect m2 [expr {$x0 - 0.25}] $y0 [expr {$x0 + 0.25}] [expr {$yh + 0.25}]
+    rect m2 [expr {min($x0, $x1) - 0.25}] [expr {$yh - 0.25}] [expr {max($x0, $x1) + 0.25}] [expr {$yh + 0.25}]
+    rect m2 [expr {$x1 - 0.25}] [expr {$yh - 0.25}] [expr {$x1 + 0.25}] $y
+    set ::pt($pt) [list m2 $x1 $x1 $y]
 }
 
 # Ring tap on the top side led north on m1 to an m2 point at y
@@ -637,60 +675,72 @@ proc draw_alc {} {
     alc_to c VSS [list m3 100.0 100.0 $csf_y]
 
     # MIRROR RESISTORS
-    # Units of two 37.5 um fingers joined at the bottom, both ends at the
-    # top. The diode's eight units, the sink's five and the replica's eight
-    # are interleaved so that all three centroids sit on the row's centre,
-    # with a dummy unit at each end.
-    set units {d r s d r d r s d r s r d r s d r d r s d}
-    alc_res res_high_po_0p35 alc_rm 6.0 0.265 37.5 46
-    for {set u 0} {$u < 23} {incr u} {
-        set f [expr {2 * $u}]
-        if {$u == 0 || $u == 22} {
-            foreach g [list $f [expr {$f + 1}]] {
-                res_tie dummy alc_rm $g 1
-                res_tie dummy alc_rm $g -1
-            }
-        } else {
-            res_link alc_rm $f -1
-        }
+    # One 75 um finger a unit, turned east-west so that the row fits under
+    # the MIM band. The diode's eight units, the sink's five and the
+    # replica's eight are interleaved with a dummy unit at each end.
+    # Successive units of a chain run in opposite directions, so their
+    # joints alternate between the two ends, on one m2 column per chain
+    # and end.
+    set units {x d r s d r d r s d r s r d r s d r d r s d x}
+    alc_hres res_high_po_0p35 alc_rm 16.0 0.265 75 23
+    foreach row {0 22} {
+        alc_htie alc_rm $row -1
+        alc_htie alc_rm $row 1
     }
-    alc_ring_lead rm.vss alc_rm [lindex [res_end alc_rm 0 1] 0] 60.5
-    alc_to c VSS rm.vss
-    foreach chain {d s r} top {SD SS SR} stem {RD RS RR} y {44.3 45.3 46.3} {
-        set members [lsearch -all $units $chain]
-        set first [expr {2 * [lindex $members 0] + 2}]
-        alc_lead rm.$chain alc_rm $first 60.5
+    array set column {
+        -1 {d 14.66 r 13.83 s 13.0}
+        1 {d 97.3 r 98.13 s 98.96}
+    }
+
+    # Leads meet channel c at x positions clear of the drops from row 1
+    foreach chain {d s r} top {SD SS SR} stem {RD RS RR} lead {8.4 11.72 10.06} {
+        set rows [lsearch -all $units $chain]
+        set y [alc_hout alc_rm [lindex $rows 0] -1 $lead]
+        alc_hlead rm.$chain $lead $y 60.5 $lead 60.5
         alc_to c $top rm.$chain
+        set side -1
         set k 1
-        foreach a [lrange $members 0 end-1] b [lrange $members 1 end] {
-            set x [alc_join alc_rm [expr {2 * $a + 3}] [expr {2 * $b + 2}] $y]
-            alc_label $stem$k m2 $x $y
+        foreach a [lrange $rows 0 end-1] b [lrange $rows 1 end] {
+            set side [expr {-$side}]
+            set x [dict get $column($side) $chain]
+            set ya [alc_hout alc_rm $a $side $x]
+            set yb [alc_hout alc_rm $b $side $x]
+            rect m2 [expr {$x - 0.25}] $ya [expr {$x + 0.25}] $yb
+            alc_label $stem$k m2 $x [expr {($ya + $yb) / 2.0}]
             incr k
         }
-        res_tie end alc_rm [expr {2 * [lindex $members end] + 3}] 1
+        alc_htie alc_rm [lindex $rows end] [expr {-$side}]
     }
 
     # FILTER RESISTORS
-    # Each 271.3 um resistor is eight fingers of 33.91 um in series. The
-    # gate line's five come first, then the signal filter's four, and every
-    # joint between two resistors is a top link.
-    alc_res res_xhigh_po_0p35 alc_rf 68.0 0.265 33.91 72
-    foreach first {0 40} count {40 32} stem {RF RI} {
+    # Each 271.3 um resistor is two fingers of 135.65 um, laid east-west
+    # because the MIM band is under 60 um tall. The gate line's five come
+    # first from the south, then the signal filter's four. A resistor's own
+    # joint is at the west end, and the terminals and the joints between
+    # resistors are at the east end.
+    alc_hres res_xhigh_po_0p35 alc_rf 16.0 24.0 135.65 18
+    foreach first {0 10} count {10 8} stem {RF RI} {
         for {set i 0} {$i < $count - 1} {incr i} {
-            set f [expr {$first + $i}]
+            set row [expr {$first + $i}]
             set side [expr {$i % 2 ? 1 : -1}]
-            res_link alc_rf $f $side
-            if {$i % 8 == 7} {
-                lassign [res_end alc_rf $f 1] x y
-                alc_label $stem[expr {$i / 8 + 1}] m1 [expr {$x + 0.415}] $y
+            alc_hlink alc_rf $row $side
+            if {$side == 1} {
+                lassign [alc_hend alc_rf $row 1] x y
+                alc_label $stem[expr {$i / 2 + 1}] m1 $x [expr {$y + 0.415}]
             }
         }
     }
-    foreach f {0 39 40 71} net {ND NF SEN SF} {
-        alc_lead rf.$net alc_rf $f 60.5
+
+    # Terminals go out east and then back west above the array to the same
+    # channel c slots. Lower paths reach further west, so none of them cross.
+    set xr [expr {[lindex $geo(alc_rf) 0] + [lindex $geo(alc_rf) 2]}]
+    foreach row {0 9 10 17} net {ND NF SEN SF} k {1 2 3 4} lead {68.74 101.11 101.94 127.67} {
+        set x [expr {$xr + $k}]
+        set y [alc_hout alc_rf $row 1 $x]
+        alc_hlead rf.$net $x $y [expr {41.0 + $k}] $lead 60.5
         alc_to c $net rf.$net
     }
-    alc_ring_lead rf.vss alc_rf [lindex [res_end alc_rf 1 1] 0] 60.5
+    alc_ring_lead rf.vss alc_rf 69.57 60.5
     alc_to c VSS rf.vss
 
     # RF COPY
@@ -706,7 +756,12 @@ proc draw_alc {} {
     via_at m2 m3 2.4 $y_sen 0.5
     alc_to c SEN [list m3 2.4 2.4 $y_sen]
     lassign $geo(alc_rrep) cx cy hw hh
-    rect li [expr {$cx + $hw - 0.085}] 14.0 [expr {6.0 + 0.085}] 14.3
+    rect li [expr {$cx + $hw - 0.085}] 14.0 [expr {16.0 + 0.085}] 14.3
+
+    # Both rings to VSS
+    via_at li m2 6.74 14.15 0.5
+    alc_hlead rm.vss 6.74 14.15 60.5 6.74 60.5
+    alc_to c VSS rm.vss
 
     # ROW 1: DEGENERATED MIRROR AND BOTH PAIRS
     # Diode (d), standing sink (s) and replica sink (r) units interleaved
