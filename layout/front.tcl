@@ -1092,12 +1092,60 @@ proc vcm_buf_body {name x dy} {
     rect m2 [expr {$x - 0.25}] [expr {$cy - $hh - 0.415}] [expr {$x + 0.25}] [expr {$cy + $dy}]
 }
 
-# res_xhigh_po fingers, with the geometry of poly_res
+# RESISTOR BANK HELPERS
+# res_xhigh_po fingers turned a quarter, so that they run east-west, with the
+# ring's lower-left corner at (x, y). Finger k counts from the south, and an
+# end is west (side -1) or east (side 1).
 proc vcm_buf_xres {name x y l nx} {
-    device sky130_fd_pr__res_xhigh_po_0p35 $name $x $y l $l nx $nx
-    set hw [expr {($nx - 1) * 0.415 + 0.74}]
-    set hh [expr {$l / 2.0 + 2.645}]
-    set ::geo($name) [list [expr {$x + $hw}] [expr {$y + $hh}] $hw $hh $l $nx]
+    device sky130_fd_pr__res_xhigh_po_0p35 $name 0 0 l $l nx $nx
+    select cell $name
+    clockwise 90
+    select cell $name
+    set hw [expr {$l / 2.0 + 2.645}]
+    set hh [expr {($nx - 1) * 0.415 + 0.74}]
+    set cx [expr {$x + $hw}]
+    set cy [expr {$y + $hh}]
+    set b [box values]
+    set dx [expr {round($cx * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]
+    set dy [expr {round($cy * 200) - ([lindex $b 1] + [lindex $b 3]) / 2}]
+    if {$dx != 0} {move e ${dx}i}
+    if {$dy != 0} {move n ${dy}i}
+    select clear
+    edit
+    set ::geo($name) [list $cx $cy $hw $hh $l $nx]
+}
+
+proc vcm_buf_end {name k side} {
+    lassign $::geo($name) cx cy hw hh l nx
+    list [expr {$cx + $side * ($l / 2.0 + 1.0)}] [expr {$cy + ($k - ($nx - 1) / 2.0) * 0.83}]
+}
+
+# m1 link from finger k to finger k + 1
+proc vcm_buf_link {name k side} {
+    lassign [vcm_buf_end $name $k $side] x y
+    rect m1 [expr {$x - 0.25}] [expr {$y - 0.125}] [expr {$x + 0.25}] [expr {$y + 0.955}]
+}
+
+# End contact led inward along its finger on m2, so that its drop can move
+# clear of the drops passing over the bank
+proc vcm_buf_lead {net name k side} {
+    lassign [vcm_buf_end $name $k $side] x y
+    set inner [expr {$x - $side * 12.0}]
+    set x0 [expr {min($x, $inner)}]
+    set x1 [expr {max($x, $inner)}]
+    via_at m1 m2 $x $y 0.5
+    rect m2 [expr {$x0 - 0.25}] [expr {$y - 0.25}] [expr {$x1 + 0.25}] [expr {$y + 0.25}]
+    vcm_buf_term $net m2 $x0 $x1 $y
+}
+
+# End contact of an outer finger tied to the ring's south or north side. On
+# the west side the contact would come too close to the ring of XCF2.
+proc vcm_buf_tie {name k side} {
+    lassign $::geo($name) cx cy hw hh
+    lassign [vcm_buf_end $name $k $side] x y
+    set yr [expr {$cy + ($k > 0 ? $hh : -$hh)}]
+    rect m1 [expr {$x - 0.125}] [expr {min($y, $yr)}] [expr {$x + 0.125}] [expr {max($y, $yr)}]
+    via_at li m1 $x $yr 0.5
 }
 
 # ROW 1: SNUBBER AND FILTER GATE CAPACITORS
@@ -1118,10 +1166,12 @@ proc vcm_buf_row1 {y} {
 }
 
 # ROW 2: FILTER GATE CAPACITORS, RESISTOR BANK, XCN, XRZ, XRS
-# The bank is one generated row of 17.8 um fingers, eight to a resistor,
-# with a dummy finger at each end. Every resistor has both ends at the bottom.
-# The rings of the row are bridged on li, so the bank and the two short
-# resistors reach VSS through the capacitors' rings.
+# Every 142.4 um resistor is one finger, because the extraction gives each
+# finger an instance of its own and those dominate the simulation time. Such
+# a finger standing upright would not fit in the block's height limit of
+# 150 um, so the bank of 25 fingers (a dummy at each end) lies turned, its
+# fingers running east-west. The rings of the row are bridged on li, so the
+# bank and the two short resistors reach VSS through the capacitors' rings.
 proc vcm_buf_row2 {y} {
     global geo
     set x 0.265
@@ -1135,30 +1185,36 @@ proc vcm_buf_row2 {y} {
     }
 
     set bank vcm_buf_bank
-    vcm_buf_xres $bank [expr {$x + 0.5}] $y 17.8 186
+    set west [expr {$x + 0.5}]
+    vcm_buf_xres $bank $west $y 142.4 25
     mos_bridge vcm_buf_cf2 $bank
-    foreach side {1 -1} {
-        res_tie dummy $bank 0 $side
-        res_tie dummy $bank 185 $side
+    foreach side {-1 1} {
+        vcm_buf_tie $bank 0 $side
+        vcm_buf_tie $bank 24 $side
     }
+
+    # chains from the west end, links alternating east and west
     foreach {first nets} {
         1 {IB RI1 RI2 RI3 RI4 IBF}
-        41 {NS RN1 RN2 RN3 RN4 NSF}
-        81 {V5 RF1 RF2 RF3 RF4 RF}
-        121 {VR0 RV1 RV2 RV3 RV4 RV5 RV6 RV7 VREF}} {
-        set count [expr {8 * ([llength $nets] - 1)}]
-        res_chain $bank $first $count
-        for {set k 1} {$k < [llength $nets] - 1} {incr k} {
-            lassign [res_end $bank [expr {$first + 8 * $k - 1}] -1] xe ye
-            vcm_buf_label [lindex $nets $k] m1 [expr {$xe + 0.415}] $ye
+        6 {NS RN1 RN2 RN3 RN4 NSF}
+        11 {V5 RF1 RF2 RF3 RF4 RF}
+        16 {VR0 RV1 RV2 RV3 RV4 RV5 RV6 RV7 VREF}} {
+        set count [expr {[llength $nets] - 1}]
+        for {set k 1} {$k < $count} {incr k} {
+            set side [expr {$k % 2 ? 1 : -1}]
+            set finger [expr {$first + $k - 1}]
+            vcm_buf_link $bank $finger $side
+            lassign [vcm_buf_end $bank $finger $side] xe ye
+            vcm_buf_label [lindex $nets $k] m1 $xe [expr {$ye + 0.415}]
         }
-        res_term end $bank $first -1
-        vcm_buf_point [lindex $nets 0] end
-        res_term end $bank [expr {$first + $count - 1}] -1
-        vcm_buf_point [lindex $nets end] end
+        vcm_buf_lead [lindex $nets 0] $bank $first -1
+        vcm_buf_lead [lindex $nets end] $bank [expr {$first + $count - 1}] \
+            [expr {$count % 2 ? 1 : -1}]
     }
-    lassign $geo($bank) cx cy hw
-    set x [expr {$cx + $hw}]
+
+    # XCN, XRZ and XRS stand 155 um east of the bank's west side, so that the
+    # drops from the VREF units pass clear of the terminals of XRS.
+    set x [expr {$west + 155.03}]
 
     set name vcm_buf_cn
     set x0 [expr {$x + 0.5}]
