@@ -832,7 +832,7 @@ metal4 at its west and east edges. Every figure below names its run.
   the ALC's pair swapped) no longer reach the benches once the front is
   simulated from its extraction. The ALC's swap is now a slip in the layout
   script. A 31.4 um Cf has no room in the TIA cell, so the TIA's fault is
-  now Cc's top plate dropped onto OUT, which tia_pm catches at 1.3 to 7.9
-  deg (tt and slow_cold, signoff sim on the patched layout). The front's
+  now Cc's top plate dropped onto OUT, which tia_pm catches at 2.7 to 8.0
+  deg (tt and slow_hot, signoff sim on the patched layout). The front's
   own configuration plants the east dummy of the input pair wired in as an
   XMN1 unit, which LVS refuses.
