@@ -836,3 +836,20 @@ metal4 at its west and east edges. Every figure below names its run.
   deg (tt and slow_hot, signoff sim on the patched layout). The front's
   own configuration plants the east dummy of the input pair wired in as an
   XMN1 unit, which LVS refuses.
+- With the front from its extraction, the first full `signoff run
+  signoff/hoappg.toml -j 7` (f73fdc8) met all 47 rows but took 3,563 s for
+  its spec phase, against 1,405 s with the front from its schematics. The
+  front's extraction held 313 resistor instances, because the blocks drew
+  long resistors as many short fingers in series, and the kit's resistor
+  subcircuits are costly in ngspice: a chain start ramp of a mismatch
+  sample took 44 s, and 25 s with those 313 instances made plain
+  resistors. The references' 23 gate-line and filter resistors are now one
+  turned finger of 142.4 um each, and the ALC's filter resistors two
+  fingers of 135.65 um and its mirror units one 75 um finger each, which
+  leaves 75 instances; the same ramp takes 24 s.
+
+- The ALC's 75 kohm units of the diode, the standing sink and the replica
+  sink are interleaved in one row with a dummy at each end, but only the
+  diode's centroid sits on the row's centre; the replica's is a quarter of
+  a unit off and the sink's 0.4 of a unit. The order was kept from the
+  first cut; the yield row's 50 mismatch samples draw these units too.
