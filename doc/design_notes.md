@@ -852,4 +852,4 @@ metal4 at its west and east edges. Every figure below names its run.
   sink are interleaved in one row with a dummy at each end, but only the
   diode's centroid sits on the row's centre; the replica's is a quarter of
   a unit off and the sink's 0.4 of a unit. The order was kept from the
-  first cut; the yield row's 50 mismatch samples draw these units too.
+  first cut; no run looked at the units' own mismatch.
