@@ -225,27 +225,6 @@ proc trim_hwire {layer y x0 x1 w} {
     rect $layer $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
 }
 
-# Generated devices are symmetric about their own origin, so the instance is
-# turned a quarter clockwise when the first argument is "turn", then moved
-# until its bounding box is centred on the point asked for.
-proc trim_place {gen name x y args} {
-    set turn [expr {[lindex $args 0] eq "turn"}]
-    if {$turn} {set args [lrange $args 1 end]}
-    device $gen $name 0 0 {*}$args
-    select cell $name
-    if {$turn} {
-        clockwise 90
-        select cell $name
-    }
-    set b [box values]
-    set dx [expr {round($x * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]
-    set dy [expr {round($y * 200) - ([lindex $b 1] + [lindex $b 3]) / 2}]
-    if {$dx != 0} {move e ${dx}i}
-    if {$dy != 0} {move n ${dy}i}
-    select clear
-    edit
-}
-
 # One switch with its fingers joined: even columns to the upper bar, odd
 # columns to the lower bar, gates to a via stack west of the guard ring.
 # The ring's lower edge sits at yb whatever the finger width, so the devices
@@ -264,7 +243,7 @@ proc trim_switch {gen name xs yb nf w} {
         set ylow [expr {$yb - 0.22}]
         set yhigh [expr {$y + $h + 1.13}]
         set cx [expr {$x0 + $nf * 0.32 + 0.655}]
-        trim_place $gen $name $cx $y w $w l 0.35 nf $nf botc 0
+        place_centred $gen $name $cx $y w $w l 0.35 nf $nf botc 0
         set gates [list [list [expr {$h + 0.025}] [expr {$h + 0.255}]]]
         set interleaved 0
     } else {
@@ -277,7 +256,7 @@ proc trim_switch {gen name xs yb nf w} {
         set ylow [expr {$yb - 0.2}]
         set yhigh [expr {$y + $h + 1.24}]
         set cx [expr {$x0 + $nf * 0.24 + 0.655}]
-        trim_place $gen $name $cx $y w $w l 0.15 nf $nf
+        place_centred $gen $name $cx $y w $w l 0.15 nf $nf
         set gates [list [list [expr {-$h - 0.39}] [expr {-$h - 0.16}]] \
             [list [expr {$h + 0.16}] [expr {$h + 0.39}]]]
         set interleaved 1
@@ -311,8 +290,8 @@ proc trim_switch {gen name xs yb nf w} {
 
 # One inverter: NMOS at y, PMOS at yp, sources tied to the guard rings.
 proc trim_inverter {name x y yp} {
-    trim_place sky130_fd_pr__nfet_01v8 ${name}n $x $y w 0.42 l 0.15 nf 1
-    trim_place sky130_fd_pr__pfet_01v8 ${name}p $x $yp w 0.84 l 0.15 nf 1
+    place_centred sky130_fd_pr__nfet_01v8 ${name}n $x $y w 0.42 l 0.15 nf 1
+    place_centred sky130_fd_pr__pfet_01v8 ${name}p $x $yp w 0.84 l 0.15 nf 1
     rect li [expr {$x - 0.8}] [expr {$y - 0.1}] [expr {$x - 0.2}] [expr {$y + 0.1}]
     rect li [expr {$x - 0.8}] [expr {$yp - 0.1}] [expr {$x - 0.2}] [expr {$yp + 0.1}]
     trim_vwire m1 $x [expr {$y + 0.37}] [expr {$yp - 0.625}] 0.29
@@ -457,9 +436,9 @@ proc draw_bpcore_trim {} {
 
     # RESISTOR ROW
     # Each unit's two pieces join on m1 across the guard ring edge they share.
-    trim_place sky130_fd_pr__res_xhigh_po_0p35 trim_resx $cxx $yrow turn \
+    place_centred sky130_fd_pr__res_xhigh_po_0p35 trim_resx $cxx $yrow turn \
         w 0.35 l $lx nx [llength $units]
-    trim_place sky130_fd_pr__res_high_po_0p35 trim_resh $cxh $yrow turn \
+    place_centred sky130_fd_pr__res_high_po_0p35 trim_resh $cxh $yrow turn \
         w 0.35 l $lh nx [llength $units]
     rect m3 [expr {$cxx - $lx / 2 - 2.725}] $ring_b [expr {$cxh + $lh / 2 + 2.725}] $ring_t
 

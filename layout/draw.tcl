@@ -252,6 +252,18 @@ proc mim {name x y w top bottom} {
 }
 
 # WIRING
+# An m3 drop from a terminal on layer at (x, y) to an m4 trunk at y = track
+proc trunk_drop {layer x y track} {
+    if {$layer eq "m2"} {
+        via_at m2 m3 $x $y 0.5
+    }
+    if {$layer eq "m4"} {
+        via_at m3 m4 $x $y 0.5
+    }
+    rect m3 [expr {$x - 0.15}] [expr {min($y, $track)}] [expr {$x + 0.15}] [expr {max($y, $track)}]
+    via_at m3 m4 $x $track 0.5
+}
+
 # A net runs as one m4 trunk at y = track, reached by m3 drops from its
 # terminals. A terminal is a named m2 or m3 point, or a literal
 # {layer x0 x1 y}, taken at dx from its left end.
@@ -266,14 +278,7 @@ proc trunk {net track args} {
         if {$x > $x1 + 0.001} {
             error "$net: terminal {$point} has no room at $dx"
         }
-        if {$layer eq "m2"} {
-            via_at m2 m3 $x $y 0.5
-        }
-        if {$layer eq "m4"} {
-            via_at m3 m4 $x $y 0.5
-        }
-        rect m3 [expr {$x - 0.15}] [expr {min($y, $track)}] [expr {$x + 0.15}] [expr {max($y, $track)}]
-        via_at m3 m4 $x $track 0.5
+        trunk_drop $layer $x $y $track
         lappend xs $x
     }
     rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$track - 0.25}] \
@@ -350,4 +355,43 @@ proc top_stub {pin track width} {
 
 proc top_track {x width spans} {
     rect m5 $x [tcl::mathfunc::min {*}$spans] [expr {$x + $width}] [tcl::mathfunc::max {*}$spans]
+}
+
+# Generated devices are symmetric about their own origin, so the instance is
+# turned a quarter clockwise when the first argument is "turn", then moved
+# until its bounding box is centred on the point asked for.
+proc place_centred {gen name x y args} {
+    set turn [expr {[lindex $args 0] eq "turn"}]
+    if {$turn} {set args [lrange $args 1 end]}
+    device $gen $name 0 0 {*}$args
+    select cell $name
+    if {$turn} {
+        clockwise 90
+        select cell $name
+    }
+    set b [box values]
+    set dx [expr {round($x * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]
+    set dy [expr {round($y * 200) - ([lindex $b 1] + [lindex $b 3]) / 2}]
+    if {$dx != 0} {move e ${dx}i}
+    if {$dy != 0} {move n ${dy}i}
+    select clear
+    edit
+}
+
+# Resistor fingers turned to run east-west, rows counted from the south, with
+# the guard ring's lower-left corner at (x, y)
+proc turned_res {gen name x y l nx} {
+    set hw [expr {$l / 2.0 + 2.645}]
+    set hh [expr {($nx - 1) * 0.415 + 0.74}]
+    set cx [expr {$x + $hw}]
+    set cy [expr {$y + $hh}]
+    place_centred sky130_fd_pr__$gen $name $cx $cy turn l $l nx $nx
+    set ::geo($name) [list $cx $cy $hw $hh $l $nx]
+}
+
+# End contact of finger k of turned_res, counted from the south, at its west
+# (side -1) or east (side 1) end
+proc turned_end {name k side} {
+    lassign $::geo($name) cx cy hw hh l nx
+    list [expr {$cx + $side * ($l / 2.0 + 1.0)}] [expr {$cy + ($k - ($nx - 1) / 2.0) * 0.83}]
 }

@@ -55,9 +55,10 @@ proc tia_bar {tag points} {
     set ::pt($tag) [list m2 $x0 $x1 $y]
 }
 
-# A trunk whose m3 drops are also kept in tia_drops, so that drops of
+# A trunk whose m3 drops are also kept in block_drops, so that drops of
 # different nets that would touch are caught before the GDS is written.
-proc tia_net {net track args} {
+# Each block that uses it empties the list first.
+proc block_net {net track args} {
     foreach {point dx} $args {
         if {[info exists ::pt($point)]} {
             set point $::pt($point)
@@ -66,13 +67,13 @@ proc tia_net {net track args} {
         set x [expr {$x0 + $dx}]
         set y0 [expr {min($y, $track) - 0.25}]
         set y1 [expr {max($y, $track) + 0.25}]
-        foreach drop $::tia_drops {
+        foreach drop $::block_drops {
             lassign $drop other xo yo0 yo1
             if {$other ne $net && abs($x - $xo) < 0.81 && $y0 < $yo1 + 0.3 && $yo0 < $y1 + 0.3} {
                 error "$net drop at $x meets $other at $xo"
             }
         }
-        lappend ::tia_drops [list $net $x $y0 $y1]
+        lappend ::block_drops [list $net $x $y0 $y1]
     }
     trunk $net $track {*}$args
 }
@@ -84,7 +85,7 @@ proc draw_tia {} {
     array unset geo
     array unset pt
     array unset tia_drains
-    set ::tia_drops {}
+    set ::block_drops {}
 
     # FLOORPLAN
     set north 38.0
@@ -199,18 +200,18 @@ proc draw_tia {} {
         set x [expr {[dict get $pins $net] + ($net in {VDD VSS} ? 2.5 : 1.0)}]
         set riser($net) [list m4 $x $x $pin_y]
     }
-    tia_net VSS $track(VSS) n.s 0 n.vss 0 tia_q0.ring 0 rz.vss 0 rf.vss 0 $riser(VSS) 0
-    tia_net VDD $track(VDD) p.s 0 p.vdd 0 m.s 0 m.vdd 0 mp6.s 0 $riser(VDD) 0
-    tia_net OUT $track(OUT) {*}$tia_drains(n.O) mp6.d 0 rz.b 0 $riser(OUT) 0
-    tia_net TAIL $track(TAIL) {*}$tia_drains(n.T) q.tail 0
-    tia_net NB $track(NB) {*}$tia_drains(n.N) n.g 0 {*}$tia_drains(p.B)
-    tia_net IB $track(IB) {*}$tia_drains(p.A) p.g 0 $riser(IB) 0
-    tia_net CZ $track(CZ) tia_cc.bot 0 rz.a 0
-    tia_net N1 $track(N1) {*}$tia_drains(m.B) mp6.g 0 tia_cc.top 0 q.n1 2.0
-    tia_net MIR $track(MIR) {*}$tia_drains(m.A) m.g 0 q.mir 2.0
-    tia_net IN $track(IN) q.in 1.0
+    block_net VSS $track(VSS) n.s 0 n.vss 0 tia_q0.ring 0 rz.vss 0 rf.vss 0 $riser(VSS) 0
+    block_net VDD $track(VDD) p.s 0 p.vdd 0 m.s 0 m.vdd 0 mp6.s 0 $riser(VDD) 0
+    block_net OUT $track(OUT) {*}$tia_drains(n.O) mp6.d 0 rz.b 0 $riser(OUT) 0
+    block_net TAIL $track(TAIL) {*}$tia_drains(n.T) q.tail 0
+    block_net NB $track(NB) {*}$tia_drains(n.N) n.g 0 {*}$tia_drains(p.B)
+    block_net IB $track(IB) {*}$tia_drains(p.A) p.g 0 $riser(IB) 0
+    block_net CZ $track(CZ) tia_cc.bot 0 rz.a 0
+    block_net N1 $track(N1) {*}$tia_drains(m.B) mp6.g 0 tia_cc.top 0 q.n1 2.0
+    block_net MIR $track(MIR) {*}$tia_drains(m.A) m.g 0 q.mir 2.0
+    block_net IN $track(IN) q.in 1.0
     rect m4 [lindex $pt(q.in) 1] [expr {$track(IN) - 0.25}] [expr {$xcf + 1.0}] [expr {$track(IN) + 0.25}]
-    tia_net VREF $pin_y q.vref 2.0
+    block_net VREF $pin_y q.vref 2.0
 
     # NET NAMES
     foreach {net point} {NB n.g TAIL q.tail N1 q.n1 MIR q.mir CZ rz.a} {
@@ -293,28 +294,6 @@ proc bias_row {tag gen x y w lengths roles gside ds dd strap} {
     return $x
 }
 
-# A trunk whose m3 drops are also kept in bias_drops, so that drops of
-# different nets that would touch are caught before the GDS is written.
-proc bias_net {net track args} {
-    foreach {point dx} $args {
-        if {[info exists ::pt($point)]} {
-            set point $::pt($point)
-        }
-        lassign $point layer x0 x1 y
-        set x [expr {$x0 + $dx}]
-        set y0 [expr {min($y, $track) - 0.25}]
-        set y1 [expr {max($y, $track) + 0.25}]
-        foreach drop $::bias_drops {
-            lassign $drop other xo yo0 yo1
-            if {$other ne $net && abs($x - $xo) < 0.81 && $y0 < $yo1 + 0.3 && $yo0 < $y1 + 0.3} {
-                error "$net drop at $x meets $other at $xo"
-            }
-        }
-        lappend ::bias_drops [list $net $x $y0 $y1]
-    }
-    trunk $net $track {*}$args
-}
-
 proc draw_bias {} {
     global geo pt bias_pads
     cellname create bias
@@ -322,7 +301,7 @@ proc draw_bias {} {
     array unset geo
     array unset pt
     array unset bias_pads
-    set ::bias_drops {}
+    set ::block_drops {}
 
     # FLOORPLAN
     set north 35.0
@@ -369,15 +348,15 @@ proc draw_bias {} {
         set x [expr {[dict get $pins $net] + ($net in {VDD VSS} ? 2.5 : 1.0)}]
         set riser($net) [list m4 $x $x $pin_y]
     }
-    bias_net VSS $track(VSS) n.s 0 n.vss 0 bias_c0.ring 0 m5.s 0 m5.vss 0 $riser(VSS) 0
-    bias_net VDD $track(VDD) p.s 0 p.vdd 0 $riser(VDD) 0
-    bias_net IREF $track(IREF) n.g 0 {*}$bias_pads(c.0.d) $riser(IREF) 0
-    bias_net P1 $track(P1) {*}$bias_pads(n.4.d) {*}$bias_pads(p.A.d) p.g 0
-    bias_net VC $track(VC) c.g 0 {*}$bias_pads(p.B.d) m5.d 0 m5.g 0
+    block_net VSS $track(VSS) n.s 0 n.vss 0 bias_c0.ring 0 m5.s 0 m5.vss 0 $riser(VSS) 0
+    block_net VDD $track(VDD) p.s 0 p.vdd 0 $riser(VDD) 0
+    block_net IREF $track(IREF) n.g 0 {*}$bias_pads(c.0.d) $riser(IREF) 0
+    block_net P1 $track(P1) {*}$bias_pads(n.4.d) {*}$bias_pads(p.A.d) p.g 0
+    block_net VC $track(VC) c.g 0 {*}$bias_pads(p.B.d) m5.d 0 m5.g 0
     foreach {net index port} {D0 0 IREF D1 1 IB_TIA D2 2 IB_CORE D3 3 IB_REF D6 6 IB_ALC} {
-        bias_net $net $track($net) {*}$bias_pads(n.$index.d) {*}$bias_pads(c.$index.s)
+        block_net $net $track($net) {*}$bias_pads(n.$index.d) {*}$bias_pads(c.$index.s)
         if {$port ne "IREF"} {
-            bias_net $port $track($port) {*}$bias_pads(c.$index.d) $riser($port) 0
+            block_net $port $track($port) {*}$bias_pads(c.$index.d) $riser($port) 0
         }
     }
 
@@ -551,40 +530,15 @@ proc alc_res {gen name x y l nx} {
     set ::geo($name) [list [expr {$x + $hw}] [expr {$y + $hh}] $hw $hh $l $nx]
 }
 
-# Fingers turned to run east-west, rows counted from the south. The cell is
-# placed by the centre of its bounding box, which is the centre of the array.
-proc alc_hres {gen name x y l nx} {
-    set hw [expr {$l / 2.0 + 2.645}]
-    set hh [expr {($nx - 1) * 0.415 + 0.74}]
-    set cx [expr {$x + $hw}]
-    set cy [expr {$y + $hh}]
-    device sky130_fd_pr__$gen $name 0 0 l $l nx $nx
-    select cell $name
-    clockwise 90
-    select cell $name
-    set b [box values]
-    move e [expr {round($cx * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]i
-    move n [expr {round($cy * 200) - ([lindex $b 1] + [lindex $b 3]) / 2}]i
-    select clear
-    edit
-    set ::geo($name) [list $cx $cy $hw $hh $l $nx]
-}
-
-# West (side -1) or east end contact of a row
-proc alc_hend {name row side} {
-    lassign $::geo($name) cx cy hw hh l nx
-    list [expr {$cx + $side * ($l / 2.0 + 1.0)}] [expr {$cy + ($row - ($nx - 1) / 2.0) * 0.83}]
-}
-
 # Ends of a row and the row north of it joined on m1
 proc alc_hlink {name row side} {
-    lassign [alc_hend $name $row $side] x y
+    lassign [turned_end $name $row $side] x y
     rect m1 [expr {$x - 0.25}] [expr {$y - 0.125}] [expr {$x + 0.25}] [expr {$y + 0.955}]
 }
 
 # End of a row led out along the row on m1 to an m2 via at x
 proc alc_hout {name row side x} {
-    lassign [alc_hend $name $row $side] x0 y
+    lassign [turned_end $name $row $side] x0 y
     rect m1 [expr {min($x0, $x) - 0.125}] [expr {$y - 0.125}] [expr {max($x0, $x) + 0.125}] [expr {$y + 0.125}]
     via_at m1 m2 $x $y 0.5
     return $y
@@ -593,7 +547,7 @@ proc alc_hout {name row side x} {
 # End of a row tied to the guard ring beyond it
 proc alc_htie {name row side} {
     lassign $::geo($name) cx cy hw
-    lassign [alc_hend $name $row $side] x0 y
+    lassign [turned_end $name $row $side] x0 y
     set xr [expr {$cx + $side * $hw}]
     rect m1 [expr {min($x0, $xr) - 0.125}] [expr {$y - 0.125}] [expr {max($x0, $xr) + 0.125}] [expr {$y + 0.125}]
     via_at li m1 $xr $y 0.5
@@ -682,7 +636,7 @@ proc draw_alc {} {
     # joints alternate between the two ends, on one m2 column per chain
     # and end.
     set units {x d r s d r d r s d r s r d r s d r d r s d x}
-    alc_hres res_high_po_0p35 alc_rm 16.0 0.265 75 23
+    turned_res res_high_po_0p35 alc_rm 16.0 0.265 75 23
     foreach row {0 22} {
         alc_htie alc_rm $row -1
         alc_htie alc_rm $row 1
@@ -718,14 +672,14 @@ proc draw_alc {} {
     # first from the south, then the signal filter's four. A resistor's own
     # joint is at the west end, and the terminals and the joints between
     # resistors are at the east end.
-    alc_hres res_xhigh_po_0p35 alc_rf 16.0 24.0 135.65 18
+    turned_res res_xhigh_po_0p35 alc_rf 16.0 24.0 135.65 18
     foreach first {0 10} count {10 8} stem {RF RI} {
         for {set i 0} {$i < $count - 1} {incr i} {
             set row [expr {$first + $i}]
             set side [expr {$i % 2 ? 1 : -1}]
             alc_hlink alc_rf $row $side
             if {$side == 1} {
-                lassign [alc_hend alc_rf $row 1] x y
+                lassign [turned_end alc_rf $row 1] x y
                 alc_label $stem[expr {$i / 2 + 1}] m1 $x [expr {$y + 0.415}]
             }
         }
@@ -893,15 +847,7 @@ proc draw_alc {} {
     alc_to h VDD msrc.vdd
 
     set yr [expr {$cy + $hh + 1.75}]
-    device sky130_fd_pr__res_high_po_0p35 alc_rsrc 0 0 l 30 nx 1
-    select cell alc_rsrc
-    clockwise 90
-    select cell alc_rsrc
-    set b [box values]
-    move e [expr {round($cx * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]i
-    move n [expr {round($yr * 200) - ([lindex $b 1] + [lindex $b 3]) / 2}]i
-    select clear
-    edit
+    place_centred sky130_fd_pr__res_high_po_0p35 alc_rsrc $cx $yr turn l 30 nx 1
     set xw [expr {$cx - 16.0}]
     set xe [expr {$cx + 16.0}]
     via_at m1 m2 $xw $yr 0.5
@@ -1020,14 +966,7 @@ proc vcm_buf_pick {net x0 x1 y} {
 
 proc vcm_buf_drop {net layer x y} {
     set track $::vcm_buf_tracks($net)
-    if {$layer eq "m2"} {
-        via_at m2 m3 $x $y 0.5
-    }
-    if {$layer eq "m4"} {
-        via_at m3 m4 $x $y 0.5
-    }
-    rect m3 [expr {$x - 0.15}] [expr {min($y, $track)}] [expr {$x + 0.15}] [expr {max($y, $track)}]
-    via_at m3 m4 $x $track 0.5
+    trunk_drop $layer $x $y $track
     vcm_buf_block $net [expr {$x - 0.25}] [expr {min($y, $track) - 0.25}] \
         [expr {$x + 0.25}] [expr {max($y, $track) + 0.25}]
     lappend ::vcm_buf_xs($net) $x
@@ -1093,43 +1032,16 @@ proc vcm_buf_body {name x dy} {
 }
 
 # RESISTOR BANK HELPERS
-# res_xhigh_po fingers turned a quarter, so that they run east-west, with the
-# ring's lower-left corner at (x, y). Finger k counts from the south, and an
-# end is west (side -1) or east (side 1).
-proc vcm_buf_xres {name x y l nx} {
-    device sky130_fd_pr__res_xhigh_po_0p35 $name 0 0 l $l nx $nx
-    select cell $name
-    clockwise 90
-    select cell $name
-    set hw [expr {$l / 2.0 + 2.645}]
-    set hh [expr {($nx - 1) * 0.415 + 0.74}]
-    set cx [expr {$x + $hw}]
-    set cy [expr {$y + $hh}]
-    set b [box values]
-    set dx [expr {round($cx * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]
-    set dy [expr {round($cy * 200) - ([lindex $b 1] + [lindex $b 3]) / 2}]
-    if {$dx != 0} {move e ${dx}i}
-    if {$dy != 0} {move n ${dy}i}
-    select clear
-    edit
-    set ::geo($name) [list $cx $cy $hw $hh $l $nx]
-}
-
-proc vcm_buf_end {name k side} {
-    lassign $::geo($name) cx cy hw hh l nx
-    list [expr {$cx + $side * ($l / 2.0 + 1.0)}] [expr {$cy + ($k - ($nx - 1) / 2.0) * 0.83}]
-}
-
 # m1 link from finger k to finger k + 1
 proc vcm_buf_link {name k side} {
-    lassign [vcm_buf_end $name $k $side] x y
+    lassign [turned_end $name $k $side] x y
     rect m1 [expr {$x - 0.25}] [expr {$y - 0.125}] [expr {$x + 0.25}] [expr {$y + 0.955}]
 }
 
 # End contact led inward along its finger on m2, so that its drop can move
 # clear of the drops passing over the bank
 proc vcm_buf_lead {net name k side} {
-    lassign [vcm_buf_end $name $k $side] x y
+    lassign [turned_end $name $k $side] x y
     set inner [expr {$x - $side * 12.0}]
     set x0 [expr {min($x, $inner)}]
     set x1 [expr {max($x, $inner)}]
@@ -1142,7 +1054,7 @@ proc vcm_buf_lead {net name k side} {
 # the west side the contact would come too close to the ring of XCF2.
 proc vcm_buf_tie {name k side} {
     lassign $::geo($name) cx cy hw hh
-    lassign [vcm_buf_end $name $k $side] x y
+    lassign [turned_end $name $k $side] x y
     set yr [expr {$cy + ($k > 0 ? $hh : -$hh)}]
     rect m1 [expr {$x - 0.125}] [expr {min($y, $yr)}] [expr {$x + 0.125}] [expr {max($y, $yr)}]
     via_at li m1 $x $yr 0.5
@@ -1186,7 +1098,7 @@ proc vcm_buf_row2 {y} {
 
     set bank vcm_buf_bank
     set west [expr {$x + 0.5}]
-    vcm_buf_xres $bank $west $y 142.4 25
+    turned_res res_xhigh_po_0p35 $bank $west $y 142.4 25
     mos_bridge vcm_buf_cf2 $bank
     foreach side {-1 1} {
         vcm_buf_tie $bank 0 $side
@@ -1204,7 +1116,7 @@ proc vcm_buf_row2 {y} {
             set side [expr {$k % 2 ? 1 : -1}]
             set finger [expr {$first + $k - 1}]
             vcm_buf_link $bank $finger $side
-            lassign [vcm_buf_end $bank $finger $side] xe ye
+            lassign [turned_end $bank $finger $side] xe ye
             vcm_buf_label [lindex $nets $k] m1 $xe [expr {$ye + 0.415}]
         }
         vcm_buf_lead [lindex $nets 0] $bank $first -1
