@@ -78,6 +78,25 @@ proc block_net {net track args} {
     trunk $net $track {*}$args
 }
 
+# Pins in port order along the north edge, each at the x that pins gives
+# it. The front places every block by its bounding box, so the cell must
+# start at the origin and end at the pins.
+proc north_pins {cell north pins nets} {
+    set index 1
+    foreach net $nets {
+        set x0 [dict get $pins $net]
+        set width [expr {$net in {VDD VSS} ? 5.0 : 2.0}]
+        pin $net m4 $x0 [expr {$north - 4.0}] [expr {$x0 + $width}] $north $index
+        incr index
+    }
+    select top cell
+    set b [box values]
+    select clear
+    if {[lindex $b 0] != 0 || [lindex $b 1] != 0 || [lindex $b 3] != round($north * 200)} {
+        error "$cell: bounding box $b is not at the origin or not up to the pins"
+    }
+}
+
 proc draw_tia {} {
     global geo pt tia_drains
     cellname create tia
@@ -224,22 +243,7 @@ proc draw_tia {} {
     dict set pins IN $xin
     dict set pins FB $xfb
     dict set pins VREF [expr {[lindex $pt(q.vref) 1] + 1.0}]
-    set index 1
-    foreach net {IN OUT FB VREF IB VDD VSS} {
-        set x0 [dict get $pins $net]
-        set width [expr {$net in {VDD VSS} ? 5.0 : 2.0}]
-        pin $net m4 $x0 [expr {$north - 4.0}] [expr {$x0 + $width}] $north $index
-        incr index
-    }
-
-    # The front places the cell by its bounding box, so it must start at
-    # the origin and end at the pins.
-    select top cell
-    set b [box values]
-    select clear
-    if {[lindex $b 0] != 0 || [lindex $b 1] != 0 || [lindex $b 3] != round($north * 200)} {
-        error "tia: bounding box $b is not at the origin or not up to the pins"
-    }
+    north_pins tia $north $pins {IN OUT FB VREF IB VDD VSS}
     save tia
 }
 
@@ -368,22 +372,7 @@ proc draw_bias {} {
     }
 
     # PINS
-    set index 1
-    foreach net {IREF IB_TIA IB_CORE IB_REF IB_ALC VDD VSS} {
-        set x0 [dict get $pins $net]
-        set width [expr {$net in {VDD VSS} ? 5.0 : 2.0}]
-        pin $net m4 $x0 [expr {$north - 4.0}] [expr {$x0 + $width}] $north $index
-        incr index
-    }
-
-    # The front places the cell by its bounding box, so it must start at
-    # the origin and end at the pins.
-    select top cell
-    set b [box values]
-    select clear
-    if {[lindex $b 0] != 0 || [lindex $b 1] != 0 || [lindex $b 3] != round($north * 200)} {
-        error "bias: bounding box $b is not at the origin or not up to the pins"
-    }
+    north_pins bias $north $pins {IREF IB_TIA IB_CORE IB_REF IB_ALC VDD VSS}
     save bias
 }
 
