@@ -207,9 +207,10 @@ Findings of the review of the third revision
 
 The third revision compensates the array units' temperature coefficient,
 adds the ambient-light cancellation (ALC) loop and draws the rest of the
-macro. The compensated units and the ALC are built; the rest of the macro
-is not drawn yet. The runs of U1 to U3 are from `signoff run
-signoff/hoappg.toml` on 9d4725e, outside CI, and `make dc-range`.
+macro. The compensated units, the ALC and the rest of the macro are built.
+The runs of U1 to U3 are from `signoff run signoff/hoappg.toml` on 9d4725e,
+outside CI, with the front end from its schematics, and `make dc-range`;
+the CI run of b6ed636, on the drawn front end, met the same rows.
 
 .. list-table::
    :header-rows: 1
@@ -272,7 +273,9 @@ signoff/hoappg.toml` on 9d4725e, outside CI, and `make dc-range`.
        every corner; `make f0-temperature`; bpcore.area_um2
      - yes; spans -30.9 to -31.0 % and +40.9 to +42.3 % (trim_map,
        extraction), f0_kit_tc 97.2 to 103.3 kHz and gain_kit_tc 98.9 to
-       101.8 dBohm (model), core 196,406 um2, CI run of 564bd29
+       101.8 dBohm (model), core 196,406 um2, CI run of 564bd29; the
+       whole macro 406,720 um2 against the plan's 250,000 (signoff run
+       signoff/macro.toml, CI run of b6ed636), so the area does not close
    * - U minor
      - The noise bench injected 4kT G for the whole unit, while ngspice
        already gives the res_high_po piece its own noise (about 0.07

@@ -24,60 +24,59 @@ and the limits of the kit.
 
 ## Results
 
-Every figure below was made by `signoff run signoff/hoappg.toml -j 7` on
-commit 9d4725e (SIGNOFF PASS, run outside CI; spec/values.csv and
-spec/table.md under build/signoff/hoappg hold every corner), unless its line
-says otherwise. "Extraction" means that the core is simulated from the
-extraction of its layout (Magic, capacitance only) while the TIA, the ALC,
-the references and the bias come from their schematics with junction areas;
-"schematic" means that no extraction enters the figure; "model" means the
-Verilog-A model fitted at the corner from runs of the chain with the core
-from its extraction. No figure comes from an extraction of the whole macro,
-which is not drawn yet. "tt" is 1.8 V, 27 C, and the worst of the four
-corners (tt, slow_cold, slow_hot, fast) is named. "After trim" means the
-code that the trim procedure found at 1.8 V and 27 C on the corner's
-process, held at the corner's supply and temperature. The photodiode carries
-1 uA of DC unless a line says otherwise, and the ALC is on. The last column
-but one gives the same figures from the CI run of the previous landing
-(564bd29), which had no ALC.
+Every figure below was made by the CI run of b6ed636 (`.ci/run` on a
+fresh clone; `signoff run` on each configuration ended SIGNOFF PASS), whose
+build/signoff/NAME/spec/values.csv holds every corner, unless its line says
+otherwise. The View column says what was simulated. "Block extractions"
+means front and bpcore, each from the extraction of its own layout (Magic,
+capacitance only), joined by spice/hoappg.sp with the estimated loads of the
+routes between them; "front's extraction" means the front end alone from
+its extraction, with its loop broken at its ports; "whole macro" means the
+extraction of the assembled macro, routes and pins included; "model" means
+the Verilog-A model fitted at the corner from runs on the block extractions.
+"tt" is 1.8 V, 27 C, and the worst of the four corners (tt, slow_cold,
+slow_hot, fast) is named. "After trim" means the code that the trim
+procedure found at 1.8 V and 27 C on the corner's process, held at the
+corner's supply and temperature. The photodiode carries 1 uA of DC unless a
+line says otherwise, and the ALC is on. The column "Front from schematics"
+gives the figures of the previous landing, with the core extracted and the
+front end from its schematics (run of 9d4725e outside CI, and the CI run of
+30059d5 for the ALC's settling and TIA_OUT's start; the CI run of de0161a
+printed the same values).
 
-| Figure | tt | Worst corner | Limit | Before the ALC | Bench, trim | View |
+| Figure | tt | Worst corner | Limit | Front from schematics | Bench, trim | View |
 |---|---|---|---|---|---|---|
-| f0 | 100.3 kHz (code 14) | 98.4 kHz, slow_hot (code 25) | 92 to 108 kHz | 100.4 kHz; 98.4 kHz, slow_hot | trim, after trim | extraction |
-| Q | 1.012 | 1.037, slow_hot; 0.991, fast | 0.88 to 1.12 | 1.012; 1.036, slow_hot | trim, after trim | extraction |
-| Gain at f0 | 100.1 dBohm | 98.5 dBohm, fast | 97 to 103 dBohm | 100.1; 98.5 dBohm, fast | trim, after trim | extraction (1) |
-| Gain of a tone through the chain, from a supply ramp | 100.1 dBohm | 98.5 dBohm, fast | 97 to 103 dBohm | 100.1; 98.5 dBohm, fast | tone, after trim | extraction |
-| f0 with the kit's resistor coefficients, at the corner's temperature | 100.3 kHz | 103.2 kHz, slow_hot (70 C); 97.2 kHz, slow_cold (0 C) | own row, 92 to 108 kHz | 103.3; 97.2 kHz | model, trimmed on the model at 1.8 V and 27 C and held | model (4) |
+| Gain of a tone through the whole drawn macro, from a supply ramp | 100.10 dBohm | 98.47 dBohm, fast; 101.55 dBohm, slow_hot | 97 to 103 dBohm | | tone, after trim (signoff/macro.toml) | whole macro |
+| f0 | 100.32 kHz (code 14) | 98.34 kHz, slow_hot; 100.85 kHz, fast | 92 to 108 kHz | 100.3 kHz; 98.4 kHz, slow_hot | trim, after trim | block extractions |
+| Q | 1.012 | 0.991, fast; 1.036, slow_hot | 0.88 to 1.12 | 1.012; 1.037, slow_hot | trim, after trim | block extractions |
+| Gain at f0 | 100.10 dBohm | 98.48 dBohm, fast; 101.56 dBohm, slow_hot | 97 to 103 dBohm | 100.1; 98.5 dBohm, fast | trim, after trim | block extractions |
+| Gain of a tone through the chain, from a supply ramp | 100.10 dBohm | 98.47 dBohm, fast; 101.55 dBohm, slow_hot | 97 to 103 dBohm | 100.1; 98.5 dBohm, fast | tone, after trim | block extractions |
+| f0 with the kit's resistor coefficients, at the corner's temperature | 100.3 kHz | 97.2 kHz, slow_cold; 103.2 kHz, slow_hot | own row, 92 to 108 kHz | 103.2; 97.2 kHz | model, trimmed on the model at 1.8 V and 27 C and held | model (4) |
 | Gain with the kit's resistor coefficients | 100.0 dBohm | 98.9 dBohm, fast; 101.8 dBohm, slow_cold | own row, 97 to 103 dBohm | 98.9; 101.8 dBohm | model, as above | model (4) |
-| Input noise at 100 kHz | 1.93 pA/rtHz | 1.64 pA/rtHz at slow_hot; 2.44 at fast (2) | 2.0 pA/rtHz at slow_hot | 1.87; 1.56 at slow_hot | noise, after trim | extraction |
-| THD at 0.4 Vpp | | -51.0 dBc, slow_hot; -52.3 dBc, slow_cold | -40 dBc at slow_cold and slow_hot | -51.8; -53.9 dBc | thd, after trim | extraction |
-| Power, 1 uA photocurrent | 225.6 uW | | 250 uW at tt | 207.0 uW | power, before trim (code 13) | extraction |
-| TIA phase margin, worst of codes 0 and 31 | | 69.8 deg, slow_hot | 50 deg at slow_cold and slow_hot | 67.5 deg | tia_loop, codes 0 and 31, ALC's gate held | schematic, with the G3 array's schematic as load |
-| TIA closed-loop bandwidth | 2.02 MHz | 1.56 MHz, slow_hot | 1 MHz | 2.03; 1.57 MHz | tia_loop, as above | schematic |
-| Follower and VCM buffer phase margin | | 72.1 deg, slow_cold | 45 deg | 72.1 deg | follower_loop (VCM with 0 and 10 pF and with -2 and +2 uA), before trim (code 13) | schematic, with the node capacitances of the extraction (3) |
-| Core Q, driven by the TIA, 2 pF on OUT | 1.006 | 0.962 to 1.058 over the corners | own row, 0.88 to 1.12 | 1.006; 0.961 to 1.057 | core_ac, before trim (code 13) | extraction |
-| Trim step, spans | 2.46 %, -31.0 %, +41.8 % | 2.46 % (slow_cold), -30.9 % and +40.8 % (fast) | 2.5 %, -30 %, +30 % | 2.46 %, -30.9 %, +40.9 % | trim_map, every code | extraction |
-| Mismatch yield, 50 samples | | 50 of 50 at slow_hot | 0.96 | 50 of 50 | mismatch, each sample trimmed | extraction |
-| VCM during the tone | 0.551 V | 0.529 V at slow_cold, 0.577 V at slow_hot | own rows, by temperature | the same | tone, after trim | extraction |
-| VCM settled within 25 mV of that level after the ramp | 387 us | 443 us, slow_hot | own row, 1500 us | 387; 443 us | tone, after trim | extraction |
-| Model against transistors on f0 | -0.22 % (code 14) | -0.28 %, slow_hot | 2 % | -0.23; -0.30 % | model, after trim | model and extraction |
-| Model against transistors on f0, 20 mismatch samples at slow_hot | | -0.45 to -0.06 % | own row, -2 to 2 % | -0.47 to -0.03 % | model, after trim | model and extraction |
-| MCFOA tracking, alpha1, alpha2, beta1, beta2 | 0.9995, 0.9975, 0.9873, 0.9870 | 0.9945 (alpha2, slow_hot) to 0.9865 (beta2, fast) | own rows, 0.98 to 1.02 | the same to 0.0001 | model, before trim (code 13) | fitted on the extraction |
-| TIA_OUT against VREF + 1 uA x Rf, worst of 0, 1 and 10 uA of DC | -4.2 mV | -10.1 mV, slow_cold | own row, -25 to 25 mV | no ALC | dc_range, after trim | extraction |
-| f0, Q, gain over 0, 1 and 10 uA of DC | 100.31 to 100.32 kHz, 1.012, 100.09 dBohm | 98.35 kHz, 1.037 and 101.55 dBohm at slow_hot; 98.46 dBohm at fast | own rows, the specification's limits | held to 2 uA, THD to 1.5 uA | dc_range, after trim | extraction |
-| The same at 20 uA, a goal | +1.7 mV, 100.32 kHz, 1.014, 100.08 dBohm | tt only | own stretch rows | | dc_range, after trim | extraction |
-| TIA_OUT within 25 mV after a 0 to 10 uA step and back (5) | 0.40 ms | 0.48 ms, slow_hot | own row, 2 ms | no ALC | alc_step, after trim | extraction |
-| TIA_OUT within 25 mV after the supply ramp, mean over each tone period (5) | 469 us | 614 us, slow_cold | own row, 1500 us | | tone, after trim | extraction |
-| ALC loop phase margin, unity-gain frequency, at 0.5 and 10 uA | 80.3 deg, 0.39 to 0.77 kHz | 78.1 deg, slow_cold; 0.32 to 0.91 kHz | own rows, 60 deg, 0.1 to 2 kHz | no ALC | alc_loop, code 13 | schematic |
-| ALC's share of the input noise; input noise at 10 uA of DC | 0.51 pA/rtHz | 0.51 at slow_hot; 1.71 pA/rtHz at 10 uA, slow_hot, ALC's share 0.69 | own rows, 0.6 pA/rtHz; 2.0 and 1.0 pA/rtHz at 10 uA | no ALC | noise and noise_top, after trim | extraction |
-| THD on a DC of the tone's peak plus 0.3 uA (2.0 uA) | | -51.0 dBc, slow_hot; -52.4 dBc, slow_cold | own row, -40 dBc (stretch -50) | -39.3 dBc at 1.75 uA, slow_cold | thd_physical, after trim | extraction |
-| THD on 10 uA of DC | | -51.2 dBc, slow_hot; -52.7 dBc, slow_cold | own row, -46 dBc | | thd_top, after trim | extraction |
-
-(1) The trim bench, which gives the f0, q and gain rows, lists only the
-core as its cell and takes the TIA, the ALC, the bias and the references
-from their schematics as fixtures, so spec/table.md marks those three rows as met on
-the extracted core. Rf, which sets the gain, is the TIA's schematic
-resistor.
+| Input noise at 100 kHz | 1.93 pA/rtHz | 1.64 pA/rtHz at slow_hot; 2.44 pA/rtHz, fast (2) | 2.0 pA/rtHz at slow_hot | 1.93; 1.64 at slow_hot | noise, after trim | block extractions |
+| THD at 0.4 Vpp | | -52.9 dBc, slow_cold; -51.1 dBc, slow_hot | -40 dBc at slow_cold and slow_hot | -51.0 dBc, slow_hot | thd, after trim | block extractions |
+| Power, 1 uA photocurrent | 226.8 uW | | 250 uW at tt | 225.6 uW | power, before trim (code 13) | block extractions |
+| TIA phase margin, worst of codes 0 and 31 | | 69.5 deg, slow_hot | 50 deg at slow_cold and slow_hot | 69.8 deg, slow_hot | tia_loop, codes 0 and 31, ALC's gate held | front's extraction, with the G3 array's schematic as load |
+| The same, the front's own row | | 69.5 deg, slow_hot | 50 deg at slow_cold and slow_hot | | tia_loop (signoff/front.toml) | front's extraction |
+| TIA closed-loop bandwidth | 1.92 MHz | 1.49 MHz, slow_cold | 1 MHz | 2.02; 1.56 MHz, slow_hot | tia_loop, as above | front's extraction |
+| Follower and VCM buffer phase margin | | 68.6 deg, fast | 45 deg | 72.1 deg, slow_cold | follower_loop (VCM with 0 and 10 pF and with -2 and +2 uA), before trim (code 13) | VCM loop on the front's extraction; the core's followers on their schematic with the extraction's node capacitances (3) |
+| Core Q, driven by the TIA, 2 pF on OUT | 1.006 | 0.961, slow_cold; 1.057, fast | own row, 0.88 to 1.12 | 1.006; 0.962 to 1.058 | core_ac, before trim (code 13) | block extractions |
+| Trim step, spans | 2.46 %, -31.0 %, +41.8 % | 2.46 %, slow_cold; -30.9 %, fast; +40.9 %, fast | 2.5 %, -30 %, +30 % | 2.46 %, -31.0 %, +41.8 % | trim_map, every code | block extractions |
+| Mismatch yield, 50 samples | | 50 of 50 at slow_hot | 0.96 | 50 of 50 | mismatch, each sample trimmed | block extractions |
+| VCM during the tone | 0.551 V | 0.532 V, slow_cold; 0.533 V, fast; 0.581 V, slow_hot | own rows, by temperature | 0.551 V; 0.529 and 0.577 V | tone, after trim | block extractions |
+| VCM settled within 25 mV of that level after the ramp | 395 us | 453 us, slow_hot | own row, 1500 us | 387; 443 us | tone, after trim | block extractions |
+| Model against transistors on f0 | -0.20 % (code 14) | -0.27 %, slow_hot | 2 % | -0.22; -0.28 % | model, after trim | model and block extractions |
+| Model against transistors on f0, 20 mismatch samples at slow_hot | | -0.37 to -0.11 % | own row, -2 to 2 % | -0.45 to -0.06 % | model, after trim | model and block extractions |
+| MCFOA tracking, alpha1, alpha2, beta1, beta2 | 0.9995, 0.9975, 0.9873, 0.9870 | 0.9945, slow_hot (alpha2); 0.9866, fast (beta2) | own rows, 0.98 to 1.02 | the same to 0.0002 | model, before trim (code 13) | fitted on the block extractions |
+| TIA_OUT against VREF + 1 uA x Rf, worst of 0, 1 and 10 uA of DC | 4.9 mV | -5.3 mV, slow_hot | own row, -25 to 25 mV | -4.2; -10.1 mV, slow_cold | dc_range, after trim | block extractions |
+| f0, Q, gain over 0, 1 and 10 uA of DC | 100.32 kHz, 1.012, 100.10 to 100.11 dBohm | 98.34 kHz, slow_hot; 1.037, slow_hot; 98.47 dBohm, fast; 101.56 dBohm, slow_hot | own rows, the specification's limits | the same to 0.01 | dc_range, after trim | block extractions |
+| The same at 20 uA, a goal | 7.6 mV, 100.33 kHz, 1.014, 100.09 dBohm | tt only | own stretch rows | +1.7 mV, 100.32 kHz, 1.014, 100.08 dBohm | dc_range, after trim | block extractions |
+| TIA_OUT within 25 mV after a 0 to 10 uA step and back | 0.53 ms | 0.58 ms, slow_hot | own row, 2 ms | 0.40; 0.48 ms, slow_hot | alc_step, after trim | block extractions |
+| TIA_OUT within 25 mV after the supply ramp, mean over each tone period | 479 us | 607 us, slow_cold | own row, 1500 us | 469; 614 us, slow_cold | tone, after trim | block extractions |
+| ALC loop phase margin, unity-gain frequency, at 0.5 and 10 uA | 80.2 to 85.2 deg, 0.37 to 0.74 kHz | 77.9 deg, slow_cold; 0.31 kHz, slow_hot to 0.87 kHz, fast | own rows, 60 deg, 0.1 to 2 kHz | 80.3 deg; 78.1 deg, slow_cold; 0.32 to 0.91 kHz | alc_loop, code 13 | front's extraction |
+| ALC's share of the input noise; input noise at 10 uA of DC | | 0.48 at slow_hot; 1.71 pA/rtHz at 10 uA, slow_hot, ALC's share 0.66 | own rows, 0.6 pA/rtHz; 2.0 and 1.0 pA/rtHz at 10 uA | 0.51; 1.71 and 0.69 pA/rtHz | noise and noise_top, after trim | block extractions |
+| THD on a DC of the tone's peak plus 0.3 uA (2.0 uA) | | -52.9 dBc, slow_cold; -51.1 dBc, slow_hot | own row, -40 dBc (stretch -50) | -51.0 dBc, slow_hot | thd_physical, after trim | block extractions |
+| THD on 10 uA of DC | | -53.2 dBc, slow_cold; -51.3 dBc, slow_hot | own row, -46 dBc | -51.2 dBc, slow_hot | thd_top, after trim | block extractions |
 
 (2) The noise row judges slow_hot only. An own stretch row holds the same
 figure to 2.0 pA/rtHz at every corner and is missed at fast, where the
@@ -91,15 +90,10 @@ ALC's source, standing sink and whole block (alc_source_pa, alc_sink_pa,
 alc_pa). The stretch goal of 1.2 pA/rtHz at slow_hot is
 missed; the stretch goal of -50 dBc THD is met.
 
-(5) From the CI run of 30059d5 (`.ci/run` on a fresh clone, SIGNOFF PASS),
-made after the slew pair's mirrors in the ALC were lengthened (8/8 in place
-of 2/2, doc/design_notes.md). That run gives every other figure of the table
-within 0.75 % of the run of 9d4725e; these two grew with the larger mirrors
-(0.22 to 0.38 ms and 364 to 589 us before).
-
-(3) A loop cannot be broken inside an extraction, so the followers run from
-their schematic with each node's wiring capacitance taken from the
-extraction.
+(3) The core's followers cannot be opened inside the core's extraction, so
+they run from their schematic with each node's wiring capacitance taken
+from it. The front end's loops are broken at its ports, so the TIA's, the
+ALC's and the VCM follower's loops run on its extraction.
 
 (4) ngspice drops res_xhigh_po's temperature coefficient, so no transistor
 row sees it. The model bench finds the units in the extracted netlist
@@ -110,11 +104,13 @@ that share of every unit.
 
 The blocks' shortest benches, the ALC's loop among them, were also run at
 the crossings of process against passives (`make crossings`), with the core
-from its extraction; doc/crossings.md records them and the view of each
-bench. The records too long for CI are made on the model (`make trim-map`,
+from its extraction and the front end from its schematics, before the front
+end was drawn; doc/crossings.md records them and the view of each bench.
+The records too long for CI are made on the model (`make trim-map`,
 `make yield`, `make f0-temperature`) or on the chain (`make dc-range`) and
 kept in doc/ with the command that made them. The model records were made
-before the ALC was added and name their commit. The supply rejection,
+before the ALC was added, and the DC-range record before the front end was
+drawn; each names its commit. The supply rejection,
 which no row holds yet, is in the datasheet.
 doc/design_notes.md records the design failures met and the attempts on
 each missed row.
@@ -187,12 +183,23 @@ under build/views; `make layout-plot` draws the pictures below.
 | capacitor array (bpcore) | 259 x 265 um, over the east 259 um of the resistor row | 81 MIM units of 24.65 um (50 on Y, 25 on Z, 4 on X, 2 on W) in a 9 x 9 common-centroid map, a ring of dummies, Y and Z on the top plates, the VCM bottom plate joined to a metal3 sheet that shields the whole row |
 | MCFOA (bpcore) | 250 x 278 um | each shunt interdigitated with its copy, and the Y mirror pair, as dummy, A, B, B, A, dummy; the five body-on-source devices in isolated p-wells in one deep n-well |
 | tia (front) | 169.5 x 38.0 um | input pair in four 7.5 um units each, D A B B A A B B A D; the mirror rows interdigitated with dummies at the ends; Rf vertical at the east edge, Cf beside it |
-| alc (front) | 178.8 x 137.2 um | the copy of Rf at the west edge, 4 um from Rf across the boundary; both pairs A B B A with dummies; diode, standing sink and replica sink units interleaved in one row and their 75 kohm units in one resistor row with dummies, so that every centroid is the row's centre; MIM units of 15.8 to 28.3 um over the poly resistors |
+| alc (front) | 178.8 x 136.9 um | the copy of Rf at the west edge, 4 um from Rf across the boundary; both pairs A B B A with dummies; diode, standing sink and replica sink units interleaved in one row and their 75 kohm units in one resistor row with dummies, the diode's centroid on the row's centre and the others within half a unit of it; MIM units of 15.8 to 28.3 um over the poly resistors |
 | bias (front) | 125.7 x 35.0 um | the mirror devices in one row, D M0 M1 M2 M3 M6 M4 M3 M2 M1 M0 D, the copies of XM0 to XM3 sharing one centroid; the cascodes in a row with dummies |
 | vcm_buf (front) | 276.2 x 121.0 um | the PMOS mirror of 90 units on one gate line, symmetric about its middle row; every device whose body is not VSS in its own isolated p-well in one deep n-well, the VREF replica among them, 7 um from the north edge under the core's MCFOA |
 
 Each cell has its own configuration of kind analog with one locked row on
-that cell alone. FIGURES_LAYOUT
+that cell alone. The CI run of b6ed636 gave:
+
+| Cell, configuration | Area | DRC (the kit's KLayout deck and Magic's full rules), LVS | Locked row | Planted layout fault |
+|---|---|---|---|---|
+| bpcore, signoff/bpcore.toml | 196,406 um2 (674.5 x 291.2 um), against 75,000 um2 in the plan | no violation; match | core Q at code 13, before trim: 0.961, slow_cold; 1.057, fast | one Y unit of the array moved to Z, caught by LVS |
+| front, signoff/front.toml | 150,574 um2 (756.1 x 199.1 um) | no violation; match | TIA phase margin on the front's extraction, codes 0 and 31: 69.5 deg, slow_hot (limit 50 deg) | the east dummy of the input pair wired in as an XMN1 unit, caught by LVS |
+| hoappg, signoff/macro.toml | 406,720 um2 (756.1 x 537.9 um), against 250,000 um2 in the plan | no violation; match; the LEF abstract's size, pins and obstructions pass | tone's gain through the whole extracted macro, after trim: 100.10 dBohm at tt, 98.47 dBohm, fast; 101.55 dBohm, slow_hot (limit 97 to 103 dBohm) | |
+
+The macro is 63 % over the plan's 250,000 um2. The core alone is 2.6 times
+its planned 75,000 um2, and the front end's blocks stand on one south edge
+under one channel, which leaves the space above the TIA and the bias block
+empty; the second channel, between front and bpcore, adds 48 um of height.
 
 ## Using the repository## Using the repository
 

@@ -13,9 +13,9 @@ is held over supply and temperature.
 - ambient-light cancellation at IN from 0 to 10 uA of DC photocurrent, every row held
 - 1.64 pA/rtHz input noise at 100 kHz (1.62 V, slow, 70 C)
 - -51 dBc THD at 0.4 Vpp output, also on a photocurrent that never goes below zero
-- 226 uW from 1.8 V
+- 227 uW from 1.8 V
 - 1.62 to 1.98 V, 0 to 70 C
-- drawn core 196,406 um2
+- drawn macro 406,720 um2 (756.1 x 537.9 um), LEF abstract and Verilog stub
 
 ## Block diagram
 
@@ -47,19 +47,19 @@ of the filter loop.
 ## Pins
 
 Every pin is a metal4 rectangle on the macro's edge, in the macro's own
-coordinates (756.1 x 538.0 um, origin at the lower-left corner). The LEF
+coordinates (756.1 x 537.9 um, origin at the lower-left corner). The LEF
 abstract (`make views`) gives the same rectangles with the rest of every
 layer as obstruction.
 
 | Pin | Direction | Layer, side | Position (um) | Function |
 |---|---|---|---|---|
-| VDD | supply | metal4, west | y 528.0 to 532.0 | 1.62 to 1.98 V; the core's north bus |
-| VSS | supply | metal4, west | y 534.0 to 538.0, north-west corner | ground; the core's north bus |
-| IN | analog input | metal4, west | y 202.2 to 204.2 | photodiode cathode, held at VREF (about 1.05 V); anode on VSS; the ALC supplies its DC from 0 to 10 uA and leaves 1 uA in Rf |
-| IREF | analog input | metal4, west | y 205.8 to 207.8 | 5 uA bias current into the macro |
-| VCM | analog output | metal4, west | y 220.2 to 222.2 | filter reference, 0.53 V at 0 C, 0.55 V at 27 C, 0.58 V at 70 C; the next stage may add up to 10 pF and push or pull up to 2 uA |
-| TRIM0 to TRIM4 | digital input | metal4, west | y 227.4 to 243.8, 3.6 um pitch, TRIM0 lowest | static trim code, 1.8 V CMOS; 13 is nominal |
-| OUT | analog output | metal4, east | y 292.2 to 295.2 | band-pass output, read against VCM, for 2 pF |
+| VDD | supply | metal4, west | y 527.92 to 531.92 | 1.62 to 1.98 V; the core's north bus |
+| VSS | supply | metal4, west | y 533.92 to 537.92, north-west corner | ground; the core's north bus |
+| IN | analog input | metal4, west | y 202.15 to 204.15 | photodiode cathode, held at VREF (about 1.05 V); anode on VSS; the ALC supplies its DC from 0 to 10 uA and leaves 1 uA in Rf |
+| IREF | analog input | metal4, west | y 205.75 to 207.75 | 5 uA bias current into the macro |
+| VCM | analog output | metal4, west | y 220.15 to 222.15 | filter reference, 0.53 V at 0 C, 0.55 V at 27 C, 0.58 V at 70 C; the next stage may add up to 10 pF and push or pull up to 2 uA |
+| TRIM0 to TRIM4 | digital input | metal4, west | y 227.35 to 243.75, 3.6 um pitch, TRIM0 lowest | static trim code, 1.8 V CMOS; 13 is nominal |
+| OUT | analog output | metal4, east | y 292.12 to 295.12 | band-pass output, read against VCM, for 2 pF |
 
 ## Operating conditions
 
@@ -79,70 +79,68 @@ capacitors low, 1.98 V, 0 C).
 
 ## Electrical characteristics
 
-Every figure below comes from `signoff run signoff/hoappg.toml -j 7` on
-commit 9d4725e (SIGNOFF PASS, run outside CI; its spec/values.csv holds
-every corner), except the records named in their own sections and the two
-rows that name the CI run of 30059d5. That CI run (`.ci/run` on a fresh
-clone, SIGNOFF PASS) came after the slew pair's mirrors in the ALC were
-lengthened, and gives every other figure within 0.75 % of these.
-The View column says what was simulated: "extraction" is the drawn core
-alone from its extraction with the TIA, ALC, bias and references as
-schematic fixtures; "chain" is the whole channel with the core from its
-extraction and the TIA, ALC, bias and references from their schematics;
-"schematic" has no extracted part; "model" is the Verilog-A model fitted on
-the chain at the corner. Rf, which sets the gain, is always the TIA's
-schematic resistor. "After trim" means the code found by the trim search at
-1.8 V and 27 C and held at the corner. Unless a row says otherwise, the
-photodiode carries 1 uA of DC and the ALC is on.
+Every figure below comes from the CI run of b6ed636 (`.ci/run` on a fresh
+clone, SIGNOFF PASS for every configuration; build/signoff/hoappg/spec/values.csv
+holds every corner), except the records named in their own sections.
+The View column says what was simulated: "blocks" is the channel with the
+front end and the core each from the extraction of its own layout, joined
+by spice/hoappg.sp with the estimated loads of the routes between them;
+"front" is the front end alone from its extraction, its loop broken at its
+ports; "macro" is the extraction of the whole drawn macro; "model" is the
+Verilog-A model fitted on the blocks at the corner. "After trim" means the
+code found by the trim search at 1.8 V and 27 C and held at the corner.
+Unless a row says otherwise, the photodiode carries 1 uA of DC and the ALC
+is on.
 
 | Parameter | Limit | Typical (tt) | Worst (corner) | View | Trim | Bench |
 |---|---|---|---|---|---|---|
-| f0 | 92 to 108 kHz | 100.3 kHz (code 14) | 98.4 kHz (slow_hot, code 25) | extraction | after | trim |
-| Q | 0.88 to 1.12 | 1.012 | 0.991 (fast) to 1.037 (slow_hot) | extraction | after | trim |
-| Transimpedance at f0 | 97 to 103 dBohm | 100.09 dBohm | 98.46 (fast) to 101.55 dBohm (slow_hot) | extraction | after | trim |
-| Transimpedance of a tone, from a supply ramp | 97 to 103 dBohm | 100.09 dBohm | 98.46 dBohm (fast) | chain | after | tone |
-| Trim span, code 0 | -30 % or lower | -31.0 % | -30.9 % (fast) | chain | before | trim_map |
-| Trim span, code 31 | +30 % or higher | +41.8 % | +40.8 % (fast) | chain | before | trim_map |
-| Trim step | 2.5 % or less | 2.46 % | 2.46 % (slow_cold) | chain | before | trim_map |
-| Input noise at 100 kHz | 2.0 pA/rtHz at slow_hot (stretch 1.2) | 1.93 pA/rtHz | 1.64 pA/rtHz (slow_hot) | chain | after | noise |
-| THD at 0.4 Vpp out | -40 dBc at slow_cold and slow_hot (stretch -50) | | -52.3 (slow_cold), -51.0 dBc (slow_hot) | chain | after | thd |
-| Yield, 50 mismatch samples at slow_hot | 0.96 | | 50 of 50 | chain | after | mismatch |
-| Power, 1 uA photocurrent | 250 uW at tt | 225.6 uW | | chain | before (code 13) | power |
-| TIA phase margin, codes 0 and 31, ALC's gate held | 50 deg at slow_cold and slow_hot | | 69.8 deg (slow_hot) | schematic | none | tia_loop |
-| TIA closed-loop bandwidth, ALC's gate held | 1 MHz | 2.02 MHz | 1.56 MHz (slow_hot) | schematic | none | tia_loop |
-| Follower and VCM loop phase margin | 45 deg | | 72.1 deg (slow_cold) | schematic with extracted node capacitance | before (code 13) | follower_loop |
-| Model against transistors on f0 | 2 % | -0.22 % | -0.28 % (slow_hot) | model and chain | after | model |
-| f0 with the kit's resistor coefficients, at the corner's temperature | 92 to 108 kHz | 100.3 kHz | 97.2 (slow_cold, 0 C) to 103.2 kHz (slow_hot, 70 C) | model | trimmed at 1.8 V and 27 C, held | model |
-| Transimpedance with the kit's resistor coefficients | 97 to 103 dBohm | 100.0 dBohm | 98.9 (fast) to 101.8 dBohm (slow_cold) | model | trimmed at 1.8 V and 27 C, held | model |
-| Core Q, driven by the TIA, 2 pF on OUT | 0.88 to 1.12 | 1.006 | 0.962 (slow_cold) to 1.058 (fast) | chain | before (code 13) | core_ac |
-| Core Q with OUT open | 0.88 to 1.12 | 1.007 | 0.962 to 1.059 | chain | before (code 13) | core_ac |
-| Change of core Q with 2 pF on OUT | -3 to 3 % | -0.09 % | -0.11 % (fast) | chain | before (code 13) | core_ac |
-| OUT against VCM, DC | -100 to 100 mV | 8.2 mV | 8.2 mV (tt) | chain | before (code 13) | core_ac |
-| VCM during the tone | 0.51 to 0.56 V at 0 C, 0.53 to 0.57 V at 27 C, 0.555 to 0.60 V at 70 C | 0.551 V | 0.529 V (slow_cold), 0.577 V (slow_hot) | chain | after | tone |
-| VCM settled within 25 mV after the supply ramp | 1500 us | 387 us | 443 us (slow_hot) | chain | after | tone |
-| TIA_OUT settled within 25 mV after the supply ramp, mean over each tone period (CI run of 30059d5) | 1500 us | 469 us | 614 us (slow_cold) | chain | after | tone |
-| alpha1, Z over X current | 0.98 to 1.02 | 0.9995 | 0.9985 (slow_hot) | chain, fitted | before (code 13) | model |
-| alpha2, Y over W current, inverted | 0.98 to 1.02 | 0.9975 | 0.9945 (slow_hot) | chain, fitted | before (code 13) | model |
-| beta1, X over Y voltage, unloaded | 0.98 to 1.02 | 0.9873 | 0.9868 (fast) | chain, fitted | before (code 13) | model |
-| beta2, W over Z voltage, unloaded | 0.98 to 1.02 | 0.9870 | 0.9865 (fast) | chain, fitted | before (code 13) | model |
-| Model against transistors on f0, 20 mismatch samples at slow_hot | -2 to 2 % | | -0.45 to -0.06 % | model and chain | after | model |
-| TIA_OUT against VREF + 1 uA x Rf, worst of 0, 1 and 10 uA of DC | -25 to 25 mV | -4.2 mV (0 uA) | -10.1 mV (slow_cold, 0 uA) | chain | after | dc_range |
-| f0, Q and gain over 0, 1 and 10 uA of DC | the f0, Q and gain limits | 100.31 to 100.32 kHz, 1.012, 100.09 dBohm | 98.35 kHz, 1.037, 101.55 dBohm (slow_hot); 98.46 dBohm (fast) | chain | after | dc_range |
-| The same at 20 uA of DC, a goal | as above, stretch | -4.2 to +1.7 mV, 100.32 kHz, 1.014, 100.08 dBohm | tt only | chain | after | dc_range |
-| TIA_OUT within 25 mV after a 0 to 10 uA step and back, slower edge (CI run of 30059d5) | 2 ms | 0.40 ms | 0.48 ms (slow_hot) | chain | after | alc_step |
-| ALC loop phase margin at 0.5 and 10 uA | 60 deg | 80.3 deg | 78.1 deg (slow_cold) | schematic | code 13 | alc_loop |
-| ALC loop unity-gain frequency at 0.5 and 10 uA | 0.1 to 2 kHz | 0.39 to 0.77 kHz | 0.32 (slow_hot) to 0.91 kHz (fast) | schematic | code 13 | alc_loop |
-| ALC's share of the input noise at 100 kHz, 1 uA | 0.6 pA/rtHz at slow_hot | 0.51 pA/rtHz | 0.51 pA/rtHz (slow_hot) | chain | after | noise |
-| Input noise at 100 kHz, 10 uA of DC | 2.0 pA/rtHz at slow_hot | | 1.71 pA/rtHz (slow_hot), ALC's share 0.69 | chain | after | noise_top |
-| THD, DC of the tone's peak plus 0.3 uA | -40 dBc at slow_cold and slow_hot (stretch -50) | | -52.4 (slow_cold), -51.0 dBc (slow_hot) | chain | after | thd_physical |
-| THD, 10 uA of DC | -46 dBc at slow_cold and slow_hot | | -52.7 (slow_cold), -51.2 dBc (slow_hot) | chain | after | thd_top |
+| Transimpedance of a tone through the whole macro, from a supply ramp | 97 to 103 dBohm | 100.10 dBohm | 98.47 dBohm, fast; 101.55 dBohm, slow_hot | macro | after | tone (signoff/macro.toml) |
+| f0 | 92 to 108 kHz | 100.32 kHz (code 14) | 98.34 kHz, slow_hot; 100.85 kHz, fast | blocks | after | trim |
+| Q | 0.88 to 1.12 | 1.012 | 0.991, fast; 1.036, slow_hot | blocks | after | trim |
+| Transimpedance at f0 | 97 to 103 dBohm | 100.10 dBohm | 98.48 dBohm, fast; 101.56 dBohm, slow_hot | blocks | after | trim |
+| Transimpedance of a tone, from a supply ramp | 97 to 103 dBohm | 100.10 dBohm | 98.47 dBohm, fast; 101.55 dBohm, slow_hot | blocks | after | tone |
+| Trim span, code 0 | -30 % or lower | -31.0 % | -30.9 %, fast | blocks | before | trim_map |
+| Trim span, code 31 | +30 % or higher | +41.8 % | +40.9 %, fast | blocks | before | trim_map |
+| Trim step | 2.5 % or less | 2.46 % | 2.46 %, slow_cold | blocks | before | trim_map |
+| Input noise at 100 kHz | 2.0 pA/rtHz at slow_hot (stretch 1.2) | 1.93 pA/rtHz | 1.64 pA/rtHz at slow_hot; 2.44 pA/rtHz, fast | blocks | after | noise |
+| THD at 0.4 Vpp out | -40 dBc at slow_cold and slow_hot (stretch -50) | | -52.9 dBc, slow_cold; -51.1 dBc, slow_hot | blocks | after | thd |
+| Yield, 50 mismatch samples at slow_hot | 0.96 | | 50 of 50 at slow_hot | blocks | after | mismatch |
+| Power, 1 uA photocurrent | 250 uW at tt | 226.8 uW | | blocks | before (code 13) | power |
+| TIA phase margin, codes 0 and 31, ALC's gate held | 50 deg at slow_cold and slow_hot | | 69.5 deg, slow_hot | front | none | tia_loop |
+| TIA closed-loop bandwidth, ALC's gate held | 1 MHz | 1.92 MHz | 1.49 MHz, slow_cold | front | none | tia_loop |
+| Follower and VCM loop phase margin | 45 deg | | 68.6 deg, fast | front for the VCM loop, schematic with extracted node capacitance for the core's followers | before (code 13) | follower_loop |
+| Model against transistors on f0 | 2 % | -0.20 % | -0.27 %, slow_hot | model and blocks | after | model |
+| f0 with the kit's resistor coefficients, at the corner's temperature | 92 to 108 kHz | 100.3 kHz | 97.2 kHz, slow_cold; 103.2 kHz, slow_hot | model | trimmed at 1.8 V and 27 C, held | model |
+| Transimpedance with the kit's resistor coefficients | 97 to 103 dBohm | 100.0 dBohm | 98.9 dBohm, fast; 101.8 dBohm, slow_cold | model | trimmed at 1.8 V and 27 C, held | model |
+| Core Q, driven by the TIA, 2 pF on OUT | 0.88 to 1.12 | 1.006 | 0.961, slow_cold; 1.057, fast | blocks | before (code 13) | core_ac |
+| Core Q with OUT open | 0.88 to 1.12 | 1.007 | 0.962, slow_cold; 1.059, fast | blocks | before (code 13) | core_ac |
+| Change of core Q with 2 pF on OUT | -3 to 3 % | -0.09 % | -0.11 %, fast | blocks | before (code 13) | core_ac |
+| OUT against VCM, DC | -100 to 100 mV | 8.3 mV | 8.3 mV, tt | blocks | before (code 13) | core_ac |
+| VCM during the tone | 0.51 to 0.56 V at 0 C, 0.53 to 0.57 V at 27 C, 0.555 to 0.60 V at 70 C | 0.551 V | 0.532 V, slow_cold; 0.533 V, fast; 0.581 V, slow_hot | blocks | after | tone |
+| VCM settled within 25 mV after the supply ramp | 1500 us | 395 us | 453 us, slow_hot | blocks | after | tone |
+| TIA_OUT settled within 25 mV after the supply ramp, mean over each tone period | 1500 us | 479 us | 607 us, slow_cold | blocks | after | tone |
+| alpha1, Z over X current | 0.98 to 1.02 | 0.9995 | 0.9984, slow_hot | blocks, fitted | before (code 13) | model |
+| alpha2, Y over W current, inverted | 0.98 to 1.02 | 0.9975 | 0.9945, slow_hot | blocks, fitted | before (code 13) | model |
+| beta1, X over Y voltage, unloaded | 0.98 to 1.02 | 0.9873 | 0.9868, fast | blocks, fitted | before (code 13) | model |
+| beta2, W over Z voltage, unloaded | 0.98 to 1.02 | 0.9870 | 0.9866, fast | blocks, fitted | before (code 13) | model |
+| Model against transistors on f0, 20 mismatch samples at slow_hot | -2 to 2 % | | -0.37 to -0.11 % | model and blocks | after | model |
+| TIA_OUT against VREF + 1 uA x Rf, worst of 0, 1 and 10 uA of DC | -25 to 25 mV | 4.9 mV | -5.3 mV, slow_hot | blocks | after | dc_range |
+| f0, Q and gain over 0, 1 and 10 uA of DC | the f0, Q and gain limits | 100.32 kHz, 1.012, 100.10 to 100.11 dBohm | 98.34 kHz, slow_hot; 1.037, slow_hot; 98.47 dBohm, fast; 101.56 dBohm, slow_hot | blocks | after | dc_range |
+| The same at 20 uA of DC, a goal | as above, stretch | 7.6 mV, 100.33 kHz, 1.014, 100.09 dBohm | tt only | blocks | after | dc_range |
+| TIA_OUT within 25 mV after a 0 to 10 uA step and back, slower edge | 2 ms | 0.53 ms | 0.58 ms, slow_hot | blocks | after | alc_step |
+| ALC loop phase margin at 0.5 and 10 uA | 60 deg | 80.2 to 85.2 deg, 0.37 to 0.74 kHz deg | 77.9 deg, slow_cold; 0.31 kHz, slow_hot to 0.87 kHz, fast | front | code 13 | alc_loop |
+| ALC loop unity-gain frequency at 0.5 and 10 uA | 0.1 to 2 kHz | 0.37 to 0.74 kHz | 0.31 (slow_hot) to 0.87 kHz (fast) | front | code 13 | alc_loop |
+| ALC's share of the input noise at 100 kHz, 1 uA | 0.6 pA/rtHz at slow_hot | | 0.48 pA/rtHz (slow_hot) | blocks | after | noise |
+| Input noise at 100 kHz, 10 uA of DC | 2.0 pA/rtHz at slow_hot | | 1.71 pA/rtHz (slow_hot), ALC's share 0.66 | blocks | after | noise_top |
+| THD, DC of the tone's peak plus 0.3 uA | -40 dBc at slow_cold and slow_hot (stretch -50) | | -52.9 dBc, slow_cold; -51.1 dBc, slow_hot | blocks | after | thd_physical |
+| THD, 10 uA of DC | -46 dBc at slow_cold and slow_hot | | -53.2 dBc, slow_cold; -51.3 dBc, slow_hot | blocks | after | thd_top |
 
 The limits are the specification's, and the rows from "f0 with the kit's
 resistor coefficients" down are the project's own. The stretch goals are a
 noise of 1.2 pA/rtHz, which is missed (1.64), and a THD of -50 dBc, which
 is met, also on a photocurrent that never goes below zero. The ALC's loop
-bench (alc_loop) breaks the loop between the integrator and the source with
-ideal references, the TIA and the G3 array at code 13, and reads the
+bench (alc_loop) breaks the loop between the integrator and the source at
+the front's ports, with the G3 array at code 13 on TIA_OUT, and reads the
 unity-gain frequency at 0.5 and 10 uA, where the source's gain is lowest and
 highest in the range judged.
 
@@ -151,13 +149,16 @@ highest in the range judged.
 ![Transimpedance after trim at each corner](transimpedance.png)
 
 Transimpedance OUT/IN after trim at each corner (trim bench of `make plots` on fd9d023,
-chain with the core from its extraction and the ALC on). The peak sits
+chain with the core from its extraction, the front end from its schematics
+and the ALC on; not redrawn on the drawn front end, whose f0, Q and gain at
+each corner are in the table above). The peak sits
 within 1.7 % of 100 kHz at every corner, and the gain spread follows Rf.
 
 ![Input noise after trim at each corner](noise.png)
 
 Input-referred current noise after trim (noise bench of `make plots` on fd9d023,
-chain with the ALC on). ngspice's device noise, which includes the res_high_po pieces of
+chain with the front end from its schematics and the ALC on; not redrawn
+on the drawn front end). ngspice's device noise, which includes the res_high_po pieces of
 the array units, is shown with the thermal noise of the res_xhigh_po bodies
 of Rf and of the units' xhigh_po pieces added at every frequency, because
 ngspice's .noise leaves them silent.
@@ -167,6 +168,13 @@ ngspice's .noise leaves them silent.
 f0 at every code before trim (`make trim-map` on f4cb121, before the ALC): the model as lines, the
 transistors as markers. The model's worst error over all 32 codes and four
 corners is -0.75 % (fast).
+
+![Layout of hoappg](hoappg_layout.png)
+
+The whole macro from layout/hoappg.tcl (`make layout-plot`): bpcore in the
+north, front in the south with its four blocks (TIA, ALC, bias, references
+from west to east) under their channel, and the second channel between
+them, whose tracks leave on the west edge.
 
 ![Layout of bpcore](bpcore_layout.png)
 
@@ -189,8 +197,11 @@ add a current noise at IN that the referral does not scale.
 | fast | 4 | 2.44 pA/rtHz | 0.51 (0.45, 0.21) pA/rtHz |
 
 These are from the chain after trim with 1 uA of DC (noise bench, run of
-9d4725e). With 10 uA of DC the input noise at slow_hot is 1.71 pA/rtHz, of
-which the ALC gives 0.69 (noise_top bench, same run), under the photodiode's
+9d4725e, with the front end from its schematics; on the drawn front end the
+CI run of b6ed636 gives 1.93 (tt), 1.47 (slow_cold), 1.64 (slow_hot), 2.44 (fast) pA/rtHz, and an ALC share of 0.48 pA/rtHz at
+slow_hot). With 10 uA of DC the input noise at slow_hot is 1.71 pA/rtHz, of
+which the ALC gives 0.69 (noise_top bench, same run; 1.71 pA/rtHz and 0.66 pA/rtHz on the
+drawn front end), under the photodiode's
 own shot noise of 1.8 pA/rtHz at that current. Before the ALC the same bench
 gave 1.56 pA/rtHz at slow_hot. The own stretch row that holds 2.0 pA/rtHz at
 every corner is missed at fast. ngspice's .noise gives the units' res_high_po
@@ -210,7 +221,7 @@ transimpedance. The figures are from the psrr bench (`signoff sim
 signoff/hoappg.toml psrr --corner tt,slow_cold,slow_hot,fast --samples 0`
 on 9d4725e, chain with the core from its extraction and the TIA, ALC, bias
 and references from their schematics, after trim, 1 uA of DC). No row judges
-them yet.
+them yet, and the bench was not run again on the drawn front end.
 
 | Corner | Code | f0 | At IN, 10 kHz | At IN, f0 | At IN, 1 MHz | Through TIA_OUT, 10 kHz, f0 | OUT against VCM, f0 | TIA_OUT against VCM, f0 and 1 MHz |
 |---|---|---|---|---|---|---|---|---|
@@ -255,9 +266,9 @@ DC. An integrator compares TIA_OUT, less 1 uA across a copy of Rf, with IN
 and drives a degenerated PMOS source into IN; a standing sink of 1.6 uA at
 IN keeps the source conducting with no photocurrent. Its capacitor is tied
 to VDD, so the source starts off from a supply ramp. The loop's figures are
-in the table above; at the sign-off corners (run of 9d4725e, the step from
-the CI run of 30059d5, chain, after
-trim):
+in the table above, from the drawn front end. The table below is from the
+front end's schematics, at the sign-off corners (run of 9d4725e, the step
+from the CI run of 30059d5, chain, after trim):
 
 | Corner | TIA_OUT against target at 0, 1, 10 uA | Gate at 0 and 10 uA | Step 0 to 10 uA and back | Loop at 0.5 and 10 uA |
 |---|---|---|---|---|
@@ -337,7 +348,9 @@ applied in the runs the model is fitted from. The model bench fits it at
 each corner from runs of the chain with the core held at its operating
 point and the ALC's gate held, at code 13; the ALC's terms come from the
 TIA's response between 100 Hz and 5 kHz with the gate free and held. It then
-runs the model and the transistors at the trimmed code (run of 9d4725e):
+runs the model and the transistors at the trimmed code (run of 9d4725e,
+with the front end from its schematics; the model's rows in the table above
+are from the drawn front end):
 
 | Parameter | tt | slow_cold | slow_hot | fast |
 |---|---|---|---|---|
@@ -368,9 +381,10 @@ ohm of the design plan, which no row holds.
 
 | Item | Value |
 |---|---|
-| bpcore (MCFOA, C1, C2, lead capacitors, trim arrays, switches, drivers) | 196,406 um2 (`signoff run signoff/bpcore.toml`) |
-| TIA, ALC, bias, references | not drawn |
-| Power at 1.8 V, tt, 1 uA of photocurrent | 225.6 uW (power bench, chain, run of 9d4725e); 207.0 uW before the ALC |
+| hoappg, the whole macro | 406,720 um2, 756.1 x 537.9 um (`signoff run signoff/macro.toml`), against 250,000 um2 in the plan |
+| bpcore (MCFOA, C1, C2, lead capacitors, trim arrays, switches, drivers) | 196,406 um2, 674.5 x 291.2 um (`signoff run signoff/bpcore.toml`) |
+| front (TIA with Rf and Cf, ALC, bias mirrors, references) | 150,574 um2, 756.1 x 199.1 um (`signoff run signoff/front.toml`) |
+| Power at 1.8 V, tt, 1 uA of photocurrent | 226.8 uW (power bench, blocks, CI run of b6ed636); 225.6 uW with the front end from its schematics, 207.0 uW before the ALC |
 
 The ALC takes 1 uA from the bias block, 1 uA in its degenerated diode and
 1 uA in the copy of Rf, 0.6 uA more in its source than the photocurrent
@@ -380,13 +394,17 @@ through Rf while the gate follows a fall in ambient light.
 
 ## Not run
 
-- The TIA, the ALC, the bias and the references are not drawn, so every
-  chain figure holds them as schematics, and Rf is the schematic resistor.
-- The follower loops and the ALC's loop are judged on their schematics,
-  because a loop cannot be broken inside an extraction; the followers take
-  the extracted node capacitances.
+- Only the tone's gain runs on the whole macro's extraction (macro_function,
+  `signoff run signoff/macro.toml`); every other chain figure runs on the
+  extractions of front and bpcore, joined by spice/hoappg.sp with the
+  estimated loads of the routes between them.
+- The core's followers are judged on their schematic with the extracted
+  node capacitances, because their loops cannot be broken inside the
+  core's extraction. The TIA's, the ALC's and the VCM follower's loops are
+  broken at the front's ports and judged on its extraction.
 - The crossings of process against the passives (doc/crossings.md) were run
-  once outside CI, with the core from its extraction.
+  once outside CI, with the core from its extraction and the front end from
+  its schematics, before the front end was drawn.
 - Mismatch was run at slow_hot only, at 1 uA of DC (50 samples for the yield
   row, 20 for the model's own row, 50 for the model's yield record). The
   model's yield draws the mismatch of slow_hot at every corner. The ALC's
@@ -394,10 +412,12 @@ through Rf while the gate follows a fall in ambient light.
 - The ALC's DC range, step and loop were run at the four sign-off corners;
   20 uA of DC only at tt.
 - No transient noise and no start-up over supply ramps slower than 20 us.
+- The records of the model (`make trim-map`, `make yield`,
+  `make f0-temperature`) and `make dc-range` were not made again on the
+  drawn front end.
 - f0 over temperature with res_xhigh_po's coefficient comes from the model
-  alone, because ngspice drops it. The model records (`make trim-map`,
-  `make yield`, `make f0-temperature`) were made before the ALC was added
-  and name their commit.
+  alone, because ngspice drops it. The model records were made before the
+  ALC was added and name their commit.
 
 ## Limits of the kit
 

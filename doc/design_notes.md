@@ -658,6 +658,20 @@ extraction of the single-unit layout; figures are at tt and slow_hot.
 - `.ci/run` on a clean clone of 564bd29 with an empty HOME then took 929 s
   (15.5 minutes) and 6,082 CPU-seconds (101 CPU-minutes, user 5,945 s and
   sys 136 s) on 8 cores, 71 % less CPU than af9a888.
+- With the front end and the macro drawn, `.ci/run` on a clean clone of
+  b6ed636 with an empty HOME took 3,041 s (50.7 minutes) and 17,798
+  CPU-seconds (user 17,483 s, sys 315 s) on 8 cores, against 1,641 s and
+  10,360 CPU-seconds for de0161a: the tests and the three layouts about 3
+  minutes, signoff/bpcore.toml and signoff/front.toml about 2 and 3 minutes,
+  signoff/hoappg.toml 2,097 s of rows and 337 s of faults, and
+  signoff/macro.toml 355 s of rows (the tone at four corners on the whole
+  extraction) after 45 s of DRC. That is over the 30 minutes that the
+  architecture aims at, and on a 2-core machine the same CPU time would
+  need about 148 minutes, over CI's 120. Every chain run now loads the
+  front's extraction (about 400 transistors, 75 resistor fingers and 1,770
+  wiring capacitors) where the schematic had about 190 transistors; the
+  core's own resistor bank in the MCFOA (76 fingers of the two 1 Mohm
+  filters and the followers' 300 kohm resistors) is the next place to cut.
 
 ## DC photocurrent range
 
