@@ -192,7 +192,7 @@ that cell alone. The CI run of b6ed636 gave:
 
 | Cell, configuration | Area | DRC (the kit's KLayout deck and Magic's full rules), LVS | Locked row | Planted layout fault |
 |---|---|---|---|---|
-| bpcore, signoff/bpcore.toml | 196,406 um2 (674.5 x 291.2 um), against 75,000 um2 in the plan | no violation; match | core Q at code 13, before trim: 0.961, slow_cold; 1.057, fast | one Y unit of the array moved to Z, caught by LVS |
+| bpcore, signoff/bpcore.toml | 196,406 um2 (674.5 x 291.2 um), against 75,000 um2 in the plan | no violation; match | core Q at code 13, before trim, with the front end from its schematics as fixtures: 0.962, slow_cold; 1.058, fast | one Y unit of the array moved to Z, caught by LVS |
 | front, signoff/front.toml | 150,574 um2 (756.1 x 199.1 um) | no violation; match | TIA phase margin on the front's extraction, codes 0 and 31: 69.5 deg, slow_hot (limit 50 deg) | the east dummy of the input pair wired in as an XMN1 unit, caught by LVS |
 | hoappg, signoff/macro.toml | 406,720 um2 (756.1 x 537.9 um), against 250,000 um2 in the plan | no violation; match; the LEF abstract's size, pins and obstructions pass | tone's gain through the whole extracted macro, after trim: 100.10 dBohm at tt, 98.47 dBohm, fast; 101.55 dBohm, slow_hot (limit 97 to 103 dBohm) | |
 
