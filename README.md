@@ -87,8 +87,12 @@ adds (rf_pa, and g1_pa, g2_pa, g3_pa for the xhigh_po share of the units).
 It prints the units' res_high_po pieces from ngspice's own device noise
 against 4kT G of their share (high_po_pa and high_po_expected_pa), and the
 ALC's source, standing sink and whole block (alc_source_pa, alc_sink_pa,
-alc_pa). The stretch goal of 1.2 pA/rtHz at slow_hot is
-missed; the stretch goal of -50 dBc THD is met.
+alc_pa). The stretch goal of 1.2 pA/rtHz at slow_hot is missed. The
+stretch goal of -50 dBc THD is met at slow_hot only with IREF driven as the
+benches drive it, its source's 10 Mohm and 1 pF returned across the source
+to VDD, and with ngspice's res_xhigh_po, which drops its temperature
+coefficient. It fails with the source's 10 Mohm and 1 pF returned to VSS,
+and it fails with res_xhigh_po's temperature coefficient restored.
 
 (3) The core's followers cannot be opened inside the core's extraction, so
 they run from their schematic with each node's wiring capacitance taken

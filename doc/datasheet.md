@@ -8,11 +8,16 @@ the 100 kHz modulation. The channel gives 100 dBohm at its centre with a Q
 of 1. A 5-bit code trims the centre frequency in production, and the code
 is held over supply and temperature.
 
-- 100 dBohm at f0, Q of 1, f0 trimmed to within 1.7 % of 100 kHz at every corner
+- 100 dBohm at f0, Q of 1, f0 trimmed to within 1.7 % of 100 kHz at every corner in
+  ngspice, which drops res_xhigh_po's coefficient, and 97.2 to 103.2 kHz with the
+  kit's coefficients (model)
 - f0 held within 92 to 108 kHz from 0 to 70 C with the kit's resistor coefficients
 - ambient-light cancellation at IN from 0 to 10 uA of DC photocurrent, every row held
 - 1.64 pA/rtHz input noise at 100 kHz (1.62 V, slow, 70 C)
-- -51 dBc THD at 0.4 Vpp output, also on a photocurrent that never goes below zero
+- -51 dBc THD at 0.4 Vpp output, also on a photocurrent that never goes below zero,
+  with IREF driven as the operating conditions give it and in ngspice, which drops
+  res_xhigh_po's coefficient. The -50 dBc stretch fails otherwise (see the
+  electrical characteristics).
 - 227 uW from 1.8 V
 - 1.62 to 1.98 V, 0 to 70 C
 - drawn macro 406,720 um2 (756.1 x 537.9 um), LEF abstract and Verilog stub
@@ -40,9 +45,11 @@ errors of the MCFOA,
 
 and the gain at f0 is close to one, so the transimpedance is set by Rf. G1,
 G2 and G3 are ganged res_xhigh_po arrays, G(code) = (29 + code) Gnom / 42,
-so the code moves f0 and leaves Q and the gain where they are. OUT is a
-follower on Z whose current is copied nowhere, so the load on OUT stays out
-of the filter loop.
+so in these equations the code moves f0 alone. The MCFOA's own lags make Q
+and the gain follow f0 over the codes, and Q leaves 0.88 to 1.12 at the
+highest codes at tt and fast, so the Q and gain rows hold at the trimmed
+codes. OUT is a follower on Z whose current is copied nowhere, so the load
+on OUT stays out of the filter loop.
 
 ## Pins
 
@@ -68,7 +75,7 @@ layer as obstruction.
 | Supply | 1.62 to 1.98 V |
 | Temperature | 0 to 70 C |
 | Photodiode | 10 pF, 0 to 10 uA DC (20 uA at tt as a goal); the specification's rows are judged at 1 uA |
-| IREF | 5 uA from a source of 10 Mohm and 1 pF |
+| IREF | 5 uA from a source of 10 Mohm and 1 pF, returned across the source to VDD as the benches drive it |
 | OUT load | 2 pF to VSS |
 | VCM load | 0 to 10 pF, -2 to +2 uA |
 | Trim | code found at 1.8 V and 27 C on the part's process, then held |
@@ -137,12 +144,15 @@ is on.
 
 The limits are the specification's, and the rows from "f0 with the kit's
 resistor coefficients" down are the project's own. The stretch goals are a
-noise of 1.2 pA/rtHz, which is missed (1.64), and a THD of -50 dBc, which
-is met, also on a photocurrent that never goes below zero. The ALC's loop
-bench (alc_loop) breaks the loop between the integrator and the source at
-the front's ports, with the G3 array at code 13 on TIA_OUT, and reads the
-unity-gain frequency at 0.5 and 10 uA, where the source's gain is lowest and
-highest in the range judged.
+noise of 1.2 pA/rtHz, which is missed (1.64), and a THD of -50 dBc. The
+-50 dBc stretch is met at slow_hot only with IREF driven as the operating
+conditions give it and with ngspice's res_xhigh_po, which drops its
+temperature coefficient. It fails with the source's 10 Mohm and 1 pF
+returned to VSS, and it fails with res_xhigh_po's temperature coefficient
+restored. The ALC's loop bench (alc_loop) breaks the loop between the
+integrator and the source at the front's ports, with the G3 array at code
+13 on TIA_OUT, and reads the unity-gain frequency at 0.5 and 10 uA, where
+the source's gain is lowest and highest in the range judged.
 
 ## Typical curves
 
@@ -151,8 +161,10 @@ highest in the range judged.
 Transimpedance OUT/IN after trim at each corner (trim bench of `make plots` on fd9d023,
 chain with the core from its extraction, the front end from its schematics
 and the ALC on; not redrawn on the drawn front end, whose f0, Q and gain at
-each corner are in the table above). The peak sits
-within 1.7 % of 100 kHz at every corner, and the gain spread follows Rf.
+each corner are in the table above). The peak sits within 1.7 % of 100
+kHz at every corner in ngspice, which drops res_xhigh_po's coefficient, and
+97.2 to 103.2 kHz with the kit's coefficients (model). The gain spread
+follows Rf.
 
 ![Input noise after trim at each corner](noise.png)
 
