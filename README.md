@@ -90,9 +90,10 @@ ALC's source, standing sink and whole block (alc_source_pa, alc_sink_pa,
 alc_pa). The stretch goal of 1.2 pA/rtHz at slow_hot is missed. The
 stretch goal of -50 dBc THD is met at slow_hot only with IREF driven as the
 benches drive it, its source's 10 Mohm and 1 pF returned across the source
-to VDD, and with ngspice's res_xhigh_po, which drops its temperature
+to VDD, and in ngspice, which drops res_xhigh_po's temperature
 coefficient. It fails with the source's 10 Mohm and 1 pF returned to VSS,
-and it fails with res_xhigh_po's temperature coefficient restored.
+and it fails with res_xhigh_po's temperature coefficient restored (runs
+outside CI, named in the datasheet under its electrical characteristics).
 
 (3) The core's followers cannot be opened inside the core's extraction, so
 they run from their schematic with each node's wiring capacitance taken

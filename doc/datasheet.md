@@ -48,8 +48,9 @@ G2 and G3 are ganged res_xhigh_po arrays, G(code) = (29 + code) Gnom / 42,
 so in these equations the code moves f0 alone. The MCFOA's own lags make Q
 and the gain follow f0 over the codes, and Q leaves 0.88 to 1.12 at the
 highest codes at tt and fast, so the Q and gain rows hold at the trimmed
-codes. OUT is a follower on Z whose current is copied nowhere, so the load
-on OUT stays out of the filter loop.
+codes (every code on the whole macro's extraction of b6ed636's circuit,
+before trim, outside CI). OUT is a follower on Z whose current is copied
+nowhere, so the load on OUT stays out of the filter loop.
 
 ## Pins
 
@@ -146,13 +147,16 @@ The limits are the specification's, and the rows from "f0 with the kit's
 resistor coefficients" down are the project's own. The stretch goals are a
 noise of 1.2 pA/rtHz, which is missed (1.64), and a THD of -50 dBc. The
 -50 dBc stretch is met at slow_hot only with IREF driven as the operating
-conditions give it and with ngspice's res_xhigh_po, which drops its
-temperature coefficient. It fails with the source's 10 Mohm and 1 pF
-returned to VSS, and it fails with res_xhigh_po's temperature coefficient
-restored. The ALC's loop bench (alc_loop) breaks the loop between the
-integrator and the source at the front's ports, with the G3 array at code
-13 on TIA_OUT, and reads the unity-gain frequency at 0.5 and 10 uA, where
-the source's gain is lowest and highest in the range judged.
+conditions give it and in ngspice, which drops res_xhigh_po's temperature
+coefficient. It fails with the source's 10 Mohm and 1 pF returned to VSS
+(-48.5 and -48.6 dBc, thd and thd_physical at slow_hot on the block
+extractions of 2c5eaf8, after trim, outside CI), and it fails with
+res_xhigh_po's temperature coefficient restored (whole macro's extraction
+of b6ed636's circuit, after trim, outside CI). The ALC's loop bench
+(alc_loop) breaks the loop between the integrator and the source at the
+front's ports, with the G3 array at code 13 on TIA_OUT, and reads the
+unity-gain frequency at 0.5 and 10 uA, where the source's gain is lowest
+and highest in the range judged.
 
 ## Typical curves
 
